@@ -1,9 +1,12 @@
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
+from benches import offset
 from model import channel, eye, farend, prbs
-from model.spice import SimulationError, corner_from_environment, deck, read_raw, run, run_steady, values
+from model.spice import ROOT, SimulationError, corner_from_environment, deck, read_raw, run, run_steady, values
 
 CODES = range(8)
 REFERENCE = 50e6
@@ -11,6 +14,11 @@ NYQUIST = 8e9
 BAND = (0.5e9, 8e9)
 INTEGRATING = ("a1", "a2", "b1", "b2", "out")
 SLICERS = 12
+
+# one draw of the CTLE's matched pairs, the same at every corner, as on one die
+SEED = 25
+NOISE_BAND = (10e6, 40e9)
+NOISE_SWEEP = "dec 50 10meg 50g"
 
 # top-code eye through the 6 dB channel, at full swing and at a quarter of it
 UI = farend.UI
@@ -32,6 +40,28 @@ LOAD = [
     "rthp thd thp 10k",
     "rthn thd thn 10k",
 ] + [f"xslicer{k} outp outn thp thn ck q{k} qb{k} vddb 0 slicer" for k in range(SLICERS)]
+
+
+def matched_devices(cell=ROOT / "cells" / "ctle.sp"):
+    """(parameter, fins) of every CTLE device that takes a threshold offset, in the order of the cell."""
+    found = []
+    for line in Path(cell).read_text().splitlines():
+        names = re.findall(r"\bdvt_\w+=\{(\w+)\}", line)
+        if not names or not line.lower().startswith("x"):
+            continue
+        fins = re.search(r"\bfins=(\d+)", line)
+        if not fins:
+            raise SimulationError(f"{Path(cell).name}: {names[0]} has no fin count")
+        found += [(name, int(fins[1])) for name in names]
+    if not found:
+        raise SimulationError(f"{Path(cell).name} has no device with a threshold offset")
+    return found
+
+
+def mismatch_text(seed=SEED, prefix=""):
+    """Parameters for a ctle instance line (prefix "ctle_" on rx_slice), sigma 25 mV over the root of the fins."""
+    drawn = offset.mismatch(seed, matched_devices())
+    return " ".join(f"{prefix}{name}={value:.6g}" for name, value in drawn.items())
 
 
 def transfer(waves, plus, minus):
@@ -166,7 +196,7 @@ def bench(code, analysis, source=None):
     lines += [
         "xterm padp padn inp inn cal calb vcm vddb 0 rx_term",
         "xbias vtail vbst1 vbst2 vcm vdda 0 bias",
-        "xctle inp inn outp outn b0 b1 b2 vtail vbst1 vbst2 vdda 0 ctle",
+        "xctle inp inn outp outn b0 b1 b2 vtail vbst1 vbst2 vdda 0 ctle " + mismatch_text(),
     ]
     return "\n".join(lines + LOAD) + "\n" + analysis
 
@@ -197,21 +227,42 @@ def driven(analysis, code=0):
         "rinp inpd inp 50 noisy=0",
         "rinn innd inn 50 noisy=0",
         *code_lines([(code >> k) & 1 for k in range(3)]),
-        "xctle inp inn outp outn b0 b1 b2 vtail vbst1 vbst2 vdda 0 ctle",
+        "xctle inp inn outp outn b0 b1 b2 vtail vbst1 vbst2 vdda 0 ctle " + mismatch_text(),
     ]
     return "\n".join(lines + LOAD) + "\n" + analysis
 
 
-def noise_run(corner):
+def noise_run(corner, code=0, folder=None):
+    """Frequency, output and input-referred noise densities (V/rtHz) of the ctle at one code."""
+    name = f"ctle_noise{code}"
+    folder = corner.folder if folder is None else folder
     # KLU gives wrong .noise results, so this deck asks for the sparse solver.
-    analysis = (".options sparse\n.control\nnoise v(outp,outn) vin dec 50 50meg 8g\nsetplot noise2\n"
-                "print inoise_total onoise_total\n.endc\n")
-    text = deck(corner, driven(analysis), "ctle input-referred noise, code 0", includes=["cells/ctle.sp"])
-    log, _ = run(text, "ctle_noise", corner.folder)
-    found = values(log)
-    if "inoise_total" not in found:
-        raise SimulationError("the noise run printed no inoise_total")
-    return found["inoise_total"]
+    analysis = (f".options sparse\n.control\nnoise v(outp,outn) vin {NOISE_SWEEP}\n"
+                f"setplot noise1\nwrite {name}.raw onoise_spectrum inoise_spectrum\n.endc\n")
+    text = deck(corner, driven(analysis, code), f"ctle noise, code {code}", includes=["cells/ctle.sp"])
+    run(text, name, folder)
+    waves = read_raw(Path(folder) / f"{name}.raw")
+    missing = [vector for vector in ("frequency", "onoise_spectrum", "inoise_spectrum") if vector not in waves]
+    if missing:
+        raise SimulationError(f"{name}: the noise data lacks {', '.join(missing)}")
+    return (np.asarray(waves["frequency"], dtype=float), np.abs(waves["onoise_spectrum"]),
+            np.abs(waves["inoise_spectrum"]))
+
+
+def integrated(freq, density, low, high):
+    """rms of a noise density (per root hertz) from low to high, by the trapezoid rule on its square."""
+    freq, density = np.asarray(freq, dtype=float), np.asarray(density, dtype=float)
+    if freq.ndim != 1 or freq.shape != density.shape or freq.size < 3:
+        raise SimulationError("a noise density needs one value at each of three frequencies or more")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))) or np.any(np.diff(freq) <= 0):
+        raise SimulationError("the noise density is garbled")
+    if np.any(density < 0):
+        raise SimulationError("a noise density is negative")
+    if not freq[0] * (1 - 1e-9) <= low < high <= freq[-1] * (1 + 1e-9):
+        raise SimulationError(f"the band {low:.4g} to {high:.4g} Hz lies outside the sweep")
+    grid = np.union1d(freq[(freq > low) & (freq < high)], [low, high])
+    power = np.interp(grid, freq, density ** 2)
+    return float(np.sqrt(np.trapezoid(power, grid)))
 
 
 def sweep_run(corner, code=0):
@@ -281,7 +332,7 @@ def main():
     path = channel.write_netlist(corner.folder, LOSS_DB)
     eyes = {scale: eye_run(corner, top, scale, path) for scale in (1.0, SMALL)}
     runs = {code: ac_run(corner, code) for code in CODES}
-    noise = noise_run(corner)
+    noises = {code: noise_run(corner, code) for code in CODES}
     sweeps = {code: sweep_run(corner, code) for code in (min(CODES), top)}
 
     boosts, spreads, modes = {}, {}, {}
@@ -316,10 +367,13 @@ def main():
         "eye_top_mv": eyes[1.0] * 1e3,
         "eye_top_small_mv": eyes[SMALL] / SMALL * 1e3,
         "eye_loss_pct": eye_loss(eyes[1.0], eyes[SMALL]),
-        "noise_in_uv": noise * 1e6,
+        "noise_in_uv": integrated(noises[0][0], noises[0][2], REFERENCE, NYQUIST) * 1e6,
     }
+    output_noise = {code: integrated(freq, out, *NOISE_BAND) for code, (freq, out, _) in noises.items()}
+    figures["noise_out_uv"] = worst(output_noise)[1] * 1e6
     for code in CODES:
         figures[f"boost_code{code}_db"] = boosts[code]
+        figures[f"noise_out_code{code}_uv"] = output_noise[code] * 1e6
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from benches import offset
+from benches import ctle, offset
 from model import capture, channel, eye, farend, spice
 
 UI = 62.5e-12
@@ -99,7 +99,7 @@ def slice_instance(seeds):
     for slicer, seed in enumerate(seeds):
         for name, value in offset.mismatch(seed, devices).items():
             params.append(f"s{slicer}_{name}={value:.6g}")
-    return f"Xdut {SLICE} rx_slice " + " ".join(params)
+    return f"Xdut {SLICE} rx_slice " + " ".join(params) + " " + ctle.mismatch_text(prefix="ctle_")
 
 
 def front_end(seeds):
@@ -110,7 +110,7 @@ def front_end(seeds):
     """
     lines = ["Xterm padp padn inp inn cal calb vcm vdd vss rx_term",
              "Xbias vtail vbst1 vbst2 vcm vdd vss bias",
-             "Xctle inp inn outp outn b0 b1 b2 vtail vbst1 vbst2 vdd vss ctle",
+             "Xctle inp inn outp outn b0 b1 b2 vtail vbst1 vbst2 vdd vss ctle " + ctle.mismatch_text(),
              "Cbusp outp vss {6f*wire*cfac}", "Cbusn outn vss {6f*wire*cfac}",
              "Rcal cal vss 1k", "Rcalb calb vdd 1k", "Rck ck vss 50",
              "Vthreshold threshold 0 {0.657*vdd}"]

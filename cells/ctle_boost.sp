@@ -1,10 +1,10 @@
-.subckt ctle_boost inp inn outp outn b0 b1 b2 bias vdd vss fins=8 unit=2
+.subckt ctle_boost inp inn outp outn b0 b1 b2 bias vdd vss fins=8 unit=2 dvt_1=0 dvt_2=0 dvt_3=0 dvt_4=0
 
 * boost pair and its twin with crossed outputs
-n1 outn inp spair vss nmos_slvt l=20n nfin={fins} asej={fins*729e-18} adej={fins*729e-18} psej={fins*54e-9} pdej={fins*54e-9} $ sized for the whole tail at the top code
-n2 outp inn spair vss nmos_slvt l=20n nfin={fins} asej={fins*729e-18} adej={fins*729e-18} psej={fins*54e-9} pdej={fins*54e-9} $ matched to n1
-n3 outp inp stwin vss nmos_slvt l=20n nfin={fins} asej={fins*729e-18} adej={fins*729e-18} psej={fins*54e-9} pdej={fins*54e-9} $ equal to the pair, so an even split injects nothing
-n4 outn inn stwin vss nmos_slvt l=20n nfin={fins} asej={fins*729e-18} adej={fins*729e-18} psej={fins*54e-9} pdej={fins*54e-9} $ matched to n3
+n1 outn inp spair vss nmos_slvt l=20n nfin={fins} asej={fins*729e-18} adej={fins*729e-18} psej={fins*54e-9} pdej={fins*54e-9} delvtrand={dvt_1} $ sized for the whole tail at the top code
+n2 outp inn spair vss nmos_slvt l=20n nfin={fins} asej={fins*729e-18} adej={fins*729e-18} psej={fins*54e-9} pdej={fins*54e-9} delvtrand={dvt_2} $ matched to n1
+n3 outp inp stwin vss nmos_slvt l=20n nfin={fins} asej={fins*729e-18} adej={fins*729e-18} psej={fins*54e-9} pdej={fins*54e-9} delvtrand={dvt_3} $ equal to the pair, so an even split injects nothing
+n4 outn inn stwin vss nmos_slvt l=20n nfin={fins} asej={fins*729e-18} adej={fins*729e-18} psej={fins*54e-9} pdej={fins*54e-9} delvtrand={dvt_4} $ matched to n3
 
 * seven tail units stay on the pair, seven are steered by the code
 n5 spair bias vss vss nmos_slvt l=20n nfin={7*unit} asej={7*unit*729e-18} adej={7*unit*729e-18} psej={7*unit*54e-9} pdej={7*unit*54e-9} $ fixed half of the tail

@@ -27,6 +27,10 @@
 + s9_dvt_in_p=0 s9_dvt_in_n=0 s9_dvt_th_p=0 s9_dvt_th_n=0 s9_dvt_ln_p=0 s9_dvt_ln_n=0 s9_dvt_lp_p=0 s9_dvt_lp_n=0
 + s10_dvt_in_p=0 s10_dvt_in_n=0 s10_dvt_th_p=0 s10_dvt_th_n=0 s10_dvt_ln_p=0 s10_dvt_ln_n=0 s10_dvt_lp_p=0 s10_dvt_lp_n=0
 + s11_dvt_in_p=0 s11_dvt_in_n=0 s11_dvt_th_p=0 s11_dvt_th_n=0 s11_dvt_ln_p=0 s11_dvt_ln_n=0 s11_dvt_lp_p=0 s11_dvt_lp_n=0
++ ctle_in1_p=0 ctle_in1_n=0 ctle_fb1_p=0 ctle_fb1_n=0 ctle_fw1_p=0 ctle_fw1_n=0 ctle_xa1_p=0 ctle_xa1_n=0
++ ctle_xa2_p=0 ctle_xa2_n=0 ctle_bst1_1=0 ctle_bst1_2=0 ctle_bst1_3=0 ctle_bst1_4=0 ctle_in2_p=0 ctle_in2_n=0
++ ctle_fb2_p=0 ctle_fb2_n=0 ctle_fw2_p=0 ctle_fw2_n=0 ctle_xb1_p=0 ctle_xb1_n=0 ctle_xb2_p=0 ctle_xb2_n=0
++ ctle_bst2_1=0 ctle_bst2_2=0 ctle_bst2_3=0 ctle_bst2_4=0 ctle_in3_p=0 ctle_in3_n=0
 
 * pad, termination and calibration switches
 Xterm padp padn inp inn cal calb vcm vdd vss rx_term
@@ -37,6 +41,7 @@ Cwcalb calb vss {0.15f*wire*cfac}
 * bias and ctle
 Xbias vtail vbst1 vbst2 vcm vdd vss bias
 Xctle inp inn outp outn b0 b1 b2 vtail vbst1 vbst2 vdd vss ctle
++ in1_p={ctle_in1_p} in1_n={ctle_in1_n} fb1_p={ctle_fb1_p} fb1_n={ctle_fb1_n} fw1_p={ctle_fw1_p} fw1_n={ctle_fw1_n} xa1_p={ctle_xa1_p} xa1_n={ctle_xa1_n} xa2_p={ctle_xa2_p} xa2_n={ctle_xa2_n} bst1_1={ctle_bst1_1} bst1_2={ctle_bst1_2} bst1_3={ctle_bst1_3} bst1_4={ctle_bst1_4} in2_p={ctle_in2_p} in2_n={ctle_in2_n} fb2_p={ctle_fb2_p} fb2_n={ctle_fb2_n} fw2_p={ctle_fw2_p} fw2_n={ctle_fw2_n} xb1_p={ctle_xb1_p} xb1_n={ctle_xb1_n} xb2_p={ctle_xb2_p} xb2_n={ctle_xb2_n} bst2_1={ctle_bst2_1} bst2_2={ctle_bst2_2} bst2_3={ctle_bst2_3} bst2_4={ctle_bst2_4} in3_p={ctle_in3_p} in3_n={ctle_in3_n}
 Cbusp outp vss {6f*wire*cfac}
 Cbusn outn vss {6f*wire*cfac}
 

@@ -182,3 +182,31 @@ def test_cut_raw_file_raises(tmp_path):
     waves = read_raw(path)
     with pytest.raises(SimulationError):
         ctle.transfer(waves, "v(outp)", "v(outn)")
+
+
+def test_flat_noise_integrates_to_density_times_root_band():
+    freq = np.geomspace(1e6, 40e9, 400)
+    density = np.full_like(freq, 10e-9)
+    assert ctle.integrated(freq, density, 1e9, 5e9) == pytest.approx(10e-9 * np.sqrt(4e9), rel=1e-6)
+    assert ctle.integrated(freq, 2 * density, 1e9, 5e9) == pytest.approx(2 * 10e-9 * np.sqrt(4e9), rel=1e-6)
+
+
+def test_noise_band_outside_the_sweep_or_garbled_fails():
+    freq = np.geomspace(1e6, 8e9, 100)
+    density = np.full_like(freq, 1e-9)
+    with pytest.raises(SimulationError):
+        ctle.integrated(freq, density, 1e9, 40e9)
+    with pytest.raises(SimulationError):
+        ctle.integrated(freq, np.where(freq > 1e9, np.nan, density), 1e7, 5e9)
+    with pytest.raises(SimulationError):
+        ctle.integrated(freq[::-1], density, 1e7, 5e9)
+
+
+def test_every_ctle_pair_is_seeded_by_its_fins():
+    devices = dict(ctle.matched_devices())
+    assert devices["in1_p"] == devices["in1_n"] and len(devices) >= 24
+    text = ctle.mismatch_text(prefix="ctle_")
+    values = dict(item.split("=") for item in text.split())
+    assert set(values) == {f"ctle_{name}" for name in devices}
+    assert text == ctle.mismatch_text(prefix="ctle_")
+    assert ctle.mismatch_text(seed=ctle.SEED + 1) != ctle.mismatch_text()
