@@ -1,7 +1,8 @@
 PYTHON := build/venv/bin/python
+CORES ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv channel eye ctle-plots test lane check clean
+.PHONY: all venv channel eye ctle-plots crossed test lane check clean
 
 all: channel
 
@@ -36,6 +37,10 @@ ctle-plots: all
 eye: venv
 	$(PYTHON) -m model.plots eye build/signoff/pam4rx.sim.lane/spec/lane/tt/eye.npz doc/img/lane_eye_tt.png \
 		--title "slicer inputs, transistor lane at tt, 127 PRBS7 symbols, thresholds dashed"
+
+# each block's shortest bench at the crossed corners, outside CI, into doc/crossed_corners.rst
+crossed: all
+	$(PYTHON) -m benches.crossed --cores $(CORES)
 
 check: all test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
