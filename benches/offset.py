@@ -176,15 +176,15 @@ def edge(cycle):
     return FIRST_EDGE + cycle * PERIOD
 
 
-def differential_sources(label, signal):
+def differential_sources(label, signal, common_mode=COMMON_MODE):
     """Source values of both inputs: a fixed differential in V, or (time, differential) points for a PWL."""
     if np.isscalar(signal):
-        return (f"dc {COMMON_MODE + signal / 2:.9g}", f"dc {COMMON_MODE - signal / 2:.9g}")
+        return (f"dc {common_mode + signal / 2:.9g}", f"dc {common_mode - signal / 2:.9g}")
     points = list(signal)
     if not points:
         raise OffsetError(f"slicer {label} has an empty input waveform")
-    positive = " ".join(f"{time:.6g} {COMMON_MODE + value / 2:.9g}" for time, value in points)
-    negative = " ".join(f"{time:.6g} {COMMON_MODE - value / 2:.9g}" for time, value in points)
+    positive = " ".join(f"{time:.6g} {common_mode + value / 2:.9g}" for time, value in points)
+    negative = " ".join(f"{time:.6g} {common_mode - value / 2:.9g}" for time, value in points)
     return f"pwl({positive})", f"pwl({negative})"
 
 
@@ -196,9 +196,9 @@ def code_lines(label, code):
     return [f"rc{label}_{bit} c{label}_{bit} {'vdd' if unsigned >> bit & 1 else 'vss'} 1k" for bit in range(BITS)]
 
 
-def instance(label, code, signal, extra="", supply="vdd", source_ohms=SOURCE_OHMS):
+def instance(label, code, signal, extra="", supply="vdd", source_ohms=SOURCE_OHMS, common_mode=COMMON_MODE):
     """One slicer with its DAC, inputs from the bus driver over the bus, clock from the shared phase, next stage."""
-    positive, negative = differential_sources(label, signal)
+    positive, negative = differential_sources(label, signal, common_mode)
     codes = " ".join(f"c{label}_{bit}" for bit in range(BITS))
     return "\n".join([
         f"vip{label} sp{label} 0 {positive}",
@@ -235,9 +235,10 @@ class Decisions:
     on the clock edge `cycle`, so earlier edges can set the SR latch first.
     """
 
-    def __init__(self, corner, folder):
+    def __init__(self, corner, folder, common_mode=COMMON_MODE):
         self.corner = corner
         self.folder = Path(folder)
+        self.common_mode = common_mode
         self.devices = matched_devices()
 
     def __call__(self, slicers, name, cycle=0, source_ohms=SOURCE_OHMS):
@@ -254,7 +255,7 @@ class Decisions:
         lines = [common(sample + 5e-12)]
         for label, (seed, code, signal) in enumerate(slicers):
             extra = "" if seed is None else mismatch_text(seed, self.devices)
-            lines.append(instance(label, code, signal, extra, source_ohms=source_ohms))
+            lines.append(instance(label, code, signal, extra, source_ohms=source_ohms, common_mode=self.common_mode))
             lines.append(f".meas tran d{label} find v(q{label}) at={sample:.6g}")
         found = simulate(self.corner, lines, f"slicer decisions, {name}", name, self.folder)
         missing = [label for label in range(len(slicers)) if f"d{label}" not in found]
@@ -277,14 +278,14 @@ def trips(decide, slicers, brackets, name, **options):
     return found
 
 
-def characterise(corner, folder, seeds):
+def characterise(corner, folder, seeds, common_mode=COMMON_MODE):
     """Trim code, trimmed offset, LSB and full scale of one slicer and its DAC for each seed, at one corner.
 
-    Every seed is trimmed with its inputs shorted at the common mode. Its input trip points are then found by
+    Every seed is trimmed with its inputs shorted at common_mode (V). Its input trip points are then found by
     bisection at the trim code and at both ends of the code range.
     """
     seeds = list(seeds)
-    decide = Decisions(corner, folder)
+    decide = Decisions(corner, folder, common_mode)
     counter = iter(range(1, BITS + 1))
     codes = successive_approximation(
         lambda trial: decide([(seed, code, 0.0) for seed, code in zip(seeds, trial)], f"trim_{next(counter)}"), len(seeds))
@@ -299,14 +300,14 @@ def characterise(corner, folder, seeds):
             for seed, trim, (trimmed, high, low) in zip(seeds, codes, found)]
 
 
-def sampling(corner, folder):
+def sampling(corner, folder, common_mode=COMMON_MODE):
     """Sampling instant and aperture (ps) of the nominal slicer, and its memory of the previous decision (mV).
 
     An input step from v0 + a (1 - f) down to v0 - a f, around the slicer's own trip v0, is decided high once it comes
     after the instant by which a fraction f of the slicer's sensitivity has passed. Bisection on the step time finds
     that instant for f = 0.1, 0.5 and 0.9, and the aperture is the 10 to 90 % width.
     """
-    decide = Decisions(corner, folder)
+    decide = Decisions(corner, folder, common_mode)
     nominal = trips(decide, [(None, 0, float)], [(-0.008, 0.008)], "nominal")[0]
 
     swing, ramp = 4e-3, 2e-12
@@ -326,14 +327,14 @@ def sampling(corner, folder):
 
     after_low, after_high = trips(decide, [(None, 0, history(-0.05)), (None, 0, history(0.05))],
                                   [(nominal - 0.008, nominal + 0.008)] * 2, "memory", cycle=1)
-    pin = pin_edge(corner, folder)
+    pin = pin_edge(corner, folder, common_mode)
     return {"sample_ps": (instants[1] + ramp / 2 - pin) * 1e12, "aperture_ps": (instants[2] - instants[0]) * 1e12,
             "memory_mv": (after_high - after_low) * 1e3, "nominal_mv": nominal * 1e3}
 
 
-def pin_edge(corner, folder):
+def pin_edge(corner, folder, common_mode=COMMON_MODE):
     """Time at which the clock at the slicer pin crosses vdd/2 on the first rising edge."""
-    lines = [common(edge(0) + 50e-12), instance(0, 0, 0.0),
+    lines = [common(edge(0) + 50e-12), instance(0, 0, 0.0, common_mode=common_mode),
              f".meas tran pin when v(ck0)={corner.vdd / 2:.6g} rise=1"]
     found = simulate(corner, lines, "slicer clock pin", "pin", folder)
     if "pin" not in found:
@@ -341,7 +342,7 @@ def pin_edge(corner, folder):
     return found["pin"]
 
 
-def timing(corner, folder):
+def timing(corner, folder, common_mode=COMMON_MODE):
     """Clock-to-q, kickback at the bus and power of the nominal slicer with its DAC at 4 GHz."""
     cycles = 6
     stop = edge(cycles - 1) + 200e-12
@@ -359,7 +360,7 @@ def timing(corner, folder):
                "static2": 0.002, "static300": 0.3}
     lines = [common(stop)]
     for label, (name, signal) in enumerate(signals.items()):
-        lines += [f"vdd{label} vdd{label} 0 {{vdd}}", instance(label, 0, signal, supply=f"vdd{label}")]
+        lines += [f"vdd{label} vdd{label} 0 {{vdd}}", instance(label, 0, signal, supply=f"vdd{label}", common_mode=common_mode)]
         lines.append(f".meas tran power{label} avg i(vdd{label}) from={edge(2):.6g} to={edge(cycles - 2):.6g}")
         if name.startswith("toggle"):
             for cycle in range(2, cycles):
@@ -388,19 +389,19 @@ def timing(corner, folder):
         else:
             differential = max(read(f"high{label}") - signal, signal - read(f"low{label}"))
             side = max(max(read(f"high_{side}{label}") - level, level - read(f"low_{side}{label}"))
-                       for side, level in (("inp", COMMON_MODE + signal / 2), ("inn", COMMON_MODE - signal / 2)))
+                       for side, level in (("inp", common_mode + signal / 2), ("inn", common_mode - signal / 2)))
             figures[f"kick_{name}"] = differential * 1e3
             figures[f"kick_side_{name}"] = side * 1e3
     return figures
 
 
-def dac_transfer(corner, folder, codes, source_ohms=1e3, name="dac"):
+def dac_transfer(corner, folder, codes, source_ohms=1e3, name="dac", common_mode=COMMON_MODE):
     """Differential DAC output (V) and DAC supply power (W) at the given codes, the slicer as its load.
 
     Each code is an operating point of its own, with ck held low, and every code input is driven through source_ohms.
     """
     lines = ["vdd vdd 0 {vdd}", "vss vss 0 0", "vdac vdac 0 {vdd}", "vck ck 0 dc 0",
-             f"vip inp 0 dc {COMMON_MODE}", f"vin inn 0 dc {COMMON_MODE}",
+             f"vip inp 0 dc {common_mode:.6g}", f"vin inn 0 dc {common_mode:.6g}",
              *[f"vc{bit} bit{bit} 0 dc 0" for bit in range(BITS)],
              *[f"rc{bit} bit{bit} c{bit} {source_ohms:g}" for bit in range(BITS)],
              "xd c0 c1 c2 c3 c4 c5 c6 c7 c8 thp thn vdac vss thr_dac", "xs inp inn thp thn ck q qb vdd vss slicer",
@@ -451,11 +452,11 @@ def nonlinearity(codes, output):
     return float(np.max(np.abs(np.diff(output)[steps] / lsb - 1)))
 
 
-def dac_settling(corner, folder, final):
+def dac_settling(corner, folder, final, common_mode=COMMON_MODE):
     """Time in ns for the DAC output to settle within half an LSB after the code steps from lowest to highest."""
     start, stop = 1e-9, 21e-9
     lines = ["vdd vdd 0 {vdd}", "vss vss 0 0", "vphase phase 0 dc 0",
-             f"vip inp 0 dc {COMMON_MODE}", f"vin inn 0 dc {COMMON_MODE}",
+             f"vip inp 0 dc {common_mode:.6g}", f"vin inn 0 dc {common_mode:.6g}",
              "vlow low 0 dc 0", f"vhigh high 0 pwl(0 0 {start:.6g} 0 {start + 25e-12:.6g} {{vdd}})",
              f"vsign sign 0 pwl(0 {{vdd}} {start:.6g} {{vdd}} {start + 25e-12:.6g} 0)",
              *[f"rc{bit} c{bit} high 1k" for bit in range(BITS - 1)], f"rc{BITS - 1} c{BITS - 1} sign 1k",
@@ -470,7 +471,7 @@ def dac_settling(corner, folder, final):
     return (found["settled"] - start) * 1e9
 
 
-def capacitance(corner, folder):
+def capacitance(corner, folder, common_mode=COMMON_MODE):
     """Largest small-signal capacitance (fF) at one input and at the clock pin, with ck low and with ck high.
 
     The inputs sit 10 mV apart so that the latch has one state with ck high.
@@ -482,8 +483,8 @@ def capacitance(corner, folder):
             lines = ["vdd vdd 0 {vdd}", "vss vss 0 0", *code_lines(0, 0),
                      "xd c0_0 c0_1 c0_2 c0_3 c0_4 c0_5 c0_6 c0_7 c0_8 thp thn vdd vss thr_dac",
                      "xs inp inn thp thn ck q qb vdd vss slicer", "xl q ql vdd vss next_stage", NEXT_STAGE,
-                     f"vip inp 0 dc {COMMON_MODE + 0.005:.6g}{' ac 1' if pin == 'vip' else ''}",
-                     f"vin inn 0 dc {COMMON_MODE - 0.005:.6g}",
+                     f"vip inp 0 dc {common_mode + 0.005:.6g}{' ac 1' if pin == 'vip' else ''}",
+                     f"vin inn 0 dc {common_mode - 0.005:.6g}",
                      f"vck ck 0 dc {level:.6g}{' ac 1' if pin == 'vck' else ''}",
                      OPTIONS, ".control", f"ac lin 1 {frequency:g} {frequency:g}",
                      f"let admittance = imag(i({pin}))", "print admittance", ".endc"]
@@ -495,21 +496,40 @@ def capacitance(corner, folder):
     return figures
 
 
+def ctle_common_mode(corner, folder, codes=range(8)):
+    """Output common mode of the ctle (V), with its seeded mismatch and its load, averaged over the boost codes."""
+    from benches import ctle
+
+    lines = [".control"]
+    for code in codes:
+        lines += [f"alter vb{bit} dc = {corner.vdd * (code >> bit & 1):.6g}" for bit in range(3)]
+        lines += ["op", f"let common{code} = (v(outp) + v(outn)) / 2", f"print common{code}"]
+    lines.append(".endc")
+    text = spice.deck(corner, ctle.driven("\n".join(lines)), "ctle output common mode", includes=["cells/ctle.sp"])
+    log, _ = spice.run_steady(text, "common_mode", folder)
+    found = spice.values(log)
+    missing = [code for code in codes if f"common{code}" not in found]
+    if missing:
+        raise OffsetError(f"common_mode: no operating point at boost code {missing[0]}")
+    return float(np.mean([found[f"common{code}"] for code in codes]))
+
+
 def main():
     corner = spice.corner_from_environment()
-    results = characterise(corner, corner.folder / "trim", SEEDS)
+    common_mode = ctle_common_mode(corner, corner.folder / "common_mode")
+    results = characterise(corner, corner.folder / "trim", SEEDS, common_mode)
     for result in results:
         print(f"seed {result.seed}: trim {result.trim}, trimmed {result.offset_mv:.3f} mV, raw {result.raw_offset_mv:.2f} mV, "
               f"lsb {result.lsb_mv:.4f} mV, full scale {result.low_mv:.1f} to {result.high_mv:.1f} mV", file=sys.stderr)
 
     folder = corner.folder / "timing"
     codes = carry_codes()
-    output, dac_power = dac_transfer(corner, folder, codes)
+    output, dac_power = dac_transfer(corner, folder, codes, common_mode=common_mode)
     lsb = (output[-1] - output[0]) / (codes[-1] - codes[0])
-    settle = dac_settling(corner, folder, (output[-1], lsb))
-    sample = sampling(corner, folder)
-    timed = timing(corner, folder)
-    capacitances = capacitance(corner, folder)
+    settle = dac_settling(corner, folder, (output[-1], lsb), common_mode)
+    sample = sampling(corner, folder, common_mode)
+    timed = timing(corner, folder, common_mode)
+    capacitances = capacitance(corner, folder, common_mode)
 
     figures = {
         "residual_mv": abs(worst([result.offset_mv for result in results])[1]),
@@ -532,6 +552,7 @@ def main():
         "dac_dnl_lsb": nonlinearity(codes, output),
         "dac_settle_ns": settle,
         "dac_power_uw": dac_power.max() * 1e6,
+        "common_mode_mv": common_mode * 1e3,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
