@@ -7,6 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from benches import ctle, offset
+from benches.model import sampling_delay
 from model import capture, channel, eye, farend, spice
 
 UI = 62.5e-12
@@ -163,56 +164,6 @@ def choose_boost(corner, folder, channel_path, seeds):
     final = screened[code]
     sample_at = (0.5 + final.common_centre) * UI + final.delay
     return Choice(code, sample_at, final.common_thresholds, screened)
-
-
-def sampling_delay(corner, folder, common_mode):
-    """Delay from a bench clock source's mid-swing to the slicers' effective sampling instant.
-
-    One clk_buf drives three slicers, a divider and the synchroniser as in the slice. Each slicer's input is a ramp
-    through zero at its own offset from the clock edge, stepped by a third of a picosecond from cycle to cycle, so
-    the decisions turn from high to low where the ramp crosses the sampling instant.
-    """
-    cycles, spread, slope = 36, 72e-12, 10e-3 / 1e-12
-    first = 0.5e-9
-    lines = ["Vdd vdd 0 {vdd}", "Vss vss 0 0",
-             f"Vck cks 0 pulse(0 {{vdd}} {first - RAMP / 2:.6g} 25p 25p 100p {PERIOD:.6g})",
-             "Rck cks ck 50",
-             "Xbuf ck cko vdd vss clk_buf",
-             "Cwire cko vss {3f*wire*cfac}",
-             "Xdiv cko vss d2 d2b d1 vdd vss clk_div",
-             "Xsync vss cko vss vss vss r0 r1 r2 r3 vdd vss rst_sync"]
-    offsets = {}
-    for slicer in range(3):
-        points = []
-        for cycle in range(cycles):
-            shift = (cycle * 3 + slicer) * spread / (3 * cycles)
-            offsets[(slicer, cycle)] = shift
-            centre = first + cycle * PERIOD + shift
-            swing = slope * 20e-12
-            points += [(centre - 20e-12, -swing), (centre + 20e-12, swing), (centre + 100e-12, swing),
-                       (centre + 120e-12, -swing)]
-        plus = " ".join(f"{when:.6e} {common_mode + value / 2:.6f}" for when, value in points)
-        minus = " ".join(f"{when:.6e} {common_mode - value / 2:.6f}" for when, value in points)
-        lines += [f"Vip{slicer} inp{slicer} 0 pwl(0 {common_mode - swing / 2:.6f} {plus})",
-                  f"Vin{slicer} inn{slicer} 0 pwl(0 {common_mode + swing / 2:.6f} {minus})",
-                  f"Rz{slicer} z{slicer} vss 1k",
-                  f"Xdac{slicer} " + " ".join([f"z{slicer}"] * BITS) + f" thp{slicer} thn{slicer} vdd vss thr_dac",
-                  f"Xs{slicer} inp{slicer} inn{slicer} thp{slicer} thn{slicer} cko q{slicer} qb{slicer} vdd vss slicer"]
-    stop = first + cycles * PERIOD + 50e-12
-    lines += [f".tran 0.5p {stop:.6g}", ".control", "run",
-              "write sampling.raw v(cko) " + " ".join(f"v(q{slicer})" for slicer in range(3)), ".endc"]
-    text = spice.deck(corner, "\n".join(lines), "slicer sampling instant")
-    _, waves = spice.run_steady(text, "sampling", folder, stop=stop, raw="sampling.raw")
-    crossings = []
-    for slicer in range(3):
-        decisions = []
-        for cycle in range(cycles):
-            when = first + cycle * PERIOD + 0.6 * PERIOD
-            decisions.append((offsets[(slicer, cycle)], np.interp(when, waves["time"], waves[f"v(q{slicer})"]) > corner.vdd / 2))
-        crossings += [(one[0] + two[0]) / 2 for one, two in zip(decisions, decisions[1:]) if one[1] and not two[1]]
-    if not crossings:
-        raise spice.SimulationError("the slicers' decisions never turned over the ramp's sweep")
-    return float(np.median(crossings))
 
 
 def clock_sources(sample_at, delay):

@@ -60,6 +60,33 @@ def ctle(folder, target, title):
     save(figure, target)
 
 
+def margin(folder, target, title):
+    """Smallest sub-eye at 1e-12 against the sampling instant, every boost code, from a model run's margins.npz."""
+    data = np.load(Path(folder) / "margins.npz")
+    times, heights, circuit, common = data["times"], data["heights"], data["circuit"], data["common"]
+    chosen, ui = int(data["code"]), float(data["ui"])
+    figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=80)
+    colours = plt.get_cmap("viridis")(np.linspace(0, 0.9, len(heights)))
+    for code, colour in enumerate(colours):
+        offset = (times[code] - common[code]) / ui
+        width = 2.2 if code == chosen else 0.9
+        axes.plot(offset, heights[code], color=colour, linewidth=width, label=str(code))
+        if code == chosen:
+            axes.plot(offset, circuit[code], color=colour, linewidth=width, linestyle="--")
+    axes.axhline(20, color="tab:red", linewidth=0.8)
+    axes.axhline(0, color="black", linewidth=0.5)
+    for edge in (-0.15, 0.15):
+        axes.axvline(edge, color="gray", linewidth=0.6, linestyle=":")
+    axes.set_ylim(bottom=max(axes.get_ylim()[0], -60))
+    axes.set_xlabel("sampling instant from the code's common instant (UI)")
+    axes.set_ylabel("smallest sub-eye at 1e-12 (mV)")
+    axes.legend(title="boost code", ncol=4, fontsize=7, title_fontsize=7, loc="lower center")
+    axes.grid(linewidth=0.3)
+    axes.set_title(title, fontsize=8)
+    figure.tight_layout()
+    save(figure, target)
+
+
 def save(figure, target):
     """PNG in a 64-colour palette, which keeps a plot of many thin lines small."""
     figure.canvas.draw()
@@ -70,12 +97,12 @@ def save(figure, target):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["eye", "ctle"])
+    parser.add_argument("kind", choices=["eye", "ctle", "margin"])
     parser.add_argument("source", type=Path)
     parser.add_argument("target", type=Path)
     parser.add_argument("--title", default="")
     options = parser.parse_args(arguments)
-    {"eye": eye, "ctle": ctle}[options.kind](options.source, options.target, options.title)
+    {"eye": eye, "ctle": ctle, "margin": margin}[options.kind](options.source, options.target, options.title)
 
 
 if __name__ == "__main__":

@@ -87,9 +87,10 @@ class Link:
         object.__setattr__(self, "aggressors", aggressors)
 
     def cursors(self, pulse, instant):
-        """pulse[instant + k UI] for k = -pre .. post; the response wraps, as an inverse FFT's does."""
+        """pulse[instant + k UI] for k = -pre .. post, zero before the pulse's first sample and past its last."""
         indices = instant + self.samples_per_ui * np.arange(-self.pre, self.post + 1)
-        return pulse[np.mod(indices, pulse.size)]
+        inside = (indices >= 0) & (indices < pulse.size)
+        return np.where(inside, pulse[np.clip(indices, 0, pulse.size - 1)], 0.0)
 
     def crosstalk(self, instant):
         """Peak sum of the aggressors' cursors at full level."""
