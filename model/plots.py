@@ -65,22 +65,23 @@ def margin(folder, target, title):
     data = np.load(Path(folder) / "margins.npz")
     times, heights, circuit, common = data["times"], data["heights"], data["circuit"], data["common"]
     chosen, ui = int(data["code"]), float(data["ui"])
-    figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=80)
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=80)
     colours = plt.get_cmap("viridis")(np.linspace(0, 0.9, len(heights)))
     for code, colour in enumerate(colours):
         offset = (times[code] - common[code]) / ui
         width = 2.2 if code == chosen else 0.9
         axes.plot(offset, heights[code], color=colour, linewidth=width, label=str(code))
         if code == chosen:
-            axes.plot(offset, circuit[code], color=colour, linewidth=width, linestyle="--")
+            axes.plot(offset, circuit[code], color=colour, linewidth=width, linestyle="--", label=f"{code}, own noise")
     axes.axhline(20, color="tab:red", linewidth=0.8)
     axes.axhline(0, color="black", linewidth=0.5)
     for edge in (-0.15, 0.15):
         axes.axvline(edge, color="gray", linewidth=0.6, linestyle=":")
-    axes.set_ylim(bottom=max(axes.get_ylim()[0], -60))
+    axes.set_xlim(-0.5, 0.5)
+    axes.set_ylim(max(np.min(heights), -60) - 5, max(np.max(heights), 20) + 5)
     axes.set_xlabel("sampling instant from the code's common instant (UI)")
     axes.set_ylabel("smallest sub-eye at 1e-12 (mV)")
-    axes.legend(title="boost code", ncol=4, fontsize=7, title_fontsize=7, loc="lower center")
+    axes.legend(title="boost code", fontsize=7, title_fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
     axes.grid(linewidth=0.3)
     axes.set_title(title, fontsize=8)
     figure.tight_layout()

@@ -103,3 +103,15 @@ def test_writer_refuses_what_the_reader_would(tmp_path):
         tables.write(tmp_path / "a.tab", tables.Tables("t t", 20.0, good.codes, good.slicers), "tests")
     with pytest.raises(TableError):
         tables.write(tmp_path / "a.tab", good, "two\nlines")
+
+
+def test_kept_typical_tables_read():
+    found = tables.read(tables.Path(__file__).parent / "cases" / "frontend_tt.tab")
+    assert found.corner == "tt"
+    main = tables.PRE
+    centre = list(tables.phases()).index(0)
+    for code in found.codes:
+        assert code.victim[centre, main] > 10 * np.abs(code.aggressor_a[centre]).max()
+        assert 0 < code.dc_gain < 2 and code.noise_mv > 0 and code.wander_mv > 0
+    for slicer in found.slicers:
+        assert slicer.low_mv < slicer.offset_mv < slicer.high_mv and slicer.step_mv > 0
