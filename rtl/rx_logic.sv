@@ -1,0 +1,143 @@
+module rx_logic (
+  input  logic         ck1g,
+  input  logic         rst_n,
+  input  logic [23:0]  d2g,
+  output logic [31:0]  data,
+  output logic [15:0]  symbol_errors,
+  output logic         lock,
+  input  logic         psel,
+  input  logic         penable,
+  input  logic         pwrite,
+  input  logic [7:0]   paddr,
+  input  logic [31:0]  pwdata,
+  output logic [31:0]  prdata,
+  output logic         pready,
+  output logic         pslverr,
+  output logic [2:0]   boost,
+  output logic         cal,
+  output logic [107:0] codes,
+  output logic [4:0]   phase
+);
+  logic        reset_n;
+  logic [23:0] earlier;
+  logic [47:0] thermometer;
+  logic [31:0] gray;
+  logic [11:0] slicer_errors;
+  logic        restart;
+  logic        start, clear, boost_write, phase_write;
+  logic [11:0] threshold_write;
+  logic [15:0] timeout;
+  logic        busy, done, fail, none_eligible;
+  logic [2:0]  cause;
+  logic [3:0]  step;
+  logic [23:0] error_count;
+  logic [31:0] symbol_count;
+  logic [19:0] train_cycles;
+  logic [87:0] margins;
+  logic [107:0] trims;
+  logic [119:0] thresholds;
+
+  reset_sync synchroniser (
+    .ck     (ck1g),
+    .rst_n  (rst_n),
+    .reset_n(reset_n)
+  );
+
+  // the falling edge holds the earlier eight symbols
+  always_ff @(negedge ck1g or negedge reset_n)
+    if (!reset_n) earlier <= '0;
+    else earlier <= d2g;
+
+  always_ff @(posedge ck1g or negedge reset_n)
+    if (!reset_n) begin
+      thermometer <= '0;
+      data <= '0;
+    end else begin
+      thermometer <= {d2g, earlier};
+      data <= gray;
+    end
+
+  pam4_decode decoder (
+    .thermometer(thermometer),
+    .gray       (gray)
+  );
+
+  prbs7_chk symbol_check (
+    .ck           (ck1g),
+    .rst_n        (reset_n),
+    .restart      (restart),
+    .thermometer  (thermometer),
+    .received     (gray),
+    .lock         (lock),
+    .symbol_errors(symbol_errors),
+    .slicer_errors(slicer_errors)
+  );
+
+  train_seq sequencer (
+    .ck             (ck1g),
+    .rst_n          (reset_n),
+    .start          (start),
+    .clear          (clear),
+    .timeout        (timeout),
+    .boost_write    (boost_write),
+    .phase_write    (phase_write),
+    .threshold_write(threshold_write),
+    .write_data     (pwdata),
+    .thermometer    (thermometer),
+    .lock           (lock),
+    .symbol_errors  (symbol_errors),
+    .slicer_errors  (slicer_errors),
+    .restart        (restart),
+    .boost          (boost),
+    .cal            (cal),
+    .phase          (phase),
+    .codes          (codes),
+    .trims          (trims),
+    .thresholds     (thresholds),
+    .busy           (busy),
+    .done           (done),
+    .fail           (fail),
+    .none_eligible  (none_eligible),
+    .cause          (cause),
+    .step           (step),
+    .error_count    (error_count),
+    .symbol_count   (symbol_count),
+    .train_cycles   (train_cycles),
+    .margins        (margins)
+  );
+
+  rx_regs registers (
+    .ck             (ck1g),
+    .rst_n          (reset_n),
+    .psel           (psel),
+    .penable        (penable),
+    .pwrite         (pwrite),
+    .paddr          (paddr),
+    .pwdata         (pwdata),
+    .prdata         (prdata),
+    .pready         (pready),
+    .pslverr        (pslverr),
+    .start          (start),
+    .clear          (clear),
+    .boost_write    (boost_write),
+    .phase_write    (phase_write),
+    .threshold_write(threshold_write),
+    .timeout        (timeout),
+    .busy           (busy),
+    .done           (done),
+    .fail           (fail),
+    .lock           (lock),
+    .none_eligible  (none_eligible),
+    .cause          (cause),
+    .step           (step),
+    .boost          (boost),
+    .phase          (phase),
+    .error_count    (error_count),
+    .symbol_count   (symbol_count),
+    .train_cycles   (train_cycles),
+    .margins        (margins),
+    .trims          (trims),
+    .thresholds     (thresholds),
+    .codes          (codes)
+  );
+endmodule

@@ -1,0 +1,563 @@
+module train_seq (
+  input  logic         ck,
+  input  logic         rst_n,
+  input  logic         start,
+  input  logic         clear,
+  input  logic [15:0]  timeout,
+  input  logic         boost_write,
+  input  logic         phase_write,
+  input  logic [11:0]  threshold_write,
+  input  logic [31:0]  write_data,
+  input  logic [47:0]  thermometer,
+  input  logic         lock,
+  input  logic [15:0]  symbol_errors,
+  input  logic [11:0]  slicer_errors,
+  output logic         restart,
+  output logic [2:0]   boost,
+  output logic         cal,
+  output logic [4:0]   phase,
+  output logic [107:0] codes,
+  output logic [107:0] trims,
+  output logic [119:0] thresholds,
+  output logic         busy,
+  output logic         done,
+  output logic         fail,
+  output logic         none_eligible,
+  output logic [2:0]   cause,
+  output logic [3:0]   step,
+  output logic [23:0]  error_count,
+  output logic [31:0]  symbol_count,
+  output logic [19:0]  train_cycles,
+  output logic [87:0]  margins
+);
+  localparam int SETTLE_CAL = 32;
+  localparam int COUNT_CAL = 64;
+  localparam int SETTLE_STEP = 16;
+  localparam int COUNT_LEVEL = 64;
+  localparam int COUNT_SEARCH = 16;
+  localparam int COUNT_WIDTH = 64;
+  localparam int COUNT_VERIFY = 256;
+  localparam int SETTLE_COUPLING = 2000;
+  localparam int WIDTH_STEPS = 6;
+  localparam int DECISIONS = 4 * COUNT_CAL;
+
+  localparam logic [2:0] CAUSE_NONE = 3'd0;
+  localparam logic [2:0] CAUSE_CAL_RANGE = 3'd1;
+  localparam logic [2:0] CAUSE_NO_LOCK = 3'd2;
+  localparam logic [2:0] CAUSE_NO_EDGE = 3'd3;
+  localparam logic [2:0] CAUSE_VERIFY = 3'd4;
+  localparam logic [2:0] CAUSE_TIMEOUT = 3'd5;
+
+  typedef enum logic [3:0] {
+    IDLE = 4'd0,
+    CALIBRATE = 4'd1,
+    SETTLE = 4'd2,
+    LEVEL = 4'd3,
+    PLACE = 4'd4,
+    LOCK = 4'd5,
+    SEARCH = 4'd6,
+    CENTRE = 4'd7,
+    WIDTH = 4'd8,
+    APPLY = 4'd9,
+    RELOCK = 4'd10,
+    VERIFY = 4'd11,
+    DONE = 4'd12,
+    FAILED = 4'd13
+  } state_t;
+
+  state_t state;
+  logic [3:0]  bit_index;
+  logic        round;
+  logic [11:0] tick;
+  logic [15:0] step_time;
+  logic [8:0]  ones [12];
+  logic [11:0] seen;
+  logic [8:0]  trim [8][12];
+  logic signed [9:0] threshold [12];
+  logic [7:0]  reach_up [8];
+  logic [7:0]  reach_down [8];
+  logic signed [8:0] start_point [8];
+  logic signed [9:0] best_threshold [8];
+  logic [2:0]  best_code;
+  logic [8:0]  best_margin;
+  logic        best_eligible;
+  logic        best_valid;
+  logic        width_clean;
+  logic        edge_missing;
+  logic [8:0]  margin [8];
+  logic [7:0]  eligible;
+  logic [7:0]  locked;
+
+  function automatic logic [8:0] saturate(input logic signed [10:0] sum);
+    if (sum > 11'sd255) return 9'h0FF;
+    if (sum < -11'sd256) return 9'h100;
+    return sum[8:0];
+  endfunction
+
+  // outer slicer o: phase o/2, the low threshold for even o and the high one for odd o
+  function automatic int outer(input int index);
+    return 3 * (index / 2) + ((index % 2) != 0 ? 2 : 0);
+  endfunction
+
+  function automatic logic high(input int index);
+    return (index % 2) != 0;
+  endfunction
+
+  // measurement windows
+  logic [11:0] settle_length;
+  logic [11:0] count_length;
+  logic        measuring;
+  logic        counting;
+  logic        window_end;
+  logic        last_bit;
+
+  always_comb begin
+    settle_length = 12'(SETTLE_STEP);
+    count_length = 12'd0;
+    measuring = 1'b1;
+    case (state)
+      CALIBRATE: begin
+        settle_length = 12'(SETTLE_CAL);
+        count_length = 12'(COUNT_CAL);
+      end
+      SETTLE: settle_length = 12'(SETTLE_COUPLING);
+      LEVEL: count_length = 12'(COUNT_LEVEL);
+      SEARCH: count_length = 12'(COUNT_SEARCH);
+      WIDTH: count_length = 12'(COUNT_WIDTH);
+      VERIFY: count_length = 12'(COUNT_VERIFY);
+      default: measuring = 1'b0;
+    endcase
+  end
+
+  assign counting = measuring && tick >= settle_length && tick < settle_length + count_length;
+  assign window_end = measuring && tick == settle_length + count_length;
+  assign last_bit = bit_index == 4'd0;
+  assign restart = (state == LOCK || state == RELOCK) && tick < 12'(SETTLE_STEP);
+  assign busy = state != IDLE && state != DONE && state != FAILED;
+
+  // trims of the code in use, which is the code being trained while busy
+  logic [8:0] applied [12];
+
+  always_comb
+    for (int slicer = 0; slicer < 12; slicer++) begin
+      applied[slicer] = trim[boost][slicer];
+      trims[9 * slicer +: 9] = applied[slicer];
+      thresholds[10 * slicer +: 10] = threshold[slicer];
+      codes[9 * slicer +: 9] = saturate(11'($signed(applied[slicer])) + 11'(threshold[slicer]));
+    end
+
+  always_comb
+    for (int index = 0; index < 8; index++) margins[11 * index +: 11] = {locked[index], eligible[index], margin[index]};
+
+  // offset calibration, offset binary on the two's complement trim: the bit decided, then the next set on trial
+  logic [8:0] calibrate_trial [12];
+  logic       railed;
+
+  always_comb begin
+    railed = 1'b0;
+    for (int slicer = 0; slicer < 12; slicer++) begin
+      logic [8:0] decided;
+      decided = applied[slicer];
+      if (ones[slicer] <= 9'(DECISIONS / 2)) decided[bit_index] = ~decided[bit_index];
+      calibrate_trial[slicer] = decided;
+      if (!last_bit) calibrate_trial[slicer][bit_index - 4'd1] = 1'b1;
+      if (decided == 9'h0FF || decided == 9'h100) railed = 1'b1;
+    end
+  end
+
+  // level search and edge search on the eight outer thresholds, one adder each
+  logic [7:0] reach_decided [8];
+  logic [7:0] reach_next [8];
+  logic signed [9:0] proposal [8];
+  logic [8:0] opening [8];
+  logic [7:0] largest;
+  logic [8:0] smallest_eye;
+  logic       short_headroom;
+  logic       next_round;
+
+  assign next_round = round ^ last_bit;
+
+  always_comb begin
+    largest = 8'd0;
+    smallest_eye = 9'h1FF;
+    for (int index = 0; index < 8; index++) begin
+      logic keep;
+      logic [8:0] beyond;
+      logic signed [9:0] base;
+      logic signed [9:0] operand;
+      logic subtract;
+
+      // each outer level holds a quarter of the symbols, so the count beyond a threshold crosses an eighth in the
+      // middle of the outer level and three eighths in the middle of the inner one
+      beyond = high(index) ? ones[outer(index)] : 9'(DECISIONS) - ones[outer(index)];
+      if (state == LEVEL) keep = beyond > (round ? 9'(3 * DECISIONS / 8) : 9'(DECISIONS / 8));
+      else keep = !seen[outer(index)];
+      reach_decided[index] = round ? reach_down[index] : reach_up[index];
+      if (!keep) reach_decided[index][bit_index[2:0]] = 1'b0;
+      reach_next[index] = 8'h80;
+      if (!last_bit) begin
+        reach_next[index] = reach_decided[index];
+        reach_next[index][bit_index[2:0] - 3'd1] = 1'b1;
+      end
+
+      opening[index] = {1'b0, reach_up[index]} + {1'b0, reach_down[index]};
+      if (opening[index][8:1] > largest) largest = opening[index][8:1];
+      if (opening[index] < smallest_eye) smallest_eye = opening[index];
+
+      base = 10'(start_point[index]);
+      operand = 10'(reach_next[index]);
+      subtract = next_round;
+      case (state)
+        LEVEL: begin
+          base = '0;
+          subtract = !high(index);
+        end
+        PLACE: begin
+          base = '0;
+          operand = 10'(opening[index][8:1]);
+          subtract = !high(index);
+        end
+        LOCK: begin
+          operand = 10'sd128;
+          subtract = 1'b0;
+        end
+        CENTRE: begin
+          operand = $signed(10'(reach_up[index]) - 10'(reach_down[index])) >>> 1;
+          subtract = 1'b0;
+        end
+        default: ;
+      endcase
+      proposal[index] = subtract ? base - operand : base + operand;
+    end
+
+    short_headroom = 1'b0;
+    for (int slicer = 0; slicer < 12; slicer++)
+      if (10'($signed(applied[slicer])) > $signed(10'sd255 - 10'(largest))
+          || 10'($signed(applied[slicer])) < $signed(10'(largest) - 10'sd256)) short_headroom = 1'b1;
+  end
+
+  // a kept trial at the DAC's end code in the search's direction: no edge before full scale
+  logic edge_at_rail;
+
+  always_comb begin
+    edge_at_rail = 1'b0;
+    for (int index = 0; index < 8; index++)
+      if (!seen[outer(index)] && codes[9 * outer(index) +: 9] == (round ? 9'h100 : 9'h0FF)) edge_at_rail = 1'b1;
+  end
+
+  logic width_now;
+  logic better;
+  assign width_now = width_clean && seen == 12'd0;
+  assign better = !best_valid || (width_now && !best_eligible)
+                  || (width_now == best_eligible && margin[boost] > best_margin);
+
+  always_ff @(posedge ck or negedge rst_n)
+    if (!rst_n) begin
+      state <= IDLE;
+      bit_index <= 4'd0;
+      round <= 1'b0;
+      tick <= '0;
+      step_time <= '0;
+      seen <= '0;
+      boost <= 3'd0;
+      cal <= 1'b0;
+      phase <= 5'd0;
+      done <= 1'b0;
+      fail <= 1'b0;
+      none_eligible <= 1'b0;
+      cause <= CAUSE_NONE;
+      step <= 4'd0;
+      error_count <= '0;
+      symbol_count <= '0;
+      train_cycles <= '0;
+      best_code <= 3'd0;
+      best_margin <= '0;
+      best_eligible <= 1'b0;
+      best_valid <= 1'b0;
+      width_clean <= 1'b0;
+      edge_missing <= 1'b0;
+      eligible <= '0;
+      locked <= '0;
+      for (int slicer = 0; slicer < 12; slicer++) begin
+        ones[slicer] <= '0;
+        threshold[slicer] <= '0;
+      end
+      for (int code = 0; code < 8; code++)
+        for (int slicer = 0; slicer < 12; slicer++) trim[code][slicer] <= '0;
+      for (int index = 0; index < 8; index++) begin
+        reach_up[index] <= '0;
+        reach_down[index] <= '0;
+        start_point[index] <= '0;
+        best_threshold[index] <= '0;
+        margin[index] <= '0;
+      end
+    end else begin
+      if (!(measuring || state == LOCK || state == RELOCK)) tick <= 12'd0;
+      else if (tick != 12'hFFF) tick <= tick + 12'd1;
+      if (step_time != 16'hFFFF) step_time <= step_time + 16'd1;
+      if (busy) begin
+        step <= state;
+        if (train_cycles != 20'hFFFFF) train_cycles <= train_cycles + 20'd1;
+      end
+
+      // ones and sticky errors of each slicer over a window
+      for (int slicer = 0; slicer < 12; slicer++)
+        if (tick == 12'd0) begin
+          ones[slicer] <= '0;
+          seen[slicer] <= 1'b0;
+        end else if (counting) begin
+          ones[slicer] <= ones[slicer] + 9'(thermometer[slicer]) + 9'(thermometer[12 + slicer])
+                          + 9'(thermometer[24 + slicer]) + 9'(thermometer[36 + slicer]);
+          seen[slicer] <= seen[slicer] | slicer_errors[slicer];
+        end
+
+      // symbol errors while verifying and once trained
+      if (clear || (state == VERIFY && tick == 12'd0)) begin
+        error_count <= '0;
+        symbol_count <= '0;
+      end else if (lock && ((state == VERIFY && counting) || state == DONE)) begin
+        if (symbol_count <= 32'hFFFFFFEF) symbol_count <= symbol_count + 32'd16;
+        if (error_count <= 24'hFFFFEF) error_count <= error_count + 24'($countones(symbol_errors));
+      end
+
+      // lock waits end in their own way; every other step past TIMEOUT stops the training
+      if (busy && state != LOCK && state != RELOCK && step_time >= timeout) begin
+        state <= FAILED;
+        fail <= 1'b1;
+        cause <= CAUSE_TIMEOUT;
+        cal <= 1'b0;
+      end else
+        case (state)
+          IDLE, DONE, FAILED: begin
+            if (boost_write) boost <= write_data[2:0];
+            if (phase_write)
+              phase <= $signed(write_data[4:0]) > 5'sd8 ? 5'd8
+                     : $signed(write_data[4:0]) < -5'sd8 ? 5'h18 : write_data[4:0];
+            for (int slicer = 0; slicer < 12; slicer++)
+              if (threshold_write[slicer]) threshold[slicer] <= write_data[19:10];
+            if (start) begin
+              state <= CALIBRATE;
+              boost <= 3'd0;
+              cal <= 1'b1;
+              phase <= 5'd0;
+              bit_index <= 4'd8;
+              tick <= '0;
+              step_time <= '0;
+              train_cycles <= '0;
+              done <= 1'b0;
+              fail <= 1'b0;
+              none_eligible <= 1'b0;
+              cause <= CAUSE_NONE;
+              best_valid <= 1'b0;
+              best_eligible <= 1'b0;
+              best_margin <= '0;
+              eligible <= '0;
+              locked <= '0;
+              for (int slicer = 0; slicer < 12; slicer++) begin
+                threshold[slicer] <= '0;
+                trim[0][slicer] <= '0;
+              end
+              for (int index = 0; index < 8; index++) margin[index] <= '0;
+            end
+          end
+
+          // all twelve trims at once, nine bits at each boost code with the input shorted
+          CALIBRATE:
+            if (window_end) begin
+              tick <= '0;
+              for (int code = 0; code < 8; code++)
+                if (3'(code) == boost)
+                  for (int slicer = 0; slicer < 12; slicer++) trim[code][slicer] <= calibrate_trial[slicer];
+              if (!last_bit) bit_index <= bit_index - 4'd1;
+              else if (railed) begin
+                state <= FAILED;
+                fail <= 1'b1;
+                cause <= CAUSE_CAL_RANGE;
+                cal <= 1'b0;
+              end else if (boost == 3'd7) begin
+                state <= SETTLE;
+                cal <= 1'b0;
+                step_time <= '0;
+              end else begin
+                boost <= boost + 3'd1;
+                bit_index <= 4'd8;
+                step_time <= '0;
+                for (int code = 0; code < 8; code++)
+                  if (3'(code) == boost + 3'd1)
+                    for (int slicer = 0; slicer < 12; slicer++) trim[code][slicer] <= '0;
+              end
+            end
+
+          SETTLE:
+            if (window_end) begin
+              state <= LEVEL;
+              boost <= 3'd0;
+              round <= 1'b0;
+              bit_index <= 4'd7;
+              tick <= '0;
+              step_time <= '0;
+              for (int index = 0; index < 8; index++) begin
+                reach_up[index] <= 8'h80;
+                threshold[outer(index)] <= high(index) ? 10'sd128 : -10'sd128;
+              end
+            end
+
+          // the outer levels, found by counting before the checker can lock
+          LEVEL, SEARCH:
+            if (window_end) begin
+              tick <= '0;
+              for (int index = 0; index < 8; index++) begin
+                threshold[outer(index)] <= proposal[index];
+                if (!round) begin
+                  reach_up[index] <= last_bit ? reach_decided[index] : reach_next[index];
+                  if (last_bit) reach_down[index] <= 8'h80;
+                end else reach_down[index] <= last_bit ? reach_decided[index] : reach_next[index];
+              end
+              if (state == SEARCH && edge_at_rail) edge_missing <= 1'b1;
+              bit_index <= last_bit ? 4'd7 : bit_index - 4'd1;
+              round <= next_round;
+              if (last_bit && round) begin
+                if (state == LEVEL) state <= PLACE;
+                else state <= CENTRE;
+              end
+            end
+
+          PLACE: begin
+            for (int index = 0; index < 8; index++) begin
+              start_point[index] <= 9'(proposal[index]);
+              threshold[outer(index)] <= proposal[index];
+            end
+            if (short_headroom) begin
+              state <= FAILED;
+              fail <= 1'b1;
+              cause <= CAUSE_CAL_RANGE;
+            end else begin
+              state <= LOCK;
+              tick <= '0;
+              step_time <= '0;
+            end
+          end
+
+          LOCK:
+            if (tick > 12'(SETTLE_STEP) && lock) begin
+              state <= SEARCH;
+              locked[boost] <= 1'b1;
+              round <= 1'b0;
+              bit_index <= 4'd7;
+              edge_missing <= 1'b0;
+              tick <= '0;
+              step_time <= '0;
+              for (int index = 0; index < 8; index++) begin
+                reach_up[index] <= 8'h80;
+                threshold[outer(index)] <= proposal[index];
+              end
+            end else if (step_time >= timeout) begin
+              margin[boost] <= '0;
+              eligible[boost] <= 1'b0;
+              step_time <= '0;
+              if (boost == 3'd7) state <= APPLY;
+              else begin
+                state <= LEVEL;
+                boost <= boost + 3'd1;
+                round <= 1'b0;
+                bit_index <= 4'd7;
+                tick <= '0;
+                for (int index = 0; index < 8; index++) begin
+                  reach_up[index] <= 8'h80;
+                  threshold[outer(index)] <= high(index) ? 10'sd128 : -10'sd128;
+                end
+              end
+            end
+
+          CENTRE: begin
+            for (int index = 0; index < 8; index++) threshold[outer(index)] <= proposal[index];
+            margin[boost] <= smallest_eye;
+            if (edge_missing) begin
+              state <= FAILED;
+              fail <= 1'b1;
+              cause <= CAUSE_NO_EDGE;
+            end else begin
+              state <= WIDTH;
+              round <= 1'b0;
+              phase <= 5'(WIDTH_STEPS);
+              width_clean <= 1'b1;
+              tick <= '0;
+              step_time <= '0;
+            end
+          end
+
+          // the centred thresholds 0.15 UI either side of the centre phase
+          WIDTH:
+            if (window_end) begin
+              tick <= '0;
+              width_clean <= width_now;
+              if (!round) begin
+                round <= 1'b1;
+                phase <= -5'(WIDTH_STEPS);
+              end else begin
+                phase <= 5'd0;
+                eligible[boost] <= width_now;
+                if (better) begin
+                  best_valid <= 1'b1;
+                  best_code <= boost;
+                  best_margin <= margin[boost];
+                  best_eligible <= width_now;
+                  for (int index = 0; index < 8; index++) best_threshold[index] <= threshold[outer(index)];
+                end
+                step_time <= '0;
+                if (boost == 3'd7) state <= APPLY;
+                else begin
+                  state <= LEVEL;
+                  boost <= boost + 3'd1;
+                  round <= 1'b0;
+                  bit_index <= 4'd7;
+                  for (int index = 0; index < 8; index++) begin
+                    reach_up[index] <= 8'h80;
+                    threshold[outer(index)] <= high(index) ? 10'sd128 : -10'sd128;
+                  end
+                end
+              end
+            end
+
+          APPLY:
+            if (!best_valid) begin
+              state <= FAILED;
+              fail <= 1'b1;
+              cause <= CAUSE_NO_LOCK;
+            end else begin
+              state <= RELOCK;
+              boost <= best_code;
+              phase <= 5'd0;
+              none_eligible <= !best_eligible;
+              tick <= '0;
+              step_time <= '0;
+              for (int index = 0; index < 8; index++) threshold[outer(index)] <= best_threshold[index];
+            end
+
+          RELOCK:
+            if (tick > 12'(SETTLE_STEP) && lock) begin
+              state <= VERIFY;
+              tick <= '0;
+              step_time <= '0;
+            end else if (step_time >= timeout) begin
+              state <= FAILED;
+              fail <= 1'b1;
+              cause <= CAUSE_NO_LOCK;
+            end
+
+          VERIFY:
+            if (window_end) begin
+              if (error_count != 24'd0) begin
+                state <= FAILED;
+                fail <= 1'b1;
+                cause <= CAUSE_VERIFY;
+              end else begin
+                state <= DONE;
+                done <= 1'b1;
+              end
+            end
+
+          default: state <= IDLE;
+        endcase
+    end
+endmodule
