@@ -1,0 +1,90 @@
+import re
+import sys
+
+import pytest
+
+from benches import logic
+
+CASES = logic.CASES
+sys.path.insert(0, str(CASES))
+import generate  # noqa: E402
+
+BASE = (CASES / "base.tbl").read_text()
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    logic.build()
+    return tmp_path_factory.mktemp("tables")
+
+
+def load(folder, name, text=None, path=None):
+    """The named error that the front-end model ends with, or None when the table loads."""
+    if path is None:
+        path = folder / f"{name}.tbl"
+        path.write_text(text)
+    code, output = logic.simulate(["+case=table", f"+table={path}"], folder, name)
+    errors = re.findall(r"^frontend error (\w+):", output, re.M)
+    if not errors:
+        assert code == 0 and logic.passed(output, "table")
+        return None
+    assert code != 0 and not logic.passed(output, "table") and len(errors) == 1
+    return errors[0]
+
+
+def test_base_loads(folder):
+    assert load(folder, "base", path=CASES / "base.tbl") is None
+
+
+@pytest.mark.parametrize("name, error", [("short", "TABLE_SHORT"), ("order", "TABLE_ORDER"),
+                                         ("nonfinite", "TABLE_VALUE")])
+def test_committed_broken_tables(folder, name, error):
+    assert load(folder, name, path=CASES / f"{name}.tbl") == error
+
+
+def test_missing_table(folder):
+    assert load(folder, "missing", path=folder / "no_such.tbl") == "TABLE_MISSING"
+
+
+def replace_first(pattern, replacement, text=BASE):
+    changed, count = re.subn(pattern, replacement, text, count=1, flags=re.M)
+    assert count == 1
+    return changed
+
+
+@pytest.mark.parametrize("name, text, error", [
+    ("empty", "", "TABLE_SHORT"),
+    ("comment_only", BASE.splitlines(keepends=True)[0], "TABLE_SHORT"),
+    ("no_comment", BASE.split("\n", 1)[1], "TABLE_ORDER"),
+    ("no_end", BASE.replace("\nend\n", "\n"), "TABLE_SHORT"),
+    ("after_end", BASE + "slicer 12\n", "TABLE_ORDER"),
+    ("infinite", replace_first(r"^(slicer 3 offset_mv )\S+", r"\g<1>inf"), "TABLE_VALUE"),
+    ("overflow", replace_first(r"^(dc_gain )\S+", r"\g<1>1e999"), "TABLE_VALUE"),
+    ("garbled", replace_first(r"^(noise_mv )\S+", r"\g<1>1.2.3"), "TABLE_VALUE"),
+    ("code_order", replace_first(r"^code 1$", "code 2"), "TABLE_ORDER"),
+    ("slicers", replace_first(r"^slicers 12$", "slicers 11"), "TABLE_SHAPE"),
+    ("phases", replace_first(r"^phase_max 8$", "phase_max 7"), "TABLE_SHAPE"),
+    ("falling_transfer", replace_first(r"^(-575) ", "-700 "), "TABLE_ORDER"),
+    ("missing_cursor", replace_first(r"^(phase 3 \S+) \S+", r"\1"), "TABLE_VALUE"),
+])
+def test_broken_tables(folder, name, text, error):
+    assert load(folder, name, text) == error
+
+
+def test_generator_reader_refuses_what_the_model_refuses(tmp_path):
+    for name in ("short", "order", "nonfinite"):
+        with pytest.raises(generate.TableError):
+            generate.read(CASES / f"{name}.tbl")
+
+
+def test_cases_are_what_the_generator_makes(tmp_path):
+    generate.main(["--out", str(tmp_path)])
+    for path in sorted(CASES.glob("*.tbl")) + [CASES / "narrow.code"]:
+        assert (tmp_path / path.name).read_text() == path.read_text(), path.name
+
+
+def test_cases_derive_from_any_base(tmp_path):
+    generate.main(["--base", str(CASES / "narrow.tbl"), "--out", str(tmp_path)])
+    table = generate.read(tmp_path / "no_edge.tbl")
+    assert table["slicers_data"][generate.EDGE_SLICER]["high_mv"] < 100
+    assert (tmp_path / "narrow.code").read_text().splitlines()[1] in "01234567"
