@@ -1,9 +1,9 @@
 PYTHON := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv channel eye ctle-plots test lane check clean
+.PHONY: all venv channel logic training-plot eye ctle-plots test lane check clean
 
-all: channel
+all: channel logic
 
 venv: build/venv/.stamp
 
@@ -17,6 +17,22 @@ channel: build/channel/channel6.sp build/channel/channel8.sp
 build/channel/channel%.sp: model/channel.py build/venv/.stamp
 	mkdir -p $(dir $@)
 	$(PYTHON) -m model.channel --loss-db $* --netlist $@
+
+# rx_logic linted on its own, then the Verilator bench around the front-end model
+RTL := $(wildcard rtl/*.sv)
+LOGIC_BENCH := tb/tb_logic.sv tb/frontend.sv
+
+logic: build/logic/obj/Vtb_logic
+
+build/logic/obj/Vtb_logic: $(RTL) $(LOGIC_BENCH)
+	verilator --lint-only -Wall -Wno-UNUSEDSIGNAL --top-module rx_logic $(RTL)
+	verilator --binary --timing -j 2 --top-module tb_logic -Mdir build/logic/obj -o Vtb_logic $(LOGIC_BENCH) $(RTL)
+
+# the training trace of the normal case, from the logic bench's run folder
+training-plot: all
+	signoff sim signoff/pam4rx.toml logic
+	$(PYTHON) -m model.plots training build/signoff/pam4rx.sim.logic/spec/logic/tt/training.csv doc/img/training_tt.png \
+		--title "training of rx_logic on the front-end model, base table"
 
 test: venv
 	$(PYTHON) -m pytest -q tests
