@@ -278,6 +278,7 @@ def cases(folder):
         ("no_edge", [f"+table={CASES / 'no_edge.tbl'}"], None),
         ("timeout", [f"+table={table}", "+timeout=100"], None),
         ("narrow", [f"+table={CASES / 'narrow.tbl'}", f"+narrow={narrow_code()}"], None),
+        ("none_eligible", [f"+table={CASES / 'none_eligible.tbl'}"], None),
         ("retrain", [f"+table={table}"], None),
         ("table_missing", [f"+table={CASES / 'missing.tbl'}"], "TABLE_MISSING"),
         ("table_short", [f"+table={CASES / 'short.tbl'}"], "TABLE_SHORT"),

@@ -479,6 +479,26 @@ module tb_logic;
     check(int'(boost) != narrow, "training passed over the narrow code");
   endtask
 
+  task automatic run_none_eligible();
+    logic [31:0] status;
+    logic [31:0] value;
+    real train_us;
+    int widest = 0;
+    int margins [8];
+    reset();
+    train(status, train_us);
+    check(done_of(status) && !fail_of(status) && cause_of(status) == 0, "training done");
+    check(none_eligible_of(status), "STATUS says no code was eligible");
+    for (int code = 0; code < 8; code++) begin
+      read_register(MARGIN + 8'(4 * code), value);
+      margins[code] = int'(value[8:0]);
+      check(!value[16], $sformatf("code %0d not eligible", code));
+      if (margins[code] > margins[widest]) widest = code;
+    end
+    $display("margins %p, applied %0d", margins, boost);
+    check(int'(boost) == widest, "the widest code applied");
+  endtask
+
   task automatic run_retrain();
     logic [31:0] status;
     logic [2:0] first;
@@ -577,6 +597,7 @@ module tb_logic;
       "no_edge": run_failure(3, 7);
       "timeout": run_failure(5, 1);
       "narrow": run_narrow();
+      "none_eligible": run_none_eligible();
       "retrain": run_retrain();
       "replay": run_replay();
       "prbs": run_prbs();
