@@ -60,6 +60,42 @@ def ctle(folder, target, title):
     save(figure, target)
 
 
+def training(source, target, title):
+    """Step of the training sequencer against time, and each boost code's margin once its width is checked."""
+    import csv
+
+    steps = ("calibrate", "settle", "level", "place", "lock", "search", "centre", "width", "apply", "relock", "verify",
+             "done", "failed")
+    with open(source, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows or set(rows[0]) != {"time_us", "step", "code", "margin_lsb", "eligible"}:
+        raise ValueError(f"{source} is not a training trace")
+    path = [(float(row["time_us"]), steps.index(row["step"])) for row in rows if row["step"] in steps]
+    measured = [(float(row["time_us"]), int(row["code"]), int(row["margin_lsb"]), row["eligible"] == "1")
+                for row in rows if row["step"] == "measured"]
+    if not path or not measured:
+        raise ValueError(f"{source} holds no steps or no measured code")
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=80, sharex=True,
+                                          gridspec_kw={"height_ratios": [3, 2]})
+    times, indices = zip(*path)
+    upper.step(times, indices, where="post", color="tab:blue", linewidth=1)
+    upper.set_yticks(range(len(steps)), steps, fontsize=7)
+    upper.set_ylim(-0.5, len(steps) - 0.5)
+    upper.grid(alpha=0.3)
+    for time, code, margin, eligible in measured:
+        lower.plot(time, margin, "o", color="tab:green" if eligible else "tab:red", fillstyle="full" if eligible else "none")
+        lower.annotate(str(code), (time, margin), textcoords="offset points", xytext=(0, 5), ha="center", fontsize=7)
+    lower.set_ylim(0, max(margin for _, _, margin, _ in measured) * 1.3 + 1)
+    lower.set_ylabel("margin (LSB)")
+    lower.set_xlabel("time from reset release (us)")
+    lower.grid(alpha=0.3)
+    lower.set_title("boost code margins: filled where eligible", fontsize=8)
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    save(figure, target)
+
+
 def save(figure, target):
     """PNG in a 64-colour palette, which keeps a plot of many thin lines small."""
     figure.canvas.draw()
@@ -70,12 +106,12 @@ def save(figure, target):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["eye", "ctle"])
+    parser.add_argument("kind", choices=["eye", "ctle", "training"])
     parser.add_argument("source", type=Path)
     parser.add_argument("target", type=Path)
     parser.add_argument("--title", default="")
     options = parser.parse_args(arguments)
-    {"eye": eye, "ctle": ctle}[options.kind](options.source, options.target, options.title)
+    {"eye": eye, "ctle": ctle, "training": training}[options.kind](options.source, options.target, options.title)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,201 @@
+rx_logic
+========
+
+rx_logic is the slice's SystemVerilog logic on ck1g at 1 GHz. It captures the
+24 d2g bits on both edges of ck1g, decodes the 16 thermometer-coded symbols of
+each cycle through Gray to 32 bits, checks them against PRBS7, and trains the
+slice: offset trims, boost code and outer thresholds. Software reaches it
+through APB registers on the same clock. rst_n is asserted asynchronously and
+released on ck1g through two flip-flops.
+
+Ports
+-----
+
+============== ========= =====================================================================
+Port           Direction Function
+============== ========= =====================================================================
+ck1g           in        1 GHz clock from the slice
+rst_n          in        active low, asynchronous assertion, released on ck1g
+d2g[23:0]      in        slicer decisions from the demux, bit S = d2g[S]
+data[31:0]     out       16 symbols a cycle, the earliest in data[31:30], MSB first
+symbol_errors  out       error flag of each symbol of data, the earliest in bit 15
+lock           out       PRBS7 checker locked
+psel .. pwdata in        APB, 8-bit byte address
+prdata         out       APB read data
+pready         out       always high
+pslverr        out       high in the access phase of an unmapped or misaligned address
+boost[2:0]     out       CTLE boost code
+cal            out       high to open the series switches and short the CTLE input
+codes[107:0]   out       slicer S's 9-bit two's complement DAC code in codes[9S+8:9S]
+phase[4:0]     out       signed phase code for the bench's clock sources, −8 to +8, UI/40 a step
+============== ========= =====================================================================
+
+The falling edge of ck1g captures the earlier eight symbols and the following
+rising edge the later eight. Symbol k of a cycle (0 to 15) comes from the word
+of the falling edge when k < 8, and within that word from bits 12·((k mod
+8) div 4) + 3·(k mod 4) + j, where j is 0, 1 and 2 for the low, middle and high
+threshold. The Gray MSB is the middle slicer and the LSB is the low slicer
+exclusive-or the high one, which gives 00, 01, 11, 10 for −3, −1, +1, +3.
+
+Every d2g bit goes straight into a capture flip-flop, 24 on the falling edge and
+24 on the rising edge, so the flow can time d2g against both edges of ck1g with
+no logic in between. The codes are combinational from registers and change only
+at the steps of training, each followed by a settling time before anything is
+counted.
+
+Registers
+---------
+
+================ ======= ====== ========= ==========================================================
+Register         Address Access Reset     Fields
+================ ======= ====== ========= ==========================================================
+CTRL             0x00    W      0         bit 0 starts training, bit 1 clears ERRCNT and SYMCNT
+STATUS           0x04    R      0         0 busy, 1 done, 2 fail, 3 lock, 4 none eligible, 10:8 cause,
+                                          15:12 step (where training is, or where it stopped)
+BOOST            0x08    R/W    0         2:0 boost code, written only while not training
+TIMEOUT          0x0C    R/W    4096      15:0 cycles that a step may take, and the lock wait
+PHASE            0x10    R/W    0         4:0 signed phase code, saturated to −8 and +8 when written
+ERRCNT           0x14    R      0         23:0 symbol errors while locked, in verify and after done
+SYMCNT           0x18    R      0         31:0 symbols counted with ERRCNT
+TRAIN_CYCLES     0x1C    R      0         19:0 ck1g cycles of the last training
+MARGIN[0..7]     0x20    R      0         8:0 margin of code n in LSB, 16 eligible, 17 locked
+THR[0..11]       0x40    R/W    0         8:0 trim of slicer S at the code in BOOST (read only),
+                                          19:10 threshold (10-bit signed), 28:20 effective code (read only)
+================ ======= ====== ========= ==========================================================
+
+Any other address, or one whose two low bits are not zero, returns PSLVERR and
+changes nothing. Writes to read-only registers and fields are ignored. The
+effective code is the trim plus the threshold, saturated to −256 and +255, and
+is what drives the slicer's DAC. Reading the trims of another code means
+writing its number to BOOST, which also drives it to the CTLE.
+
+Training
+--------
+
+Training starts from CTRL at any time outside training, with or without a
+reset before it, and needs PRBS7 from the far end. Each step is bounded by
+TIMEOUT, which must stay above the 2001 cycles of the settling wait. A window
+takes one cycle more than its settling and counting cycles.
+
+============== ==================================================================== ==============
+Step           Action                                                               Cycles
+============== ==================================================================== ==============
+calibrate      cal high; all twelve trims by successive approximation at once,      873 a code
+               9 bits of 32 settling and 64 counting cycles, at each boost code
+settle         cal low; wait for the coupling network                               2001
+level          a start inside each outer sub-eye, found by counting (below)         1297 a code
+lock           PRBS7 checker restarted; locks after 64 error-free symbols           21 to 24 a code
+search         each outer threshold out to its upper error edge, then its lower     528 a code
+               one, 8 steps each way of 16 settling cycles and 256 symbols
+centre         each outer threshold set midway between its edges                    1 a code
+width          phase code at +6 and −6 (0.15 UI); 1024 symbols each with no error   162 a code
+               on any slicer makes the code eligible
+apply          the widest eligible code with its thresholds, or the widest code     1
+relock, verify checker restarted, then 4096 symbols that must be error-free         294
+============== ==================================================================== ==============
+
+The trims of every code are kept (864 flip-flops), and each code is searched
+and applied with its own. A code's margin is its smallest outer
+sub-eye, the distance between the two edges in LSB, at phase code 0.
+
+The outer thresholds need a start inside their sub-eyes before the checker can
+lock, and the sub-eyes move with the boost code and the corner. Each outer level
+carries a quarter of the symbols, so the share of decisions beyond a threshold
+falls from a half to a quarter across the inner level, stays at a quarter
+through the sub-eye, and falls to zero across the outer level. The level step
+finds, at each code, the threshold where that share is an eighth (the middle
+of the outer level) and where it is three eighths (the middle of the inner
+level), each by 8 steps of successive approximation over 256 decisions, and
+starts the search midway between them. It needs no register and no knowledge
+of the signal's size, and it works on a closed eye too, where the search then
+finds no opening.
+
+A code whose checker does not lock within TIMEOUT gets a margin of zero and is
+passed over. Training fails with one of these causes:
+
+===== ========= =====================================================================================
+Cause Name      Condition
+===== ========= =====================================================================================
+1     CAL_RANGE a trim at either end of its range after calibration, or a trim that leaves less
+                headroom to full scale than the largest outer start at that code
+2     NO_LOCK   no code locked, or the applied code did not lock again before verify
+3     NO_EDGE   an edge search kept a trial whose effective code was at the DAC's end in that direction
+4     VERIFY    any symbol error in the 4096 symbols of verify
+5     TIMEOUT   a step other than a lock wait ran past TIMEOUT
+===== ========= =====================================================================================
+
+The checker seeds itself from the last seven received bits of each cycle until
+four consecutive cycles are error-free, and then runs free. It never locks on
+the all-zero seed, which the register would otherwise keep forever, because a
+stuck slicer output would match it.
+
+Front-end model
+---------------
+
+The logic bench closes the loops around tb/frontend.sv, which reads one
+corner's front-end table (the format that the model writes) and gives every
+slicer's decision for every symbol: the victim's PRBS7, the aggressors' PRBS9
+and PRBS11 with their own cursors, the CTLE's large-signal transfer and offset
+at the code in use, the phase code's row of cursors, one seeded Gaussian draw a
+symbol shared by the three slicers of that symbol, and each slicer's offset, DAC
+step and clamped range. With cal high the sample is the CTLE's offset and its
+own noise. Decisions reach d2g two half periods after the codes that made them.
+A table that is missing, short, out of order, of another shape or holds a
+non-finite value ends the simulation with a named error (TABLE_MISSING,
+TABLE_SHORT, TABLE_ORDER, TABLE_SHAPE, TABLE_VALUE).
+
+The tables in tests/cases/logic are made by their generator from a base table.
+The base is synthetic for now (a main cursor of 30 to 34 mV a level, about
+1 mV of peak-summed crosstalk, slicer offsets of a few mV, 1.4 mV steps, ±300 mV
+full scale, 1.2 to 1.8 mV of noise, 5 % compression at 250 mV), and the model's
+typical table is to replace it. Every case derives from whatever base is given.
+
+Logic bench
+-----------
+
+``signoff sim signoff/pam4rx.toml logic`` runs each case as its own Verilator
+simulation and the reset test in Icarus. A case that cannot run counts as a
+failure and the bench exits non-zero.
+
+=============== =====================================================================================
+Case            Passes when
+=============== =====================================================================================
+registers       every register reads its reset value, writable fields read back and drive their
+                outputs, read-only ones ignore writes, and every unmapped address gives PSLVERR
+normal          training is done with an eligible code, the widest one, and the data then match the
+                symbols sent over 102,400 symbols, in the bench's own compare and in ERRCNT
+cal_range       a slicer offset beyond the DAC's range stops calibration with CAL_RANGE
+cal_headroom    a trim near 200 codes under a large signal stops the level step with CAL_RANGE
+no_lock         inverted data ends with NO_LOCK
+no_edge         a DAC whose range ends inside the upper sub-eye ends the search with NO_EDGE
+timeout         a TIMEOUT of 100 cycles stops calibration with TIMEOUT
+narrow          the tallest code, whose eye closes 0.15 UI off centre, is not eligible and not applied
+none_eligible   with every code narrow, the widest is applied and STATUS says none was eligible
+retrain         training again from CTRL after done, after a failure with inverted data, and once
+                more with good data, without a reset
+table_*         a missing, short, out-of-order or non-finite table ends with its named error
+reset (Icarus)  no output bit is X or Z from the asynchronous assertion of rst_n to after its release
+=============== =====================================================================================
+
+Figures from the logic bench on the synthetic base table, model only
+(``signoff sim signoff/pam4rx.toml logic``, run of commit a6c9eb9):
+
+========================================== ============
+Figure                                     Value
+========================================== ============
+cases run, failures                        15, 0
+training time, reset release to done       25.41 µs
+code applied, its margin                   3, 37 LSB
+unknown output bits after reset (Icarus)   0
+CPU time of the bench                      7.3 s
+========================================== ============
+
+The training trace of the normal case is plotted in ``doc/img/training_tt.png``
+(``make training-plot``).
+
+Size
+----
+
+rx_logic holds 1776 flip-flops, of which 864 are the trims of the eight codes.
+``yosys -p "read_slang rtl/*.sv; synth -top rx_logic"`` maps it to 15,060
+generic cells. The kit's OpenROAD flow is not run yet.
