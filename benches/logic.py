@@ -4,6 +4,7 @@ import argparse
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -63,6 +64,9 @@ def rtl_sources():
 
 def build():
     """The Verilator bench, through make, which rebuilds it only when a source has changed."""
+    missing = [tool for tool in ("make", "verilator") if shutil.which(tool) is None]
+    if missing:
+        raise LogicError(f"not installed: {', '.join(missing)}")
     try:
         done = subprocess.run(["make", "-s", str(BINARY.relative_to(ROOT))], cwd=ROOT, capture_output=True, text=True,
                               timeout=SECONDS)
@@ -240,6 +244,9 @@ def reset_unknowns(folder, sources=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     sources = [RESET_BENCH, *(sources if sources is not None else rtl_sources())]
+    missing = [tool for tool in ("iverilog", "vvp") if shutil.which(tool) is None]
+    if missing:
+        raise LogicError(f"not installed: {', '.join(missing)}")
     compiled = folder / "reset.vvp"
     try:
         done = subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *map(str, sources)], capture_output=True,

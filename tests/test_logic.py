@@ -112,3 +112,11 @@ def test_reset_leaves_no_unknown_output(folder):
 
 def test_reset_test_counts_an_unreset_register(folder):
     assert logic.reset_unknowns(folder / "unreset", [CASES / "rx_logic_unreset.sv"]) == 37
+
+
+def test_a_missing_tool_fails(folder, monkeypatch):
+    monkeypatch.setenv("PATH", str(folder))
+    with pytest.raises(logic.LogicError, match="not installed"):
+        logic.build()
+    with pytest.raises(logic.LogicError, match="not installed"):
+        logic.reset_unknowns(folder / "no_tools")

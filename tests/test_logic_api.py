@@ -132,3 +132,19 @@ def test_thresholds_sit_in_the_outer_sub_eyes(trained):
         assert abs(threshold * step - wanted) < 6, slicer
         saturated = max(-256, min(255, trained.trims[trained.boost][slicer] + threshold))
         assert trained.codes[slicer] == saturated
+
+
+def test_training_plot_reads_a_trace_and_refuses_garbage(tmp_path):
+    from model import plots
+
+    trace = tmp_path / "training.csv"
+    trace.write_text("time_us,step,code,margin_lsb,eligible\n0.0,calibrate,0,,\n9.0,level,0,,\n"
+                     "9.5,measured,0,12,1\n9.5,level,1,,\n10.0,measured,1,20,0\n10.0,done,1,,\n")
+    plots.training(trace, tmp_path / "training.png", "test")
+    assert (tmp_path / "training.png").stat().st_size > 1000
+    trace.write_text("time,step\n0.0,calibrate\n")
+    with pytest.raises(ValueError):
+        plots.training(trace, tmp_path / "other.png", "test")
+    trace.write_text("time_us,step,code,margin_lsb,eligible\n0.0,calibrate,0,,\n")
+    with pytest.raises(ValueError):
+        plots.training(trace, tmp_path / "other.png", "test")
