@@ -83,8 +83,22 @@ def test_cases_are_what_the_generator_makes(tmp_path):
         assert (tmp_path / path.name).read_text() == path.read_text(), path.name
 
 
-def test_cases_derive_from_any_base(tmp_path):
-    generate.main(["--base", str(CASES / "narrow.tbl"), "--out", str(tmp_path)])
-    table = generate.read(tmp_path / "no_edge.tbl")
-    assert table["slicers_data"][generate.EDGE_SLICER]["high_mv"] < 100
-    assert (tmp_path / "narrow.code").read_text().splitlines()[1] in "01234567"
+def test_cases_derive_from_another_base(folder, tmp_path):
+    """A base with the DAC clamping at 179 codes, a smaller eye, more noise and larger CTLE offsets."""
+    table = generate.read(CASES / "base.tbl")
+    for slicer in table["slicers_data"]:
+        slicer["step_mv"] *= 1.57 / 1.4
+        slicer["low_mv"], slicer["high_mv"] = slicer["offset_mv"] - 281.5, slicer["offset_mv"] + 281.5
+    for code, entry in enumerate(table["codes_data"]):
+        entry["noise_mv"] = 2.0 + 0.1 * code
+        entry["offset_mv"] = 7 * (-1) ** code + 0.5 * code
+        entry["victim"] = {phase: [0.8 * value for value in row] for phase, row in entry["victim"].items()}
+    (tmp_path / "other.tbl").write_text(generate.text(table, "test base"))
+    generate.main(["--base", str(tmp_path / "other.tbl"), "--out", str(tmp_path)])
+    narrow = (tmp_path / "narrow.code").read_text().splitlines()[1]
+    for name, table_name, extra in [("cal_range", "cal_range", []), ("cal_headroom", "cal_headroom", []),
+                                    ("no_edge", "no_edge", []), ("narrow", "narrow", [f"+narrow={narrow}"]),
+                                    ("none_eligible", "none_eligible", [])]:
+        code, output = logic.simulate([f"+case={name}", f"+table={tmp_path / table_name}.tbl", "+seed=1", *extra],
+                                      tmp_path, name)
+        assert code == 0 and logic.passed(output, name), name

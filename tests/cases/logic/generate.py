@@ -19,7 +19,7 @@ SETS = ("victim", "aggressor_a", "aggressor_b")
 RANGE_SLICER = 4
 HEADROOM_SLICER = 5
 HEADROOM_TRIM = 200
-HEADROOM_START = 80
+HEADROOM_MARGIN = 25
 EDGE_SLICER = 2
 NARROW_SCALE = 1.25
 NARROW_ISI = 0.3
@@ -174,18 +174,19 @@ def cal_range(base):
 
 
 def cal_headroom(base):
-    """A high slicer whose trim is near 200 codes, under a victim large enough that its outer thresholds need more
-    than the 55 codes left."""
+    """A high slicer whose trim sits just inside its DAC's own range, under a victim large enough that the outer
+    thresholds need more codes than the trim leaves."""
     table = copy(base)
     pre = int(table["pre"])
     smallest = min(entry["victim"][0][pre] for entry in table["codes_data"])
     slicer = table["slicers_data"][HEADROOM_SLICER]
-    scale = HEADROOM_START * slicer["step_mv"] / (2 * smallest)
+    trim = min(HEADROOM_TRIM, int(0.9 * (slicer["high_mv"] - slicer["offset_mv"]) / slicer["step_mv"]))
+    scale = (255 - trim + HEADROOM_MARGIN) * slicer["step_mv"] / (2 * smallest)
     for entry in table["codes_data"]:
         entry["victim"] = {phase: [value * scale for value in row] for phase, row in entry["victim"].items()}
         entry["transfer"] = [(x * scale, y * scale) for x, y in entry["transfer"]]
     offset = np.mean([entry["offset_mv"] for entry in table["codes_data"]])
-    shift = offset - HEADROOM_TRIM * slicer["step_mv"] - slicer["offset_mv"]
+    shift = offset - trim * slicer["step_mv"] - slicer["offset_mv"]
     for key in ("offset_mv", "low_mv", "high_mv"):
         slicer[key] += shift
     return table
