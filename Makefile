@@ -25,6 +25,7 @@ LOGIC_BENCH := tb/tb_logic.sv tb/frontend.sv
 logic: build/logic/obj/Vtb_logic
 
 build/logic/obj/Vtb_logic: $(RTL) $(LOGIC_BENCH)
+	mkdir -p build/logic
 	verilator --lint-only -Wall -Wno-UNUSEDSIGNAL --top-module rx_logic $(RTL)
 	verilator --binary --timing -j 2 --top-module tb_logic -Mdir build/logic/obj -o Vtb_logic $(LOGIC_BENCH) $(RTL)
 

@@ -110,6 +110,10 @@ starts the search midway between them. It needs no register and no knowledge
 of the signal's size, and it works on a closed eye too, where the search then
 finds no opening.
 
+A DAC that clamps before its end codes cannot place a threshold beyond its
+clamp. The search keeps trials up to the end code, so an edge beyond the clamp
+shows as NO_EDGE rather than as a false edge.
+
 A code whose checker does not lock within TIMEOUT gets a margin of zero and is
 passed over. Training fails with one of these causes:
 
