@@ -182,7 +182,7 @@ reset (Icarus)  no output bit is X or Z from the asynchronous assertion of rst_n
 =============== =====================================================================================
 
 Figures from the logic bench on the synthetic base table, model only
-(``signoff sim signoff/pam4rx.toml logic``, run of commit a6c9eb9):
+(``signoff sim signoff/pam4rx.toml logic``, run of commit 81d34ec):
 
 ========================================== ============
 Figure                                     Value
@@ -191,7 +191,7 @@ cases run, failures                        15, 0
 training time, reset release to done       25.41 µs
 code applied, its margin                   3, 37 LSB
 unknown output bits after reset (Icarus)   0
-CPU time of the bench                      7.3 s
+CPU time of the bench                      6.9 s
 ========================================== ============
 
 The training trace of the normal case is plotted in ``doc/img/training_tt.png``
