@@ -176,3 +176,53 @@ Slice
 With its supplies as the last of 146 ports, rx_slice came up unpowered:
 ngspice read a port past its hundredth, named as a parameter of the deck
 (``vdd``), as that parameter. rx_slice lists its supplies first.
+
+Model
+-----
+
+The first statistical eye took about 100 CPU seconds a code, because its tail
+sums used a BLAS dot product that spread over every core of the machine. The
+sums are elementwise products, and the tail search runs on a grid, which takes
+about 3 s a code.
+
+The first pulse responses took the lowest point of the fine sweep (125 MHz) as
+DC. The channel droops 7 % below that frequency with time constants of tens of
+UI, so those pulses lost part of the long tail. Below 125 MHz each pulse now
+follows the pad's own low-frequency sweep on a 4096 UI window, and the tail
+beyond the kept cursors joins the wander term.
+
+The sampling-instant run cost 226 CPU seconds at a fixed 0.5 ps step. A 2 ps
+ceiling on the step gives the same 21.67 ps at tt in 75 s.
+
+The eye scan stopped at code 7, where a main cursor at the edge of the scanned
+instants was not positive and raised the inversion error. The inversion check
+now applies to the pulse as a whole.
+
+``make tables`` stopped after the model bench, because ``signoff sim`` exits
+non-zero while a model row is missed. The target ignores that status, and the
+copy still fails when the bench left no table.
+
+Logic
+-----
+
+The PRBS7 checker locked on an idle input of all zeros, which is the stuck state
+of the PRBS7 register. The registers case of the logic bench caught it. A word
+predicted from an all-zero seed no longer counts toward lock.
+
+The no-lock case ended with TIMEOUT in place of NO_LOCK, because the step timer
+was not restarted when the last lock wait handed over to the apply step. The
+timer now restarts at every change of step.
+
+The Icarus reset test sampled 167 of the 200 output bits and dropped
+``data[31:0]``. A stub whose outputs are deliberately left without reset caught
+it. The sampled width is now exact and checked when the test starts.
+
+The first RTL synthesised to 25,064 generic cells. Trim writes indexed by a
+variable with 32-bit index arithmetic, a second read multiplexer and redundant
+adders were the cause. The trims are a per-code array with one read
+multiplexer and one shared adder for each outer threshold, and NO_EDGE is taken
+from the saturation of the output code, which gives 15,060 cells.
+
+The headroom case first set a trim of 200 codes, which the typical DAC cannot
+reach, since its output clamps near 179 codes. The trim is now placed at 90 %
+of that slicer's own range.
