@@ -64,9 +64,10 @@ First review of the plan
      - Noise stated as the receiver's total input-referred 1.2 mV rms times
        the CTLE's DC gain; the shaped figure and the CTLE's own .noise figure
        printed beside it; an ss column in the budget.
-     - pending: the statistical model is not built yet. The ctle bench
-       prints ``ctle.noise_in_uv``, 2.06 mV rms at tt and 3.11 mV rms at ss in
-       run B, above the 1.2 mV that the model is to assume
+     - ``model_inner_eye`` with 1.2 mV times the DC gain, and the project row
+       ``model_inner_eye_circuit`` with the CTLE's own output noise, at every
+       corner; the model bench prints both noises (``model.noise_input_mv``,
+       ``model.noise_circuit_mv``)
    * - 6
      - Superposed pulse responses omit CTLE compression and slicer kickback,
        about 10 mV of a 45 to 55 mV eye, 18 to 29 % against the 20 %
@@ -75,8 +76,8 @@ First review of the plan
      - Pulse responses taken with the slicers clocking over at least 64 UI,
        and the CTLE's large-signal transfer applied to the superposed
        waveform.
-     - pending: the statistical model and ``model_agreement`` are not built
-       yet
+     - ``model_agreement`` at every corner; the model bench's clocked and held
+       transients (``model.kickback_mv``, ``model.superposition_error_mv``)
    * - 7
      - A ±210 mV DAC saturates before the outer eye's upper edge once trim is
        added, so the eye search finds a false edge and calibration reports no
@@ -85,7 +86,8 @@ First review of the plan
      - 9-bit DAC of ±340 mV at 1.33 mV; CAL_RANGE when the trim leaves less
        headroom than the largest outer threshold; NO_EDGE when no edge is
        found before full scale.
-     - ``offset.range_mv`` at every corner; the logic's cases are pending
+     - ``offset.range_mv`` at every corner; the logic bench's cases
+       ``cal_range``, ``cal_headroom`` and ``no_edge``
    * - 8
      - A boost pair needs 3.4 to 3.9 times the input OTA's gm, and its tail
        current drops the node common mode by 130 to 360 mV at the top code,
@@ -108,7 +110,8 @@ First review of the plan
        more minutes of CI.
      - medium
      - Faults aim at the ctle, offset and model benches only.
-     - pending: no fault is planted yet; the CI time is printed by ``.ci/run``
+     - the planted faults aim at the ctle and logic benches; the CI time is
+       printed by ``.ci/run``
 
 The first review also found sound the energy sum, the pad pole, the return
 loss, the training time, 127 compared symbols as one PRBS7 period, and the
@@ -150,7 +153,9 @@ specification and the plan, whose findings follow in the next table.
      - The coupling bias resistor is 2.56 MΩ, which leaves about 0.77 mV rms
        at ss; the model adds the coupling network's tail beyond its measured
        cursors.
-     - ``term_corner`` (0.19 MHz at ff); the model's part is pending
+     - ``term_corner`` at every corner; ``model.wander_mv`` and
+       ``model.coupling_us``, and the model's test of the wander against its
+       closed form and a random stream
    * - 13
      - Four dividers with synchronous reset on phases 62.5 ps apart, and no
        synchroniser: a release of rst just after a ck0 edge starts divider 0 a
@@ -169,8 +174,9 @@ specification and the plan, whose findings follow in the next table.
      - medium
      - The training calibrates the offsets at each boost code before that
        code's eye search, and restores the winning code's trims.
-     - pending: the logic is not built, and no bench yet puts seeded mismatch
-       on the CTLE
+     - the logic bench's ``normal`` and ``retrain`` cases on the model's
+       table at tt, whose codes carry the CTLE's offset at each code from its
+       seeded mismatch (``model.offset_code0_mv`` to ``offset_code7_mv``)
 
 Review of the changed plan
 --------------------------
@@ -193,7 +199,8 @@ Review of the changed plan
      - The model keeps its 64 measured cursors and adds the tail beyond them
        as one Gaussian term, σ = σ_sym·√(Σh²), in quadrature with the noise.
        The eye budget gains a wander line (about 3.5 mV at ss).
-     - pending: the model is not built
+     - the model's test of the wander against its closed form and a random
+       stream; ``model.wander_mv`` at every corner
    * - 16
      - A kit flip-flop takes 74 ps from clock to output at ss, so a hop of the
        reset chain from one phase to the next (62.5 ps) misses its edge and
@@ -222,3 +229,92 @@ leaves (0.13 ps at 0.5 GHz), the reset order when every hop meets its timing,
 and calibration at each boost code, whose training time is 83 to 93 µs against
 the 100 µs stretch row, or about 28 µs when all eight codes are calibrated
 before one settling wait.
+
+Review after the first lane
+---------------------------
+
+The landed slice was read as at a design review, its netlists, benches and the
+waveforms of a clean-clone CI run, and the plan for training, the model and
+the corners went to a reviewer with only the specification and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The ctle bench integrated its noise only from 50 MHz to 8 GHz, and even
+       so the CTLE's output noise at ss was 2.12 mV rms. A model with 1.2 mV
+       times the DC gain would show about 35 mV of inner eye that the circuit
+       does not support.
+     - high
+     - Noise integrated to 40 GHz at every code, and the model's eye with the
+       circuit's own output noise beside the specification's.
+     - ``ctle.noise_out_code0_uv`` to ``noise_out_code7_uv`` (to 40 GHz);
+       ``model_inner_eye_circuit`` at every corner
+   * - 19
+     - Training ranked codes by vertical margin at one instant, and nothing
+       that the logic drove moved the sample in time, so at ss a tall, narrow
+       code would win.
+     - high
+     - A signed phase code from the logic, applied by the bench's clock
+       sources; a code is eligible only when its centred thresholds see no
+       error 0.15 UI either side of its centre.
+     - the logic bench's ``narrow`` and ``none_eligible`` cases;
+       ``lane_eye_width`` at the trained code
+   * - 20
+     - Slicers and DACs were characterised at 0.45 V input common mode, while
+       the CTLE's output sits at 0.437 V at ss and 0.484 V at ff, which put
+       the outer thresholds about 15 % inside their targets at ff.
+     - medium
+     - The offset, model and lane benches characterise at the corner's CTLE
+       output common mode.
+     - ``offset.common_mode_mv`` and ``model.common_mode_mv`` at every corner;
+       ``lane_threshold_placement``
+   * - 21
+     - The lane's eye height took each sub-eye at its own best instant,
+       while the three slicers of a phase share one.
+     - medium
+     - Height at the common sampling instant, widths around the thresholds in
+       use.
+     - ``lane_eye_height`` and ``model_agreement``
+   * - 22
+     - The code, thresholds and sampling instant were chosen on an ideal
+       threshold source with the slicers held.
+     - medium
+     - The choice moves to training on the model, whose runs use the real
+       DACs and clocked slicers.
+     - the lane on the trained codes (``lane.boost_code``, ``lane.phase``)
+   * - 23
+     - Clocked pulse responses at eight codes cost about 340 CPU minutes over
+       the model and lane benches, beyond CI's 120 minutes on two cores.
+     - medium
+     - Pulse responses from each code's .ac, and one clocked transient a
+       corner for kickback and a check of the linear result.
+     - ``cpu_s`` of every bench; the CI wall time
+   * - 24
+     - Thresholds centred on the model and used on the transistors had no row
+       that saw where they landed.
+     - medium
+     - The lane prints the worst distance of a trained threshold from its
+       transistor sub-eye's centre, as a share of the sub-eye height.
+     - ``lane_threshold_placement`` ≤ 15 % (project row)
+   * - 25
+     - No deck gave the CTLE any mismatch, so its offset never moved with the
+       code and calibration at every code was never exercised.
+     - medium
+     - Every matched CTLE pair carries a seeded threshold offset in the ctle,
+       model and lane decks.
+     - ``model.offset_code0_mv`` to ``offset_code7_mv``; the logic bench;
+       ``lane.trim_spread_lsb``
+   * - 26
+     - The eye budget at ss took jitter on the eye's slope and had no line for
+       the peak-summed crosstalk, so the ss inner eye was about 20 mV, not 27.
+     - medium
+     - The model's own 1e-12 contour with jitter and peak-summed crosstalk
+       replaces the budget's estimates.
+     - ``model_inner_eye`` at ss
