@@ -34,7 +34,7 @@ build/logic/obj/Vtb_logic: $(RTL) $(LOGIC_BENCH)
 training-plot: all
 	signoff sim signoff/pam4rx.toml logic
 	$(PYTHON) -m model.plots training build/signoff/pam4rx.sim.logic/spec/logic/tt/training.csv doc/img/training_tt.png \
-		--title "training of rx_logic on the front-end model, base table"
+		--title "training of rx_logic on the front-end model, the model's typical table"
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -13,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "logic" / "obj" / "Vtb_logic"
 CASES = ROOT / "tests" / "cases" / "logic"
+MODEL_TABLE = ROOT / "tests" / "cases" / "frontend_tt.tab"
 RESET_BENCH = ROOT / "tb" / "tb_reset.sv"
 SEED = 1
 SECONDS = 600
@@ -274,19 +275,24 @@ def narrow_code():
 
 
 def cases(folder):
-    """Name, plusargs and the table error expected (None for a case that must pass on its own)."""
-    table = CASES / "base.tbl"
+    """Name, plusargs and the table error expected (None for a case that must pass on its own).
+
+    Training and retraining run on the model's typical table; the cases that need a particular front end run on
+    tables derived from the synthetic base, which has eligible codes.
+    """
+    base = CASES / "base.tbl"
     return [
         ("registers", [], None),
-        ("normal", [f"+table={table}", f"+trace={Path(folder).resolve() / 'training.csv'}"], None),
+        ("normal", [f"+table={MODEL_TABLE}", f"+trace={Path(folder).resolve() / 'training.csv'}"], None),
+        ("retrain", [f"+table={MODEL_TABLE}"], None),
         ("cal_range", [f"+table={CASES / 'cal_range.tbl'}"], None),
         ("cal_headroom", [f"+table={CASES / 'cal_headroom.tbl'}"], None),
-        ("no_lock", [f"+table={table}"], None),
+        ("no_lock", [f"+table={base}"], None),
         ("no_edge", [f"+table={CASES / 'no_edge.tbl'}"], None),
-        ("timeout", [f"+table={table}", "+timeout=100"], None),
+        ("timeout", [f"+table={base}", "+timeout=100"], None),
         ("narrow", [f"+table={CASES / 'narrow.tbl'}", f"+narrow={narrow_code()}"], None),
         ("none_eligible", [f"+table={CASES / 'none_eligible.tbl'}"], None),
-        ("retrain", [f"+table={table}"], None),
+        ("skewed", [f"+table={CASES / 'skewed.tbl'}"], None),
         ("table_missing", [f"+table={CASES / 'missing.tbl'}"], "TABLE_MISSING"),
         ("table_short", [f"+table={CASES / 'short.tbl'}"], "TABLE_SHORT"),
         ("table_order", [f"+table={CASES / 'order.tbl'}"], "TABLE_ORDER"),
@@ -318,6 +324,7 @@ def main(arguments=None):
     count = 0
     broken = 0
     train_us = None
+    normal = {}
     for name, plusargs, table_error in cases(folder):
         count += 1
         try:
@@ -327,8 +334,10 @@ def main(arguments=None):
             good, text = False, ""
             broken += 1
         if name == "normal":
-            found = re.findall(r"^train_us = ([\d.]+)$", text, re.M)
-            train_us = float(found[0]) if good and len(found) == 1 else None
+            found = {key: re.findall(rf"^{key} = ([\d.]+)$", text, re.M) for key in ("train_us", "eligible_codes", "applied_code")}
+            if good and all(len(values) == 1 for values in found.values()):
+                train_us = float(found["train_us"][0])
+                normal = {key: int(found[key][0]) for key in ("eligible_codes", "applied_code")}
         failures += not good
         print(f"logic: case {name} {'passed' if good else 'FAILED'}", file=sys.stderr)
 
@@ -345,6 +354,8 @@ def main(arguments=None):
     print(f"cases = {count}")
     if train_us is not None:
         print(f"train_us = {train_us:.4g}")
+    for key, value in normal.items():
+        print(f"{key} = {value}")
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -103,12 +103,20 @@ lock, and the sub-eyes move with the boost code and the corner. Each outer level
 carries a quarter of the symbols, so the share of decisions beyond a threshold
 falls from a half to a quarter across the inner level, stays at a quarter
 through the sub-eye, and falls to zero across the outer level. The level step
-finds, at each code, the threshold where that share is an eighth (the middle
-of the outer level) and where it is three eighths (the middle of the inner
-level), each by 8 steps of successive approximation over 256 decisions, and
-starts the search midway between them. It needs no register and no knowledge
-of the signal's size, and it works on a closed eye too, where the search then
-finds no opening.
+finds, at each code, the threshold where that share is 7/32 (an eighth of the
+way into the outer level from the sub-eye) and where it is 9/32 (an eighth of
+the way into the inner level), each by 8 steps of successive approximation over
+256 decisions, and starts the search midway between them. It needs no register
+and no knowledge of the signal's size, and it works on a closed eye too, where
+the search then finds no opening.
+
+The start is taken from the levels' inner tails and not from their medians
+because PRBS7 patterns can stretch one level much further towards the sub-eye
+than the other. On the model's typical table the medians' midpoint sits up to
+31 % of the sub-eye's height off its centre (code 5), and on a table with such
+a level at every code it falls outside every sub-eye, so that no code locks and
+training ends with NO_LOCK at apply. The inner tails put the start within 15 %
+of the centre on the model's tables at tt, ss and ff.
 
 A DAC that clamps before its end codes cannot place a threshold beyond its
 clamp. The search keeps trials up to the end code, so an edge beyond the clamp
@@ -148,11 +156,13 @@ A table that is missing, short, out of order, of another shape or holds a
 non-finite value ends the simulation with a named error (TABLE_MISSING,
 TABLE_SHORT, TABLE_ORDER, TABLE_SHAPE, TABLE_VALUE).
 
-The tables in tests/cases/logic are made by their generator from a base table.
-The base is synthetic for now (a main cursor of 30 to 34 mV a level, about
-1 mV of peak-summed crosstalk, slicer offsets of a few mV, 1.4 mV steps, ±300 mV
-full scale, 1.2 to 1.8 mV of noise, 5 % compression at 250 mV), and the model's
-typical table is to replace it. Every case derives from whatever base is given.
+Training runs on the model's typical table, tests/cases/frontend_tt.tab, which
+``make tables`` writes from the model bench at tt. The cases that need a
+particular front end use tables that tests/cases/logic/generate.py derives from
+a synthetic base with eligible codes (a main cursor of 30 to 34 mV a level,
+about 1 mV of peak-summed crosstalk, slicer offsets of a few mV, 1.4 mV steps,
+±300 mV full scale, 1.2 to 1.8 mV of noise, 5 % compression at 250 mV). Each
+derived case can be made from any base.
 
 Logic bench
 -----------
@@ -166,17 +176,23 @@ Case            Passes when
 =============== =====================================================================================
 registers       every register reads its reset value, writable fields read back and drive their
                 outputs, read-only ones ignore writes, and every unmapped address gives PSLVERR
-normal          training is done with an eligible code, the widest one, and the data then match the
-                symbols sent over 102,400 symbols, in the bench's own compare and in ERRCNT
+normal          on the model's typical table, training is done and verified, the applied code is
+                the widest eligible one (the widest of all when none is eligible, which STATUS
+                then says), and the data match the symbols sent over 102,400 symbols, in the
+                bench's own compare and in ERRCNT
+retrain         on the same table, training again without a reset straight after done, after a
+                failure with inverted data (NO_LOCK at apply, as no code locks), and once more
+                with good data, each good training applying the widest code by the rule above
 cal_range       a slicer offset beyond the DAC's range stops calibration with CAL_RANGE
 cal_headroom    a trim near 200 codes under a large signal stops the level step with CAL_RANGE
 no_lock         inverted data ends with NO_LOCK
 no_edge         a DAC whose range ends inside the upper sub-eye ends the search with NO_EDGE
 timeout         a TIMEOUT of 100 cycles stops calibration with TIMEOUT
-narrow          the tallest code, whose eye closes 0.15 UI off centre, is not eligible and not applied
+narrow          the tallest code, whose eye closes 0.15 UI off centre, is not eligible and not applied,
+                and an eligible code is
 none_eligible   with every code narrow, the widest is applied and STATUS says none was eligible
-retrain         training again from CTRL after done, after a failure with inverted data, and once
-                more with good data, without a reset
+skewed          with post-cursors whose patterns stretch each outer level's inner tail three times
+                further than the inner level's, every code still locks and has a margin
 table_*         a missing, short, out-of-order or non-finite table ends with its named error
 reset (Icarus)  no output bit is X or Z from the asynchronous assertion of rst_n to after its release
 =============== =====================================================================================

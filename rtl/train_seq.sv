@@ -187,10 +187,12 @@ module train_seq (
       logic signed [9:0] operand;
       logic subtract;
 
-      // each outer level holds a quarter of the symbols, so the count beyond a threshold crosses an eighth in the
-      // middle of the outer level and three eighths in the middle of the inner one
+      // each outer level holds a quarter of the symbols, so the count beyond a threshold crosses 7/32 an eighth of
+      // the way into the outer level from the sub-eye and 9/32 an eighth of the way into the inner one; the levels'
+      // medians would do as well on paper, but PRBS7 patterns can stretch one level's tail towards the sub-eye so
+      // far that the medians' midpoint falls outside it and the checker never locks
       beyond = high(index) ? ones[outer(index)] : 9'(DECISIONS) - ones[outer(index)];
-      if (state == LEVEL) keep = beyond > (round ? 9'(3 * DECISIONS / 8) : 9'(DECISIONS / 8));
+      if (state == LEVEL) keep = beyond > (round ? 9'(9 * DECISIONS / 32) : 9'(7 * DECISIONS / 32));
       else keep = !seen[outer(index)];
       reach_decided[index] = round ? reach_down[index] : reach_up[index];
       if (!keep) reach_decided[index][bit_index[2:0]] = 1'b0;

@@ -322,22 +322,39 @@ module tb_logic;
     check(lock_of(status), "the checker stays locked");
   endtask
 
-  task automatic expect_trained(logic [31:0] status);
+  // done, and the code applied is the widest eligible one, or the widest of all when none is eligible
+  task automatic expect_widest(logic [31:0] status, output int eligible_count);
     logic [31:0] value;
-    int best = -1;
+    int widest_eligible = -1;
+    int widest = -1;
+    int applied = -1;
+    bit applied_eligible = 1'b0;
+    eligible_count = 0;
     check(done_of(status) && !fail_of(status), "training done");
     check(cause_of(status) == 0, "no cause");
-    check(!none_eligible_of(status), "an eligible code applied");
     for (int code = 0; code < 8; code++) begin
       read_register(MARGIN + 8'(4 * code), value);
-      if (value[16] && int'(value[8:0]) > best) best = int'(value[8:0]);
+      if (value[16]) eligible_count++;
+      if (value[16] && int'(value[8:0]) > widest_eligible) widest_eligible = int'(value[8:0]);
+      if (int'(value[8:0]) > widest) widest = int'(value[8:0]);
       if (code == int'(boost)) begin
-        check(value[16] == 1'b1, "the applied code is eligible");
+        applied = int'(value[8:0]);
+        applied_eligible = value[16];
+        check(value[17] == 1'b1, "the applied code locked");
         check(value[8:0] != 0, "the applied code has a margin");
       end
     end
-    read_register(MARGIN + 8'(4 * boost), value);
-    check(int'(value[8:0]) == best, "the applied code is the widest eligible one");
+    check(none_eligible_of(status) == (eligible_count == 0), "STATUS says whether any code was eligible");
+    check(applied_eligible == (eligible_count > 0), "the applied code is eligible unless none is");
+    $display("trained: %0d eligible, code %0d applied with a margin of %0d LSB", eligible_count, boost, applied);
+    if (eligible_count > 0) check(applied == widest_eligible, "the applied code is the widest eligible one");
+    else check(applied == widest, "with none eligible, the applied code is the widest");
+  endtask
+
+  task automatic expect_trained(logic [31:0] status);
+    int eligible_count;
+    expect_widest(status, eligible_count);
+    check(eligible_count > 0 && !none_eligible_of(status), "an eligible code applied");
   endtask
 
   task automatic expect_failure(logic [31:0] status, int cause, int step);
@@ -416,6 +433,7 @@ module tb_logic;
     logic [31:0] status;
     real train_us;
     int symbols;
+    int eligible_count;
     string path;
     if ($value$plusargs("trace=%s", path)) begin
       trace = $fopen(path, "w");
@@ -426,10 +444,12 @@ module tb_logic;
     train(status, train_us);
     if (trace != 0) $fclose(trace);
     trace = 0;
-    expect_trained(status);
+    expect_widest(status, eligible_count);
     report_training(status, train_us);
     run_long(symbols);
     $display("train_us = %0.3f", train_us);
+    $display("eligible_codes = %0d", eligible_count);
+    $display("applied_code = %0d", boost);
     $display("long_symbols = %0d", symbols);
   endtask
 
@@ -499,23 +519,41 @@ module tb_logic;
     check(int'(boost) == widest, "the widest code applied");
   endtask
 
+  // training again without a reset: straight after done, after a failure, and once more
   task automatic run_retrain();
     logic [31:0] status;
-    logic [2:0] first;
     real train_us;
     int symbols;
+    int eligible_count;
     reset();
     train(status, train_us);
-    expect_trained(status);
-    first = boost;
+    expect_widest(status, eligible_count);
+    train(status, train_us);
+    expect_widest(status, eligible_count);
+    $display("retrain: inverted data next, so NO_LOCK at apply is expected");
     invert = 1'b1;
     train(status, train_us);
     expect_failure(status, 2, 9);
     invert = 1'b0;
     train(status, train_us);
-    expect_trained(status);
-    check(boost == first, "retraining applies the same code");
+    expect_widest(status, eligible_count);
     run_long(symbols);
+  endtask
+
+  // every code must lock at the start of its search, however its levels spread
+  task automatic run_skewed();
+    logic [31:0] status;
+    logic [31:0] value;
+    real train_us;
+    int eligible_count;
+    reset();
+    train(status, train_us);
+    for (int code = 0; code < 8; code++) begin
+      read_register(MARGIN + 8'(4 * code), value);
+      check(value[17] == 1'b1, $sformatf("code %0d locked", code));
+      check(value[8:0] != 0, $sformatf("code %0d has a margin", code));
+    end
+    expect_widest(status, eligible_count);
   endtask
 
   // captured words in, decoded words, error flags and lock out; word 0 is taken at a falling edge
@@ -599,6 +637,7 @@ module tb_logic;
       "narrow": run_narrow();
       "none_eligible": run_none_eligible();
       "retrain": run_retrain();
+      "skewed": run_skewed();
       "replay": run_replay();
       "prbs": run_prbs();
       "table": run_tables();

@@ -102,3 +102,29 @@ def test_cases_derive_from_another_base(folder, tmp_path):
         code, output = logic.simulate([f"+case={name}", f"+table={tmp_path / table_name}.tbl", "+seed=1", *extra],
                                       tmp_path, name)
         assert code == 0 and logic.passed(output, name), name
+
+
+def outer_samples(entry, pre, count=2032):
+    """Noise-free samples of `count` PRBS7 symbols at phase 0 through the transfer, with their levels."""
+    import numpy as np
+    from model import prbs
+
+    levels = prbs.symbols(7, count + 64).astype(float)
+    x, y = np.array(entry["transfer"]).T
+    linear = np.convolve(levels, np.array(entry["victim"][0]))[pre:pre + levels.size]
+    return np.interp(linear, x, y)[64:], levels[64:]
+
+
+def test_skewed_case_defeats_the_level_medians_but_not_their_tails():
+    import numpy as np
+
+    table = generate.read(CASES / "skewed.tbl")
+    pre = int(table["pre"])
+    for entry in table["codes_data"]:
+        samples, levels = outer_samples(entry, pre)
+        top, bottom = samples[levels == 3].min(), samples[levels == 1].max()
+        assert top - bottom > 10
+        medians = (np.median(samples[levels == 3]) + np.median(samples[levels == 1])) / 2
+        tails = (np.quantile(samples[levels == 3], 1 / 8) + np.quantile(samples[levels == 1], 7 / 8)) / 2
+        assert not bottom < medians < top
+        assert bottom + 0.3 * (top - bottom) < tails < top - 0.3 * (top - bottom)
