@@ -177,6 +177,40 @@ With its supplies as the last of 146 ports, rx_slice came up unpowered:
 ngspice read a port past its hundredth, named as a parameter of the deck
 (``vdd``), as that parameter. rx_slice lists its supplies first.
 
+The lane was then run on the codes that rx_logic trains on the model's table
+(model step, training in the logic bench, then the corner's whole transistor
+deck at the trained boost code, thresholds and phase; transistors, one
+``signoff sim`` lane run a corner). On the present CTLE it made 26 errors in 127 symbols at tt (boost code 6), none at ss
+(code 5, model agreement 2.5 %) and none at ff (code 6). At tt and ff the
+model's common instant was 36 and 37 ps earlier than the transistor eye's
+best, and the transistor eye at the model's instant was shut (−55 mV at tt),
+so model_agreement read 216 % at tt and 665 % at ff. On the doubled CTLE of
+the second attempt at the model's inner eye, training chose code 4 at tt and
+the lane made 5 errors. Its transistor eye was shut at every instant
+(−16 mV at best), while the model showed a 101 mV pattern eye.
+
+The cause is the CTLE's response at full swing, which no small-signal run
+shows. A 300-symbol transient of the front end at tt and code 6, fitted by
+least squares as a linear sum of the symbols sent, leaves a residual of 0.3 %
+of the signal at the CTLE input, 21 % at the first integrating node, 11 % at
+the second and 14 % (16 mV rms) at the output. With the far end at a tenth of
+its swing, the model's superposition of .ac pulse responses follows the same
+transient within 2 mV rms. The model's one static transfer from a DC sweep
+cannot stand for this, because the compression starts in the first section,
+ahead of the biquads' memory, and the boosted transitions swing the inner
+nodes well past the DC levels. The model bench's own check shows it as a
+superposition error of 90 mV at tt and 27 mV at ss. At code 6 the model's
+eye has two openings, at about 140 and 178 ps, and the transistors keep only
+the later one.
+
+An input attenuated by a resistive tap in rx_term was weighed and given a
+design review before any design work. It doubles the noise referred to the
+pad, a pair at ±100 mV still compresses 4.5 to 11 %, and S3 cannot restore the
+gain without compressing itself, so it was not adopted as it stood. The lane bench
+therefore still chooses its code from its own transients, and the lane on
+trained codes waits for a front end that is linear at full swing or a model
+that follows its large-signal response.
+
 Model
 -----
 
