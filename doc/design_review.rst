@@ -318,3 +318,92 @@ the corners went to a reviewer with only the specification and the plan.
      - The model's own 1e-12 contour with jitter and peak-summed crosstalk
        replaces the budget's estimates.
      - ``model_inner_eye`` at ss
+
+Review of an attenuated CTLE input
+----------------------------------
+
+The CTLE is not linear at the full pad swing (doc/failures.rst, Lane). A
+resistive tap in rx_term that would halve the CTLE's input, with S1 and S2
+scaled down and the gain restored in S3, went to a reviewer with only the
+specification and the plan. The reviewer simulated single devices and a pair
+with an ideal tail on the kit's models, and estimated what the plan does not
+give (node capacitances, section powers). The change was not adopted as it
+stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - Every noise source but S3's loads sees half the signal, so the 1e-12
+       noise term doubles and the inner eye with the circuit's own noise
+       falls by about 28 mV at tt and 30 mV at ss.
+     - high
+     - Not adopted; the pad feed stays.
+     - ``model_inner_eye_circuit``
+   * - 28
+     - Measured from the tap, the DC gain doubles and so does the 1.2 mV
+       input noise that the model scales by it.
+     - medium
+     - The DC gain is taken from the pad to the slicer, as the model bench
+       does.
+     - ``model_inner_eye``
+   * - 29
+     - At ±100 mV a pair at the highest current density that a tail allows
+       still compresses 4.5 to 11 % over the corners; 2 % needs about ±43 mV.
+     - high
+     - A linear range budget at every OTA input at full swing.
+     - the model bench's ``superposition_error_mv`` at every corner
+   * - 30
+     - S3's linear output at 2 % compression is about 0.3 of its tail current
+       times its load, 123 to 169 mV at ss against an outer level near 130 mV
+       before peaking, and doubling its gain at the same current takes six to
+       eight times the fins.
+     - high
+     - Not adopted; S3 keeps its size.
+     - ``model_agreement`` at every corner
+   * - 31
+     - The larger S3 would add 1.6 to 2.2 fF to each S2 node and lower the ss
+       bandwidth from about 8 to 5.7 GHz (estimate).
+     - medium
+     - Not adopted.
+     - ``lane_eye_width`` at ss, ``ctle_gd_spread``
+   * - 32
+     - One static transfer after the whole response misses S3's compression
+       ahead of its own pole: at the top code the 8 GHz fundamental of a ±3
+       alternation is 2.9 times the DC output level at tt and 3.4 at ss.
+     - medium
+     - The model is to follow the large-signal response, for example from
+       each section's own transfer or a short full-swing transient at each
+       code.
+     - ``model_agreement``; pending
+   * - 33
+     - ``model_agreement`` compares heights at the model's own instant, and
+       ``lane_threshold_placement`` is vertical only, so nothing bounds how far
+       the model's instant is from the transistor eye's centre.
+     - medium
+     - The lane prints the transistor eye's best instant beside the model's.
+     - ``lane.best_instant_ps`` and ``lane.sample_ps``; pending
+   * - 34
+     - A halved signal doubles the share of S1's offset in the trim range.
+     - low
+     - Not adopted.
+     - the logic bench's ``cal_range`` case
+   * - 35
+     - A switch in a 25 Ω leg would put its on-resistance into both the
+       termination and the tap ratio.
+     - low
+     - Not adopted; the switches stay on the CTLE side of the coupling
+       capacitors.
+     - ``term_return_loss``, ``term_corner``
+
+The reviewer found sound the return loss with a tap (0.2 to 1.6 dB better at
+8 GHz), the coupling corner and its group delay (0.08 to 0.12 ps), the tap's
+pole (85 to 424 GHz), the tap resistors' noise (0.16 mV referred to the pad at
+105 °C), the pad's ESD capacitance and common mode, and the DAC's full scale
+against the outer levels.
