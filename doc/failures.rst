@@ -211,6 +211,24 @@ therefore still chooses its code from its own transients, and the lane on
 trained codes waits for a front end that is linear at full swing or a model
 that follows its large-signal response.
 
+Crossed corners
+---------------
+
+``make crossed`` ran the term, ctle, offset and clocking benches on the
+netlists of commit a87a9df at four crossings of the specification's ranges
+(doc/crossed_corners.rst, transistors). Every row of term, offset and clocking
+held. The CTLE did not hold its group delay with the passives moved against
+the devices. With resistors and capacitors at 0.8 under ss its group delay
+fell from 48.6 ps at 0.5 GHz to 36.8 ps at 8 GHz already at code 0, a spread of
+11.8 ps, and 33.7 ps at code 7. With them at 1.2 under ff the spread was
+14.3 ps and the bottom code boosted by 0.82 dB. The biquads' Q rests on the
+cross-coupled OTAs cancelling the load resistors' conductance, and the two
+zeros on boost currents against section currents, while the integrating
+capacitance is mostly device capacitance, so a resistor or capacitor spread
+that the bias does not follow detunes both. A tuning of the time constants and
+of gm against the load conductance, as in the pulse equalizer paper's "The
+tuning systems", is the cure; it is not built, and the crossings stay listed.
+
 Model
 -----
 
