@@ -620,6 +620,7 @@ def main():
     }
     if close:
         figures["order_errors_55ps"] = sum(not found["in_order"] for found in close)
+    figures["cpu_s"] = spice.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

@@ -6,7 +6,7 @@ import numpy as np
 
 from benches import offset
 from model import channel, eye, farend, prbs
-from model.spice import ROOT, SimulationError, corner_from_environment, deck, read_raw, run, run_steady, values
+from model.spice import ROOT, SimulationError, corner_from_environment, cpu_seconds, deck, read_raw, run, run_steady, values
 
 CODES = range(8)
 REFERENCE = 50e6
@@ -374,6 +374,7 @@ def main():
     for code in CODES:
         figures[f"boost_code{code}_db"] = boosts[code]
         figures[f"noise_out_code{code}_uv"] = output_noise[code] * 1e6
+    figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,7 +1,6 @@
 """Transistor lane: far end, channel, and the whole slice at one corner, its d2g words compared with the symbols sent."""
 
 import sys
-import resource
 from dataclasses import dataclass
 
 import numpy as np
@@ -249,8 +248,7 @@ def main():
     print(f"undecided = {result.undecided}")
     print(f"input_dc_mv = {input_dc * 1e3:.4g}")
     print(f"power_mw = {power * 1e3:.4g}")
-    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.4g}")
+    print(f"cpu_s = {spice.cpu_seconds():.4g}")
 
 
 if __name__ == "__main__":

@@ -3,14 +3,14 @@
 import argparse
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from model.spice import ROOT, cpu_seconds
+
 BINARY = ROOT / "build" / "logic" / "obj" / "Vtb_logic"
 CASES = ROOT / "tests" / "cases" / "logic"
 MODEL_TABLE = ROOT / "tests" / "cases" / "frontend_tt.tab"
@@ -358,8 +358,7 @@ def main(arguments=None):
         print(f"{key} = {value}")
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
-    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.4g}")
+    print(f"cpu_s = {cpu_seconds():.4g}")
     return 1 if broken else 0
 
 

@@ -1,6 +1,5 @@
 """The model step at one corner: transistor runs of the receiver, the statistical eye they give, and the tables."""
 
-import resource
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -390,13 +389,8 @@ def superposition_check(link, held, clocked, sent, sample_at):
             "superposition_linear_error_mv": float(np.max(np.abs(plain[compared])))}
 
 
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return sum(usage.ru_utime + usage.ru_stime for usage in used)
-
-
 def progress(stage):
-    print(f"model: {stage}, {cpu_seconds():.0f} CPU s so far", file=sys.stderr)
+    print(f"model: {stage}, {spice.cpu_seconds():.0f} CPU s so far", file=sys.stderr)
 
 
 def model_step(corner, folder, seeds):
@@ -525,7 +519,7 @@ def main():
         figures[f"dc_gain_code{each}"] = result.dc_gain[each]
         figures[f"offset_code{each}_mv"] = result.offset_mv[each]
         figures[f"noise_code{each}_mv"] = result.noise_mv[each]
-    figures["cpu_s"] = cpu_seconds()
+    figures["cpu_s"] = spice.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

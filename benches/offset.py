@@ -553,6 +553,7 @@ def main():
         "dac_settle_ns": settle,
         "dac_power_uw": dac_power.max() * 1e6,
         "common_mode_mv": common_mode * 1e3,
+        "cpu_s": spice.cpu_seconds(),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

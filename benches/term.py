@@ -183,6 +183,7 @@ def main():
     _, waves = spice.run(deck(corner), "term", corner.folder, raw="term.raw")
     for name, value in measure(waves).items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {spice.cpu_seconds():.4g}")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -30,6 +31,12 @@ class Corner:
     header: Path
     netlist: Path
     folder: Path
+
+
+def cpu_seconds():
+    """CPU time of this process and of every child it has waited for, ngspice runs included."""
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return sum(usage.ru_utime + usage.ru_stime for usage in used)
 
 
 def corner_from_environment():

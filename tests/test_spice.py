@@ -1,6 +1,10 @@
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
+from model import spice
 from model.spice import SimulationError, read_raw, values
 
 
@@ -42,3 +46,11 @@ def test_missing_cut_or_garbled_raw_raises(tmp_path):
 
 def test_values_read_from_a_log():
     assert values("boost = 8.25\n  gd_spread=-1.5e-12\nnoise\n") == {"boost": 8.25, "gd_spread": -1.5e-12}
+
+
+def test_cpu_seconds_counts_a_waited_child():
+    before = spice.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.4\nwhile time.process_time() < end: pass"],
+                   check=True)
+    spent = spice.cpu_seconds() - before
+    assert 0.35 < spent < 3
