@@ -201,7 +201,12 @@ ahead of the biquads' memory, and the boosted transitions swing the inner
 nodes well past the DC levels. The model bench's own check shows it as a
 superposition error of 90 mV at tt and 27 mV at ss. At code 6 the model's
 eye has two openings, at about 140 and 178 ps, and the transistors keep only
-the later one.
+the later one. No single pulse response stands for this front end. A pulse
+taken from a full-swing step (−3 to +3) peaks 20 ps after the .ac pulse and
+misses the same transient by up to 100 mV rms, and the best pulse that a least
+squares fit of the transient can give still leaves 12 to 20 mV rms. The front
+end has to be linear over the swing that it is given, or the model has to
+follow its large-signal response pattern by pattern.
 
 An input attenuated by a resistive tap in rx_term was weighed and given a
 design review before any design work. It doubles the noise referred to the
