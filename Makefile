@@ -80,6 +80,7 @@ crossed: all
 
 check: all test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(PYTHON) -m benches.cpu_report build/signoff/pam4rx || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
