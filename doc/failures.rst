@@ -61,6 +61,239 @@ matched, which gives 3.7 ps at ss.
 The ctle bench first referred its noise to half the input, because each side
 was driven with the whole source voltage. It drives the input differentially.
 
+Noise and the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The attempts below were made on the CTLE at twice its size and current, and
+neither it nor any attempt on it replaced the CTLE in use, whose figures are
+in the datasheet.
+
+The CTLE as first sized (7.35 mW at tt) gave 3.14, 3.42 and 4.22 mV rms of
+output noise from 10 MHz to 40 GHz at codes 0, 4 and 7 at tt, and 3.02, 3.20
+and 3.80 mV at ss (ctle bench, transistors). Its .noise contributions at tt,
+code 0, put 50 % of the output noise power on node b1, 19 % on a1, 18 % on b2,
+7 % on a2 and 6 % on the output section. S2's input OTA (11 fins, 110 µA) is
+small against the feedback and cross-coupled OTAs and the 1.5 kΩ loads on the
+same node, and more than half of the noise power lies above 8 GHz. Its
+bandwidth falls from 14.4 GHz at tt to 8.3 GHz at ss. Small-signal matrices
+taken from the transistors at each corner show why: every OTA's gm falls to
+0.70 to 0.78 of its tt value at ss (the resistor spread alone would give 0.83)
+and rises to 1.32 at ff, while the node capacitances move by only −4 % and
++6 %. The front-end eye at the slicer inputs over the 127 compared symbols,
+with the seeded CTLE and slicers, was 40.4 mV and 0.25 UI at code 4 and
+54.1 mV and 0.22 UI at code 5 at ss.
+
+Three attempts were made. The CTLE figures below come from the ctle bench at
+each corner. Each front-end eye is the lane bench's front-end transient (far
+end, 6 dB channel with both aggressors, rx_term, bias, CTLE and twelve seeded
+slicers) run at the corner on its own, and gives the height at the common
+sampling instant and the width of the narrowest sub-eye.
+
+1. S2's node b1 rescaled: input, feedback and cross-coupled OTAs three times
+   larger and the forward OTA a third, so that S2's input OTA dominates the
+   node. The input-referred noise to 8 GHz fell from 2.08 to 1.57 mV at tt,
+   but S2's pole frequency and Q moved. The bandwidth rose to 22.8 GHz at tt
+   and 15.5 GHz at ss, the output noise to 40 GHz rose to 4.29, 5.01 and
+   7.03 mV at codes 0, 4 and 7 at tt, and the top code's group-delay spread
+   reached 11.6 ps at tt and 35.9 ps at ss. Rejected.
+
+2. The sizes refitted, at twice the current, on a small-signal model of the
+   node admittances taken from the transistors at tt, ss and ff, for more
+   bandwidth at ss. The bandwidth at ss rose from 8.3 to 11.3 GHz (19.7 GHz at
+   tt, 26.7 GHz at ff), the group-delay spread stayed at or under 4.1 ps at
+   every code and corner and the top code kept 8.6 dB at ff. The bottom code
+   gave +0.3 dB at ff (row ≤ 0 dB), because the ff response no longer droops
+   at 8 GHz, and the output noise at code 4 was 3.74 mV at tt and 3.18 mV at
+   ss, no better than before. The larger cross-coupled OTAs compressed the
+   upper sub-eye at ss: the front-end eye was 22.7 mV and 0.18 UI at code 4
+   and 14.9 mV and 0.15 UI at code 5. Rejected.
+
+3. Every OTA, dummy and boost unit at twice its size with half the load
+   resistance, which keeps the response and halves the noise power. The ctle
+   rows hold at every corner (top code 11.1,
+   12.4 and 9.3 dB, bottom code −1.0, −3.4 and −0.4 dB, seven rising codes,
+   group-delay spread 1.9, 4.1 and 2.1 ps at tt, ss and ff). The output noise
+   to 40 GHz at code 4 is 2.46, 2.31 and 2.52 mV at tt, ss and ff, and the
+   CTLE with its bias takes 14.6 mW at tt. The front-end eye is 58.4 mV and
+   0.375 UI at code 4 at tt, 39.1 mV and 0.25 UI at code 4 and 54.2 mV and
+   0.22 UI at code 5 at ss, and 47.9 mV and 0.65 UI at code 5 at ff.
+
+The sub-eye width at ss stays at 0.25 UI, against 0.3 UI, and no code at ss
+stays open 0.15 UI either side of its centre. The estimated inner eye with
+the circuit's own noise (common-instant eye, less 2 × 7.03 × the output noise
+at the code, less about 12 mV of crosstalk, wander and jitter) is 11.8 mV at
+tt (code 4), −5.4 mV at ss (code 4) and −1.9 mV at ff (code 5), against
+20 mV. Both rows stay unmet. The bottom-code row at ff needs the ff response
+to droop at 8 GHz, which holds its bandwidth near 23 GHz at most, and with
+the measured spread of gm that leaves about 10 GHz at ss. More bandwidth at ss
+needs the absolute time constant tuned against a reference, which the block
+does not have without a new port.
+
+The model's inner eye
+~~~~~~~~~~~~~~~~~~~~~
+
+With the doubled CTLE the model bench gave ``model_inner_eye`` of 12.6 mV at
+tt (code 6), −0.8 mV at ss (code 5) and 20.7 mV at ff (code 6), and
+``model_inner_eye_circuit`` of 3.4, −9.4 and 3.1 mV (model bench, transistor
+pulse responses). No code stayed open 0.15 UI either side of its centre at
+1e-12, so each corner used its widest code.
+
+A scratch analysis bounded what a CTLE of this kind can reach. It took the
+channel's own network in numpy, rx_term at each corner's resistor and
+capacitor spread, and a CTLE input load of 26 fF a side, which matches the
+transistor pad response within 0.1 dB and 1.6° to 30 GHz. The CTLE was two
+biquads, an output pole and the boost zero pair with a flat gain, and its
+pulse responses went through the model's own 1e-12 eye with 1.2 mV times
+the DC gain, 0.6 ps of jitter, peak-summed crosstalk and wander. On the
+doubled CTLE's transistor response the scratch eye agrees with the bench's
+linear eye within 2 mV. The whole eye scales with a flat gain while the
+CTLE stays linear, so the figures below are per unit of DC gain.
+
+* At one corner, with the low-pass free, the eye reaches 44 mV at tt with the
+  boost peak at 6 to 8 GHz, but that low-pass has 16 ps of group-delay
+  spread. Inside the 5 ps row the best is 26 to 28 mV with the peak at 6 to
+  10 GHz (biquads at 10 GHz with Q of 0.8 and 0.55) and 28 to 34 mV with the
+  peak above 17 GHz (biquads at 20 to 24 GHz with Q of 1.0 and 0.6). A peak
+  at 13 to 17 GHz, where the doubled CTLE puts it, is the worst band: 16,
+  15 and 14 mV at tt, ss and ff.
+* The eye is sharply peaked in the zero frequency. Three percent away from
+  the best costs about 4 mV.
+* No CTLE of this kind inside the group-delay row kept the 1e-12 contour open
+  0.15 UI either side of its centre at any corner.
+* One design has to serve all three corners. Stage fits of the transistors
+  move the biquad frequencies by 0.81 and 1.23 from tt to ss and ff, the
+  first biquad's Q by 0.84 and 1.10, the second's by 0.85 and 1.06, and the
+  zeros by 0.75 and 1.26. With these moves, eight codes whose zero frequency
+  goes as one over the code, and the group-delay row at every corner, the
+  best design found gives 15.2, 17.6 and 18.6 mV at tt, ss and ff (biquads at
+  14 GHz with Q of 1.0 and 0.55). Without the row it gives 21.4 mV.
+* The DAC bounds the flat gain G at the code in use. The outer threshold,
+  twice the main cursor, plus about 25 mV of trim must stay inside the full
+  scale of 281.5, 238.5 and 339.5 mV, and the main cursor is about 67, 77 and
+  57 mV per unit of DC gain, so G can reach about 1.9, 1.4 and 2.8 at tt, ss
+  and ff.
+
+The row is therefore within reach of the technique on paper, at about 1.3
+times the DC gain at tt and 1.15 at ss, against 0.69 and 0.59 at the codes in
+use, but only if the transistors hold each biquad's Q and the zero frequency
+within a few percent at every corner. The doubled CTLE's second biquad has a
+Q of 0.45, 0.53 and 0.56 at ss, tt and ff, because the cross-coupled OTAs
+that cancel the load conductance lose gm at ss, where the OTA tails reading
+b2 and the input have 0.05 to 0.07 V across them. At ss that biquad is
+nearly two real poles, one of them near 9 GHz, and the eye at ss is closed
+at every code. Four attempts followed. The first two were judged by the
+ctle and model benches at tt, ss and ff, the last two by the ctle bench's .ac
+decks at every corner and a front-end transient at tt, and attempt 3 also by
+the term and model benches. Power is the CTLE with its bias at tt.
+
+1. S1 and S2 moved from about 18.5 to 16.5 and 15 GHz at tt (feedback OTAs
+   at 0.81 of their size, input OTAs with them), S2's Q raised to 0.47, 0.59
+   and 0.63 at ss, tt and ff by a larger cross-coupled OTA on b2, both dummies
+   resized so that each integrating node pair keeps equal fin loading, S3's
+   input pair at 360 fins for 1.3 times its gain, and the boost units set so
+   that code 5 is the tallest code at every corner. The ctle rows hold (top
+   code 11.6, 12.3 and 10.0 dB, bottom code −0.81, −3.89 and −0.06 dB, seven
+   rising codes, group-delay spread 4.47, 4.35 and 3.66 ps), at 13.8 mW.
+   ``model_inner_eye`` is 11.3, 13.5 and 28.0 mV at tt, ss and ff, all at
+   code 5, and ``model_inner_eye_circuit`` −4.6, −3.2 and 5.3 mV. The ss eye
+   opens, while tt falls 1.3 mV.
+
+2. The boost units of attempt 1 at 0.94 of their size, to bring code 5
+   nearer the tt optimum. The ctle rows hold (11.1, 11.7 and 9.5 dB, −0.78,
+   −3.79 and −0.04 dB, seven codes, 4.84, 3.96 and 4.36 ps), at 13.7 mW.
+   ``model_inner_eye`` is 13.7, 11.6 and 26.7 mV, all at code 5, and
+   ``model_inner_eye_circuit`` −2.7, −0.9 and 4.5 mV. This is the best
+   model eye found, and it was not adopted, because the lane bench on it made
+   19 errors in 127 symbols at ss (code 4, smallest sub-eye 39.3 mV high and
+   0.21 UI wide) and its energy at ff was 0.586 pJ/b against 0.6 (lane bench
+   at tt, ss and ff, transistors), while the CTLE in use gives no errors at
+   any corner.
+
+3. The linearity fix, attempt 3 of this row. A 120-symbol transient of the
+   far end, the 6 dB channel with both aggressors, rx_term, bias, the seeded
+   CTLE and twelve held slicers at code 5, tt, was fitted at every node by
+   least squares as a linear sum of the victim's symbols (3 pre- and 20
+   post-cursors). On attempt 2 the residual is 0.6 % of the signal at the
+   CTLE input and 32 %, 9.5 %, 9.3 %, 10.4 % and 10.8 % at a1, a2, b1, b2 and
+   the output (13.7 mV rms, 38 mV at worst). The input pair reads ±200 mV,
+   and the pairs on a2 read ±180 mV at 2.8 to 5 µA a fin, where a pair of
+   this kit keeps its gm within 1 % only to about ±25 to ±40 mV. Node a1 is
+   the difference of the input and feedback currents, so their clipping
+   dominates it. Each 50 Ω leg of rx_term was split into 25 + 25 Ω with the
+   coupling capacitor on the tap, so the CTLE reads half the pad swing while
+   the pad still sees 100 Ω. S1 kept its input gm, so a1 and a2 swing half
+   as much, and the OTAs that read a2 (feedback, cross-coupled, S2's input
+   and boost) were moved to 7 to 11 µA a fin. Each boost OTA was split into
+   slices of its own tail at one current density for every code, with an
+   idle crossed copy of the fixed half that keeps the gate-drain coupling of
+   both outputs equal. S2's input and boost OTAs were raised to 1.6 times
+   their gm and S3's pair to 560 fins at the same current, for about
+   1.25 times its gain. The loads were lowered and the cross-coupled OTAs
+   enlarged to hold the node common modes. The residual fell to 1.4 %, 1.0 %,
+   1.2 %, 2.2 % and 3.4 % (4.1 mV rms, 14 mV at worst), and the return loss
+   rose to 14.4, 11.7 and 15.0 dB at tt, ss and ff (term bench). At tt the
+   ctle rows held (top code 10.7 dB, bottom code −1.6 dB, spread at most
+   3.9 ps, DC gain unchanged) at 18.3 mW. At ss the group-delay spread was
+   12 to 19 ps at every code (ctle bench's .ac decks, transistors). The pairs
+   at 9 to 11 µA a fin on a2 and b2, whose common modes fall to 0.40 to
+   0.42 V at ss, are left with 0.07 to 0.09 V across their tails, so their
+   gm and the Q of both biquads fall at ss. With the boost current of S2
+   raised to 1.6 times, the model bench also refused the design at tt: the
+   CTLE's DC transfer at code 7 falls beyond 0.24 V at the CTLE input, which
+   the bench's DC sweep (±0.3 V at the CTLE input) reaches once the input is
+   tapped. With S2's boost units at 0.8 of that size the transfer rises
+   everywhere, the spread at tt is at most 5.1 ps, and the model bench gave
+   ``superposition_error_mv`` of 5.6, 10.4 and 7.6 mV at tt, ss and ff
+   (``superposition_linear_error_mv`` 31, 33 and 23 mV, the output section's
+   compression, which the DC transfer carries), against 95.8, 18.2 and
+   40.5 mV for attempt 2. ``model_inner_eye`` fell to 7.4, 2.6 and 17.8 mV
+   (codes 4, 6 and 5), because the ss response is broken and the DC gain at
+   the chosen codes is lower, and ``model_inner_eye_circuit`` to −29 to
+   −32 mV, because the output noise at those codes rose to 5.3, 4.9 and
+   6.2 mV from 3.5, 3.2 and 3.8 mV once S2 and S3 made up the gain that the
+   tap takes. Rejected.
+
+4. Attempt 3 with the pairs on a2 and b2 at 5.6 to 6.8 µA a fin and the
+   same gm, so that their tails keep about 0.1 V at ss. The ss response
+   recovered (code-0 spread 3.0 ps), but both biquads' Q rose at tt and ff
+   (code-0 spread 6.9 ps at tt, bottom code +0.5 dB at ff). A coordinate
+   search over the cross-coupled, feedback, forward and boost OTAs, the
+   dummies and the loads found at best 7.3 ps at ss and 6.4 ps at ff, with
+   the top code at 9.7 dB and 16.5 mW (ctle bench's .ac decks at codes 0, 3,
+   5 and 7, transistors). The residual at tt, code 5, was 2.3 %, 1.5 %,
+   1.9 %, 3.0 % and 5.5 % at a1, a2, b1, b2 and the output (6.4 mV rms,
+   20 mV at worst). Rejected.
+
+The bottom-code row at ff and the group-delay row at ss bound S2's Q from both
+sides. Both hold with the cross-coupled OTA on b2 at 116 to 119 fins, by 0.03
+to 0.06 dB and 0.2 to 1.0 ps. At 121 fins the bottom code at ff is +0.01 dB,
+and at 116 fins with stronger boost units the spread at ss is 5.06 ps (ctle
+bench's .ac decks, transistors). A slight mismatch of the two zeros (S1's zero
+10 to 15 % below S2's) gave 20, 24 and 26 mV per unit of DC gain at tt, ss and
+ff in a scratch run of the transistors, but 7.1 ps of group-delay spread at
+code 7. ``model_inner_eye`` stays unmet at tt and ss, with its best at 11.6 mV
+at ss (attempt 2), against −0.8 mV before. The flat gain that the analysis
+needs asks for Q and zero frequencies that track over the corners, which is
+the gm-to-node-conductance tuning of the pulse equalizer paper ("The tuning
+systems") that the architecture leaves to later work.
+
+The CTLE as built cannot be made linear at the full far-end swing at 0.7 V
+while every ctle row holds. Three limits meet. The
+output section's loads drop 0.24 V, so its pair steers 54 to 61 % of its tail
+at the output's peaks of ±260 to ±290 mV at code 5, and a pair of this kit
+holds its gm within 1 % only to ±110 to ±165 mV at its output whatever its fin
+count (a pair's DC sweep, transistors). That part is memoryless, and the
+model's DC transfer carries it. S2's boost OTA in attempt 2 has 1.3 mA of tail
+and reads a2's ±180 mV at under 2 µA a fin, so it clips at every code above 0.
+Kept linear on the tapped signal it needed 4.0 mA (attempt 3), which b2 cannot
+carry inside its load drop at ss. At ss, with 0.39 V at its gates, a pair
+keeps 0.09 V across its tail only up to about 6 µA a fin, where its 1 % range
+is ±60 mV, against the ±75 mV that a2 swings at code 5 with the tap. A linear
+CTLE therefore needs the node swings and the gm-to-conductance ratios held
+over the corners by tuning, not by sizing, together with more headroom in S2
+than the 0.24 V load drop leaves.
+
+
 Lane
 ----
 
@@ -211,8 +444,11 @@ follow its large-signal response pattern by pattern.
 An input attenuated by a resistive tap in rx_term was weighed and given a
 design review before any design work. It doubles the noise referred to the
 pad, a pair at ±100 mV still compresses 4.5 to 11 %, and S3 cannot restore the
-gain without compressing itself, so it was not adopted as it stood. The lane bench
-therefore still chooses its code from its own transients, and the lane on
+gain without compressing itself. Built with the inner node swings scaled
+down (attempt 3 in The model's inner eye), it cut the model bench's
+superposition error to 5.6, 10.4 and 7.6 mV at tt, ss and ff, but broke the
+group delay at ss and lowered the inner eye, so it was not adopted. The lane
+bench therefore still chooses its code from its own transients, and the lane on
 trained codes waits for a front end that is linear at full swing or a model
 that follows its large-signal response.
 
