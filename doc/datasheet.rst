@@ -10,10 +10,17 @@ phases. Each slicer has its own 9-bit threshold DAC, which carries both its
 offset trim and its threshold. A transistor 1:2 demux on each phase's 2 GHz
 clock gives 24 bits at 2 GHz, and ck1g at 1 GHz for the logic.
 
-Every figure here comes from ngspice transient, AC or noise runs of the
-transistor netlists on the ASAP7 models, with estimated wire loads and no
-extracted layout. None comes from the statistical model, which is not built
-yet.
+rx_logic, on ck1g, trains the slice: offset trims at every boost code, the
+boost code, the outer thresholds and a sampling phase, on PRBS7 from the far
+end. The statistical model predicts the slice's eye from transistor runs of
+its blocks, and its tables are the front end that the logic is trained on in
+simulation.
+
+The figures come from run C, which is ``.ci/run`` on a clean clone of commit
+7f9169d, with ``signoff run signoff/pam4rx.toml`` at every corner. Each table
+says whether its figures come from ngspice runs of the transistor netlists on
+the ASAP7 models (with estimated wire loads and no extracted layout), from the
+statistical model built on them, or from the logic's RTL.
 
 Ports of rx_slice
 -----------------
@@ -51,63 +58,66 @@ ff     0.735 V 0 °C    ×0.8
 Blocks
 ------
 
-Figures from run B, which is ``.ci/run`` on a clean clone of commit b7c7ede
-(``signoff run signoff/pam4rx.toml`` at every corner), all from transistors.
+Figures from run C, all from transistors.
 
-=========================================== ========== ========== ========== ==============
-Figure                                      tt         ss         ff         Limit
-=========================================== ========== ========== ========== ==============
-coupling corner (MHz)                       0.120      0.084      0.185      ≤ 0.2
-return loss, 50 MHz to 8 GHz (dB)           13.8       11.3       14.5       ≥ 10
-leak through the open series switch (%)     6.5e-6     3.2e-4     6.5e-7     ≤ 2
-CTLE boost at 8 GHz, top code (dB)          11.31      12.65      9.50       ≥ 8
-CTLE boost at 8 GHz, bottom code (dB)       −0.87      −3.22      −0.27      ≤ 0
-CTLE codes in rising order                  7          7          7          ≥ 5
-CTLE group-delay spread, worst code (ps)    2.19       3.74       2.46       ≤ 5
-CTLE DC gain, code 0 (dB)                   −0.38      −2.34      0.25
-CTLE power with its bias (mW)               7.35       6.29       9.88
-CTLE input noise, code 0 (mV rms)           2.06       3.11       1.72
-CTLE compression, 250 mV in, code 0 (%)     8.2        7.2        9.7
-CTLE top-code eye, full swing (mV)          77.3       53.5       74.2
-slicer offset after trim, 20 seeds (mV)     1.38       1.38       1.63       ≤ 8
-DAC step (mV)                               1.57       1.33       1.82
-DAC full scale (mV)                         281.5      238.5      339.5
-slicer aperture (ps)                        6.6        8.4        5.5
-slicer kickback on the bus (mV)             3.1        2.6        4.5
-demux setup margin (ps)                     99.7       89.5       107.5      ≥ 40
-demux hold margin (ps)                      134.6      140.8      131.2      ≥ 40
-ck1g margin in the common d2g window (ps)   154.2      140.6      149.4      ≥ 80
-wrong orders over eight rst releases        0          0          0          0
-=========================================== ========== ========== ========== ==============
+================================================= ========== ========== ========== =====
+Figure                                            tt         ss         ff         Limit
+================================================= ========== ========== ========== =====
+coupling corner (MHz)                             0.120      0.084      0.185      ≤ 0.2
+return loss, 50 MHz to 8 GHz (dB)                 13.8       11.3       14.5       ≥ 10
+leak through the open series switch (%)           6.5e−06    0.00032    6.5e−07    ≤ 2
+CTLE boost at 8 GHz, top code (dB)                11.15      12.55      9.35       ≥ 8
+CTLE boost at 8 GHz, bottom code (dB)             −0.89      −3.24      −0.29      ≤ 0
+CTLE codes in rising order                        7          7          7          ≥ 5
+CTLE group-delay spread, worst code (ps)          1.96       3.79       1.86       ≤ 5
+CTLE DC gain, code 0 (dB)                         −0.45      −2.37      0.19
+CTLE power with its bias (mW)                     7.35       6.29       9.88
+CTLE input noise, code 0, to 8 GHz (µV rms)       2079       3114       1734
+CTLE output noise, worst code, to 40 GHz (µV rms) 4223       3796       4471
+CTLE compression, 250 mV in, code 0 (%)           7.6        7.0        9.1
+CTLE top-code eye, full swing (mV)                70.1       52.1       71.9
+slicer offset after trim, 20 seeds (mV)           1.38       1.12       1.38       ≤ 8
+DAC step (mV)                                     1.51       1.42       1.56
+DAC full scale (mV)                               269.5      254.5      281.5
+slicer aperture (ps)                              6.6        8.8        5.0
+slicer kickback on the bus (mV)                   3.2        2.4        5.1
+demux setup margin (ps)                           99.7       89.5       107.5      ≥ 40
+demux hold margin (ps)                            134.6      140.8      131.2      ≥ 40
+ck1g margin in the common d2g window (ps)         154.2      140.6      149.4      ≥ 80
+wrong orders over eight rst releases              0          0          0          0
+CPU time of the term bench (s)                    18         6          5
+CPU time of the ctle bench (s)                    275        227        252
+CPU time of the offset bench (s)                  317        272        393
+CPU time of the clocking bench (s)                1049       839        906
+================================================= ========== ========== ========== =====
 
 The CTLE's top-code eye is the smallest sub-eye at its output with the full
-channel signal, and it falls to 53.5 mV at ss against 64.0 mV from a quarter of
+channel signal, and it is 52.1 mV at ss against 60.0 mV from a quarter of
 the swing scaled up. Compression at code 0 is above the plan's 5 % first-cut
 target, because the OTAs are sized for the large-signal eye of the top codes.
+The CTLE is not linear at the full pad swing. A linear fit of a 300-symbol
+front-end transient at tt and code 6 leaves 21 % of the signal at the first
+integrating node and 14 % at the output, while a tenth of the swing leaves
+the small-signal response within 2 mV rms (doc/failures.rst, Lane).
 The gain and group delay of every code are plotted in ``doc/img/ctle_tt.png``
 and ``doc/img/ctle_ss.png`` (``make ctle-plots``).
 
 Lane
 ----
 
-Figures from run B, all from transistors.
+Figures from run C, all from transistors.
 
-=========================================== ========== ========== ========== ==============
-Figure                                      tt         ss         ff         Limit
-=========================================== ========== ========== ========== ==============
-PRBS7 symbol errors in 127 compared         0          0          0          0
-smallest sub-eye height (mV)                57.5       45.5       58.3       ≥ 35 at ss
-smallest sub-eye width (UI)                 0.33       0.26       0.63       ≥ 0.3 at ss
-energy of the analog lane (pJ/b)            0.241      0.206      0.321      ≤ 0.6 at tt
-power of the analog lane (mW)               7.70       6.60       10.28
-boost code chosen                           4          4          5
-CPU time of the lane bench (s)              917        830        931
-=========================================== ========== ========== ========== ==============
-
-The sub-eye width at ss misses its row. Over the whole PRBS7 period the lowest
-sub-eye at ss is at most 0.25 UI wide at codes 3, 4 and 5, so no boost code
-reaches 0.3 UI, while code 5 at ff keeps 0.63 UI. The eye at the slicer inputs at tt is plotted in
-``doc/img/lane_eye_tt.png``.
+=================================== ========== ========== ========== ===========
+Figure                              tt         ss         ff         Limit
+=================================== ========== ========== ========== ===========
+PRBS7 symbol errors in 127 compared 0          0          0          0
+smallest sub-eye height (mV)        58.9       40.4       57.0       ≥ 35 at ss
+smallest sub-eye width (UI)         0.35       0.25       0.64       ≥ 0.3 at ss
+energy of the analog lane (pJ/b)    0.241      0.206      0.321      ≤ 0.6 at tt
+power of the analog lane (mW)       7.70       6.60       10.28
+boost code chosen                   4          4          5
+CPU time of the lane bench (s)      1380       1299       1395
+=================================== ========== ========== ========== ===========
 
 The lane bench runs the far end (victim PRBS7, aggressors PRBS9 and PRBS11),
 the 6 dB channel and the whole of rx_slice at one corner. It chooses the boost
@@ -117,11 +127,113 @@ The chosen code is the one whose eye clears the specification's sub-eye height
 and width by the widest factor, in the tighter of the two. The search starts at
 code 4 and steps towards the better neighbour until the eye gets worse, and the
 thresholds and the sampling instant come from the chosen code's run. The DAC
-codes are each slicer's
-trim plus its threshold, from the seeded offset characterisation of the same
-twelve slicers. The logic will take this choice over. Symbol errors are counted
-over 127 symbols after 33 of settling, one PRBS7 period, so a count of zero
-says nothing about a low error rate.
+codes are each slicer's trim plus its threshold, from the seeded offset
+characterisation of the same twelve slicers. Symbol errors are counted over
+127 symbols after 33 of settling, one PRBS7 period, so a count of zero says
+nothing about a low error rate. The eye at the slicer inputs at tt is plotted
+in ``doc/img/lane_eye_tt.png``.
+
+The sub-eye width at ss misses its row: over the whole PRBS7 period the lowest
+sub-eye at ss is at most 0.25 UI wide at codes 3, 4 and 5.
+
+The lane on the codes that rx_logic trains on the model is built but does not
+yet replace this choice. On the present CTLE it made 26 errors in 127 symbols
+at tt and none at ss and ff, because the CTLE is not linear at the full pad
+swing and the model, built from small-signal pulse responses, puts the sampling
+instant 36 ps before the transistor eye's centre at tt (doc/failures.rst,
+Lane).
+
+Statistical model
+-----------------
+
+The model predicts the eye at the slicer inputs from transistor runs of the
+slice at one corner. Its inputs are the .ac responses from each far-end source
+through the channel ladder, rx_term and the CTLE loaded by the twelve slicers
+and their DACs, at every boost code, for the victim and both aggressors, which
+give the pulse responses by an inverse FFT; the CTLE's large-signal transfer
+and output offset from a DC sweep at each code; its output noise from .noise
+at each code, integrated to 40 GHz; the slicers' offsets and DAC steps at the
+CTLE's output common mode; the sampling instant from the clock buffer and
+slicer delays; and one clocked transient at the code in use, which measures
+the slicers' kickback and checks the superposition. Every matched pair of the
+CTLE carries a seeded threshold offset (seed 25), so the CTLE's offset moves
+with the code as it will in silicon.
+
+The eye is the 1e-12 contour at the common instant of a phase's three slicers,
+with the cursors' distribution, peak-summed crosstalk, 0.6 ps rms jitter, the
+coupling network's wander beyond the cursors, and Gaussian noise. The
+specification's row takes 1.2 mV rms at the input times the DC gain, and the
+project's row ``model_inner_eye_circuit`` takes the CTLE's own output noise.
+The code in use is the tallest code that stays open 0.15 UI either side of its
+centre, or the widest when none does. Figures from run C, from the model built
+on transistor runs.
+
+================================================ ========== ========== ========== =====
+Figure                                           tt         ss         ff         Limit
+================================================ ========== ========== ========== =====
+boost code in use                                6          5          6
+inner eye at 1e-12, 1.2 mV input noise (mV)      15.4       −0.8       19.3       ≥ 20
+inner eye at 1e-12, the circuit's noise (mV)     −7.3       −18.3      −7.3       ≥ 20
+noise at the slicers, 1.2 mV input (mV rms)      0.85       0.72       0.88
+noise at the slicers, the circuit's own (mV rms) 3.88       3.34       4.06
+width open at 1e-12 (UI)                         0.075      0.000      0.250
+common instant after the symbol edge (ps)        140.6      183.8      131.2
+peak-summed crosstalk (mV)                       1.42       3.96       1.14
+wander beyond the cursors (mV rms)               0.68       0.55       0.75
+PRBS7 pattern eye (mV)                           63.6       49.0       60.4
+CTLE output common mode (mV)                     458.0      436.4      484.2
+slicer kickback at the instants (mV)             2.42       0.96       3.10
+superposition against the clocked transient (mV) 90.1       27.3       53.9
+CPU time of the model bench (s)                  653        547        691
+================================================ ========== ========== ========== =====
+
+No code stays open 0.15 UI either side at 1e-12 at any corner, and the inner
+eye misses 20 mV at every corner with either noise. The skin-loss channel
+leaves a long post-cursor tail, and the boost peak near 14 GHz is the worst
+band for it (doc/failures.rst, The model's inner eye). The superposition error
+against the clocked transient is the CTLE's full-swing compression, which the
+model's single static transfer does not follow. The margin scans of every code
+at tt and ss are plotted in ``doc/img/model_margin_tt.png`` and
+``doc/img/model_margin_ss.png`` (``make model-plots``).
+
+Logic
+-----
+
+rx_logic's ports, registers, training steps and causes are in
+``doc/logic.rst``. Training calibrates the twelve trims at every boost code,
+waits for the coupling network, finds a start inside each outer sub-eye, locks
+the PRBS7 checker, searches both edges of every outer threshold, centres it,
+checks the eye 0.15 UI either side of the centre with the phase code, applies
+the widest eligible code (the widest of all when none is, which STATUS says),
+and verifies 4096 symbols. Each step has a cycle time-out and stops with a
+named cause: CAL_RANGE, NO_LOCK, NO_EDGE, VERIFY or TIMEOUT.
+
+Figures from run C, from the logic bench (Verilator, on the model's typical
+table at tt).
+
+=========================================== ==========
+Figure                                      Value
+=========================================== ==========
+training time from start to done (µs)       25.41
+codes eligible on the typical table         0
+code applied                                6
+bench cases, failures                       16, 0
+output bits X or Z after reset (Icarus)     0
+=========================================== ==========
+
+Corners
+-------
+
+The three corners of the operating conditions are run by every bench in CI.
+The crossings that the specification's ranges allow were run once outside
+CI by ``make crossed`` (slow process at 0 °C, fast process at 105 °C and
+0.665 V, and the passives at 0.8 under ss and 1.2 under ff), and
+``doc/crossed_corners.rst`` holds every row of the term, ctle, offset and
+clocking benches there. The CTLE misses its group-delay row with the passives
+moved against the devices (33.7 ps at ss with 0.8, 14.3 ps at ff with 1.2) and
+its bottom-code row at ff with 1.2 (+0.82 dB), because its Q and the match of
+its zeros follow the resistors apart from the devices' gm. Every other row
+holds at every crossing.
 
 Doubled wire loads
 ------------------
@@ -137,5 +249,8 @@ Not yet met
 -----------
 
 ``signoff/pending`` lists every row that is not met or not built, with its
-reason. The lane's sub-eye width at ss, the statistical model, the logic, its
-flow and the four planted faults are open.
+reason: the lane's sub-eye width at ss, the model's inner eye with either
+noise, the model's agreement with the transistors (the lane on trained codes),
+the flow of rx_logic, the CTLE at the crossed passives, a planted fault that
+the ctle bench misses at ff, and the planted faults of the model and the
+layout.

@@ -22,48 +22,73 @@ and threshold, feed a transistor 1:2 demux.
 
 ## Results
 
-Figures at the typical corner (0.70 V, 25 °C). Every one comes from ngspice on
-the transistor netlists with estimated wire loads; none is from the statistical
-model, which is not built yet. The slow and fast corners, and every row not met,
-are in `doc/datasheet.rst` and `signoff/pending`.
+Every row of the specification and the project at every corner, from run C,
+which is `.ci/run` on a clean clone of commit 7f9169d on 8 cores: `make
+check`, with `signoff run signoff/pam4rx.toml` at every corner, in 2258 s.
+The source says whether a figure comes from ngspice runs of the transistor
+netlists (with estimated wire loads and no extracted layout), from the
+statistical model built on them, or from the logic's RTL in Verilator and
+Icarus. A figure in parentheses was printed by the bench at a corner where the
+row does not judge it, and an empty cell is a corner that the bench does not
+run at.
 
-Run B is `.ci/run` on a clean clone of commit b7c7ede on four cores, which ran
-`make check` and with it `signoff run signoff/pam4rx.toml` at every corner, in
-1588 s.
+| Row | tt | ss | ff | Limit | Bench | Source | Status |
+|---|---|---|---|---|---|---|---|
+| `lane_prbs_tt` | 0 | (0) | (0) | ≤ 0 symbols | lane | transistors | met |
+| `lane_prbs` | 0 | 0 | 0 | ≤ 0 symbols | lane | transistors | met |
+| `lane_symbols` | 127 | 127 | 127 | ≥ 127 symbols | lane | transistors | met |
+| `lane_eye_height` | (58.85) | 40.37 | (57.03) | ≥ 35 mV | lane | transistors | met |
+| `lane_eye_width` | (0.3516) | 0.25 | (0.6406) | ≥ 0.3 UI | lane | transistors | not met, pending |
+| `lane_energy` | 0.2407 | (0.2062) | (0.3211) | ≤ 0.6 pJ/b | lane | transistors | met |
+| `model_agreement` | no figure | no figure | no figure | ≤ 20 % | lane | model against transistors | not met, pending |
+| `ctle_boost_top` | 11.15 | 12.55 | 9.348 | ≥ 8 dB | ctle | transistors | met |
+| `ctle_boost_bottom` | −0.8944 | −3.236 | −0.2915 | ≤ 0 dB | ctle | transistors | met |
+| `ctle_boost_codes` | 7 | 7 | 7 | ≥ 5 codes | ctle | transistors | met |
+| `ctle_gd_spread` | 1.964 | 3.79 | 1.86 | ≤ 5 ps | ctle | transistors | met |
+| `slicer_offset` | 1.375 | 1.125 | 1.375 | ≤ 8 mV | offset | transistors | met |
+| `slicer_offset_seeds` | 20 | 20 | 20 | ≥ 20 seeds | offset | transistors | met |
+| `model_inner_eye` | 15.38 | −0.8284 | 19.31 | ≥ 20 mV | model | model | not met, pending |
+| `logic_bench` | 0 |  |  | ≤ 0 failures | logic | RTL | met |
+| `logic_cases` | 16 |  |  | ≥ 4 cases | logic | RTL | met |
+| `logic_reset` | 0 |  |  | ≤ 0 bits | logic | RTL | met |
+| `flow_setup` | no figure |  |  | ≥ 0 ps | flow |  | not built |
+| `flow_hold` | no figure |  |  | ≥ 0 ps | flow |  | not built |
+| `flow_derate` | no figure |  |  | ≥ 5 % | flow |  | not built |
+| `flow_route` | no figure |  |  | ≤ 0 violations | flow |  | not built |
+| `train_time` (stretch) | 25.41 |  |  | ≤ 100 us | logic | RTL | met |
+| `lane_8db` (stretch) | no figure |  |  | ≤ 0 symbols | lane8db |  | not built |
+| `clock_order` | 0 | 0 | 0 | ≤ 0 releases | clocking | transistors | met |
+| `demux_setup` | 99.72 | 89.46 | 107.5 | ≥ 40 ps | clocking | transistors | met |
+| `demux_hold` | 134.6 | 140.8 | 131.2 | ≥ 40 ps | clocking | transistors | met |
+| `ck1g_margin` | 154.2 | 140.6 | 149.4 | ≥ 80 ps | clocking | transistors | met |
+| `model_inner_eye_circuit` | −7.305 | −18.26 | −7.274 | ≥ 20 mV | model | model | not met, pending |
+| `term_corner` | 0.1203 | 0.08446 | 0.1855 | ≤ 0.2 MHz | term | transistors | met |
+| `term_return_loss` | 13.8 | 11.33 | 14.49 | ≥ 10 dB | term | transistors | met |
+| `term_leak` | 6.472e−06 | 0.0003191 | 6.517e−07 | ≤ 2 % | term | transistors | met |
 
-| Row or figure | Typical corner | Limit | Run | Source |
-|---|---|---|---|---|
-| PRBS7 symbol errors, `lane_prbs_tt` | 0 of 127 | 0 | B, lane | transistors |
-| smallest sub-eye height at the slicers | 57.5 mV | ≥ 35 mV at ss | B, lane | transistors |
-| smallest sub-eye width at the slicers | 0.33 UI | ≥ 0.3 UI at ss | B, lane | transistors |
-| energy of the analog lane, `lane_energy` | 0.241 pJ/b | ≤ 0.6 pJ/b | B, lane | transistors |
-| boost code chosen by the lane bench | 4 | | B, lane | transistors |
-| CPU time of the lane bench | 917 s | | B, lane | |
-| CTLE boost at 8 GHz, top code | 11.3 dB | ≥ 8 dB | B, ctle | transistors |
-| CTLE boost at 8 GHz, bottom code | −0.87 dB | ≤ 0 dB | B, ctle | transistors |
-| CTLE group-delay spread, worst code | 2.19 ps | ≤ 5 ps | B, ctle | transistors |
-| CTLE power with its bias | 7.35 mW | | B, ctle | transistors |
-| slicer offset after trim, worst of 20 seeds | 1.38 mV | ≤ 8 mV | B, offset | transistors |
-| coupling corner | 0.12 MHz | ≤ 0.2 MHz | B, term | transistors |
-| return loss to 8 GHz | 13.8 dB | ≥ 10 dB | B, term | transistors |
-| demux setup and hold margins | 99.7 ps, 134.6 ps | ≥ 40 ps | B, clocking | transistors |
-| ck1g margin inside the common d2g window | 154.2 ps | ≥ 80 ps | B, clocking | transistors |
-| wrong divider starts over eight rst releases | 0 | 0 | B, clocking | transistors |
+The lane still chooses its boost code, thresholds and sampling instant from
+its own transistor transients. The lane on the codes that rx_logic trains on
+the model is built, but the CTLE is not linear at the full pad swing and the
+model misses it, so that lane made 26 errors at tt (doc/failures.rst, Lane).
+Every row that is not met, and what is not built (the flow of rx_logic, two
+planted faults, the 8 dB lane), is listed with its reason in
+`signoff/pending`, so the sign-off ends in `SIGNOFF OPEN`. The figures of
+every block, the model and the logic are in `doc/datasheet.rst`, and the
+crossed corners in `doc/crossed_corners.rst`. A count of 127 symbols proves no
+error rate.
 
-The same run met `lane_prbs` at the slow and fast corners too, with 0 errors
-in 127 symbols each, and a smallest sub-eye 45.5 mV high and 0.26 UI wide at
-ss, which is short of the width row. The
-count of 127 symbols proves no error rate. The eye at the slicer inputs in
-`doc/img/lane_eye_tt.png` is run B's typical lane. `make eye` draws the same
-plot from the run that `make lane` leaves.
-
-The sub-eye width at ss, the statistical model, the logic and its flow are
-open and listed in `signoff/pending`, so the sign-off ends in `SIGNOFF OPEN`.
+The benches of run C took 10,953 CPU seconds in all, as `make check` prints at
+its end (the lane 1,299 to 1,395 s a corner, clocking 839 to 1,049 s, the model
+547 to 691 s), which is about 91 minutes on a machine of two cores.
 
 ## Commands
 
-    make lane     # the typical-corner transistor lane, through signoff
-    make check    # build, unit tests, signoff run on every configuration, then the pending list
+    make lane          # the typical-corner transistor lane, through signoff
+    make logic         # build rx_logic's Verilator bench
+    make tables        # the model bench at tt, which writes the logic's typical table
+    make model-plots   # margin scans of the model at tt and ss
+    make crossed       # each block's shortest bench at the crossed corners, outside CI
+    make check         # build, unit tests, signoff run on every configuration, CPU seconds, then the pending list
 
 `make check` is the test command, and `.ci/run` installs what it needs and calls it.
 
@@ -78,5 +103,7 @@ with its reason.
 
 - `doc/datasheet.rst`: ports, operating conditions and the measured figures.
 - `doc/netlists.rst`: device, wire-load and mismatch conventions of the cells.
+- `doc/logic.rst`: rx_logic's ports, registers, training and bench.
+- `doc/crossed_corners.rst`: each block's shortest bench at the crossed corners (generated by `make crossed`).
 - `doc/design_review.rst`: the faults found in the plan, their fixes and what covers them.
 - `doc/failures.rst`: design failures met, with cause and fix.
