@@ -1,10 +1,9 @@
 """CPU seconds that every bench of a signoff run printed, with the sum and its share on a two-core machine."""
 
-import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^cpu_s = ([\d.]+(?:e[-+]?\d+)?)\s*$", re.M)
+from model.spice import values
 
 
 def collect(folder):
@@ -13,8 +12,7 @@ def collect(folder):
     for log in sorted(Path(folder).rglob("command.log")):
         bench, corner = log.parent.parent.name, log.parent.name
         run = "/".join(log.relative_to(folder).parts[:-4]) or "spec"
-        match = FIGURE.findall(log.read_text(errors="replace"))
-        found[(run, bench, corner)] = float(match[-1]) if match else None
+        found[(run, bench, corner)] = values(log.read_text(errors="replace")).get("cpu_s")
     return found
 
 
