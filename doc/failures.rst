@@ -470,6 +470,23 @@ that the bias does not follow detunes both. A tuning of the time constants and
 of gm against the load conductance, as in the pulse equalizer paper's "The
 tuning systems", is the cure; it is not built, and the crossings stay listed.
 
+Faults and sign-off
+-------------------
+
+The first circuit fault, the weight-4 boost unit steered the wrong way, was
+tried at tt alone, where the ctle bench counted 3 rising codes. In the CI run
+of commit 7f9169d the faulted CTLE's response at code 0 at ff never fell 3 dB
+below its low-frequency value inside the sweep, so the bench stopped with that
+error at ff and signoff counted no row that went from pass to fail. The fault
+stays in as a listed miss, and a second slip, S2's boost taking the code's
+upper bits in swapped order, was tried at tt, ss and ff before it was added
+(3 rising codes at every corner, ctle bench, transistors).
+
+A CI run failed after the logic landed, because the pending rows of the three
+logic rows stayed after those rows were met, and the new project row
+``model_inner_eye_circuit`` had no pending row. The pending list is now
+checked against the rows that fail before a run is submitted.
+
 Model
 -----
 
