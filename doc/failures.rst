@@ -484,8 +484,8 @@ upper bits in swapped order, was tried at tt, ss and ff before it was added
 
 A CI run failed after the logic landed, because the pending rows of the three
 logic rows stayed after those rows were met, and the new project row
-``model_inner_eye_circuit`` had no pending row. The pending list is now
-checked against the rows that fail before a run is submitted.
+``model_inner_eye_circuit`` had no pending row. The list now holds only rows
+under which something fails, each with its figure.
 
 Model
 -----
