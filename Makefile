@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CORES ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv channel logic training-plot eye ctle-plots model-plots tables crossed test lane check clean
+.PHONY: all venv channel logic training-plot eye ctle-plots model-plots tables crossed wires test lane check clean
 
 all: channel logic
 
@@ -77,6 +77,10 @@ eye: venv
 # each block's shortest bench at the crossed corners, outside CI, into doc/crossed_corners.rst
 crossed: all
 	$(PYTHON) -m benches.crossed --cores $(CORES)
+
+# every bench that simulates the slice at tt, ss and ff with the wire loads doubled, outside CI, into doc/wire_loads.rst
+wires: all
+	$(PYTHON) -m benches.wires --cores $(CORES)
 
 check: all test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
