@@ -72,10 +72,13 @@ def run(bench, crossing, folder):
     done = subprocess.run(command(bench, crossing, out), cwd=ROOT, capture_output=True, text=True)
     printed = done.stdout + done.stderr
     (folder / f"{bench}_{crossing.name}.log").write_text(printed)
-    log = out / "spec" / bench / crossing.corner / "command.log"
-    found = figures(log.read_text(errors="replace")) if log.is_file() else {}
+    # signoff names the run folder after the corner and every --at setting
+    logs = sorted((out / "spec" / bench).glob(f"{crossing.corner}*/command.log"))
+    found = figures(logs[0].read_text(errors="replace")) if len(logs) == 1 else {}
     judged = rows(printed)
     message = ""
+    if len(logs) != 1:
+        message = f"{len(logs)} command logs of the bench in {out.name}"
     if not judged:
         message = f"signoff sim printed no row (exit {done.returncode})"
     failed = [line for line in printed.splitlines() if "exited with" in line or "failed" in line.lower()]

@@ -51,3 +51,26 @@ def test_a_failed_run_and_a_missing_load_stay_in_the_table():
     assert "ctle at tt_wire2: the command of bench ctle exited with 1" in text
     assert '"no run"' in text
     assert '"``boost_top_db``", "12", ""' in text
+
+
+def fake_signoff(monkeypatch, folders):
+    def run(arguments, **_):
+        out = crossed.Path(arguments[arguments.index("--out") + 1])
+        for folder in folders:
+            (out / "spec" / "term" / folder).mkdir(parents=True)
+            (out / "spec" / "term" / folder / "command.log").write_text("corner_mhz = 0.12\n")
+        printed = "row term_corner, met on the schematic: 0.12 MHz (at most 0.2) at tt wire=2.0\n"
+        return crossed.subprocess.CompletedProcess(arguments, 0, printed, "")
+    monkeypatch.setattr(crossed.subprocess, "run", run)
+
+
+def test_figures_come_from_the_folder_named_after_the_settings(monkeypatch, tmp_path):
+    fake_signoff(monkeypatch, ["tt_wire_2.0"])
+    found = crossed.run("term", wires.case("tt", 2), tmp_path)
+    assert found.figures == {"corner_mhz": 0.12}
+    assert found.message == ""
+
+
+def test_a_run_without_one_command_log_is_a_failure(monkeypatch, tmp_path):
+    fake_signoff(monkeypatch, [])
+    assert "0 command logs" in crossed.run("term", wires.case("tt", 2), tmp_path).message
