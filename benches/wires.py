@@ -76,12 +76,20 @@ def row_lines(found):
 
 
 def moved(found, count=3):
-    """The rows whose margin moved most from the estimated to the doubled loads, as a share of the first margin."""
+    """The rows whose margin moved most from the estimated to the doubled loads.
+
+    A move is taken against the larger of the first margin and the limit, so that a row sitting near its limit
+    does not rank above one that moved by a fifth of its range. A row whose limit and first margin are both zero
+    ranks first when it moves at all.
+    """
     changes = []
     for (_, name, corner), entry in found.items():
         first, second = (entry.get(wire, (None, None, None))[2] for wire in WIRES)
-        if first is not None and second is not None and first != 0:
-            changes.append((abs(second - first) / abs(first), name, corner, first, second))
+        if first is None or second is None:
+            continue
+        scale = max(abs(first), abs(float(entry["limit"].split()[1])))
+        share = abs(second - first) / scale if scale else (math.inf if second != first else 0.0)
+        changes.append((share, name, corner, first, second))
     return sorted(changes, reverse=True)[:count]
 
 

@@ -98,8 +98,10 @@ def test_reset_reaches_each_phase_in_order_a_cycle_after_capture(typical, spacin
         released = clocking.crossings(time, waves[f"v(rst{phase})"], 0.35, "fall")
         released = released[released > release]
         assert released.size == 1
+        # each stage opens on its phase's low half, and its divider takes the reset on the following high half
         launch = rises[np.argmin(abs(rises - (ck0[cycle] + phase * spacing)))]
-        assert launch < released[0] < falls[falls > launch][0] - 40 * PS
+        opens = falls[falls > launch][0]
+        assert opens < released[0] < rises[rises > opens][0] - 40 * PS
 
 
 @pytest.mark.parametrize("clock, reset", [(0, 0), (0, 1), (1, 0), (1, 1)])

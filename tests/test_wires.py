@@ -40,7 +40,8 @@ def test_rows_keep_both_loads_and_the_move_ranks_by_share():
     assert lines["``ctle_gd_spread``"] == ["``ctle_gd_spread``", "tt", "≤ 5 ps", "2", "3", "met", "6", "−1", "missed"]
     ranked = wires.moved(found)
     assert [entry[1] for entry in ranked] == ["ctle_gd_spread", "ctle_boost_top"]
-    assert ranked[0][0] == pytest.approx(4 / 3)
+    assert ranked[0][0] == pytest.approx(4 / 5)
+    assert ranked[1][0] == pytest.approx(1 / 8)
     swapped = wires.moved(wires.judged([outcome(TT_DOUBLED, 2), outcome(TT, 1)]))
     assert ranked == swapped
 
@@ -74,3 +75,10 @@ def test_figures_come_from_the_folder_named_after_the_settings(monkeypatch, tmp_
 def test_a_run_without_one_command_log_is_a_failure(monkeypatch, tmp_path):
     fake_signoff(monkeypatch, [])
     assert "0 command logs" in crossed.run("term", wires.case("tt", 2), tmp_path).message
+
+
+def test_a_count_row_leaving_its_zero_limit_ranks_first():
+    first = "row clock_order, met on the schematic: 0 releases (at most 0) at ss wire=1.0\n" + TT
+    second = "row clock_order, missed on the schematic: 8 releases (at most 0) at ss wire=2.0\n" + TT_DOUBLED
+    ranked = wires.moved(wires.judged([outcome(first, 1), outcome(second, 2)]))
+    assert ranked[0][1] == "clock_order" and ranked[0][0] == float("inf")
