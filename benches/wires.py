@@ -5,10 +5,9 @@ import math
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from benches.crossed import Crossing, run
+from benches.crossed import Crossing, failures, run_all
 from model.spice import ROOT
 
 BENCHES = ("lane", "clocking", "model", "offset", "ctle", "term")
@@ -149,17 +148,11 @@ def main():
     parser.add_argument("--table", type=Path, default=ROOT / "doc" / "wire_loads.rst")
     options = parser.parse_args()
     netlists = commit()
-    options.folder.mkdir(parents=True, exist_ok=True)
     jobs = [(bench, case(corner, wire)) for bench in BENCHES for corner in CORNERS for wire in WIRES]
-    with ThreadPoolExecutor(options.cores) as pool:
-        outcomes = list(pool.map(lambda job: run(*job, options.folder), jobs))
+    outcomes = run_all(jobs, options.folder, options.cores)
     options.table.write_text(table(outcomes, netlists))
-    for outcome in outcomes:
-        if outcome.message:
-            print(f"wires: {outcome.bench} at {outcome.crossing.name}: {outcome.message}")
-        for name, (status, rest) in outcome.rows.items():
-            if not status.startswith("met"):
-                print(f"wires: {outcome.bench} at {outcome.crossing.name}: {name} {status}: {rest}")
+    for bench, where, what in failures(outcomes):
+        print(f"wires: {bench} at {where}: {what}")
     for share, name, corner, first, second in moved(judged(outcomes)):
         print(f"wires: {name} at {corner} margin {first:.4g} -> {second:.4g} ({100 * share:.0f} %)")
     print(f"wires: {len(outcomes)} runs, table in {options.table.name}")

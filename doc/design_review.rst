@@ -207,11 +207,14 @@ Review of the changed plan
        divider 1 leaves reset a period late at every release time.
      - high
      - rst_sync synchronises on two flip-flops of its own on ck0 and retimes
-       through latches that are open while their phase is high, so the reset
-       of each phase has a whole phase to arrive; each divider keeps 80 ps at ss
-       between its reset and the edge that takes it.
+       through latches that are open while their phase is low, one on each
+       phase, so each reset settles in its phase's low half and its divider
+       takes it on the following high half (196 ps at ss with doubled wire
+       loads). Latches open on the high half left the divider 67 to 74 ps at
+       ss with doubled loads, and three dividers started a period late.
      - ``clock_order`` at every corner; ``clocking.order_errors_55ps``, a run
-       at tt with the phases 55 ps apart
+       at tt with the phases 55 ps apart; ``make wires`` (doc/wire_loads.rst);
+       the cell test of the reset order
    * - 17
      - The slice's d2g arrivals are taken at the specification's corners,
        while the stock flow times the logic with the kit's libraries at other

@@ -383,6 +383,20 @@ late reset still passes until the phase falls. Each divider now has 80 ps at ss
 between its reset and the edge that takes it, and a run with the phases 55 ps
 apart keeps the order.
 
+With every wire load doubled (``make wires`` on the netlists of commit ba0b88f,
+transistors), the clocking bench at ss put all eight releases of rst out of
+order, and the lane at ss made 20 errors in 127 symbols, every one on phase 3.
+Each rst_p fell about 52 ps after its phase rose, and the divider had to take
+it before the same phase fell, which left 67 to 74 ps. Dividers 0 to 2 missed
+that half period and started a period late, while divider 3 just made it. Every
+retiming stage is now a latch that is open while its phase is low, with one
+more such latch on ck0 after the second synchroniser flop. Each rst_p settles
+in the low half and its divider takes it on the following high half, 196 ps
+later at ss with doubled loads (``clocking.sync_reset_setup_ps`` of ``signoff
+sim signoff/pam4rx.toml clocking --corner ss --at wire=2`` on commit 60aaf29,
+with no release out of order). The dividers start a half period later than
+before, at most 0.91 ns after the release.
+
 Dynamic (C2MOS) demux and divider stages found no operating point at ff with the
 clocks stopped, since a dynamic node floats while its clock is held. Every stage
 is static, and a test holds the operating point at ff with the clocks high and
