@@ -218,7 +218,7 @@ def main():
     _, waves = spice.run_steady(text, "lane", folder, stop=stop, raw="lane.raw", minutes=25)
     time = waves["time"]
 
-    # the dividers start at most 0.91 ns after the release (ss, wire loads doubled), so these words begin before symbol 33
+    # the dividers start at most 0.91 ns after the release at any corner and load, so these words begin before symbol 33
     words = capture.capture(time, [waves[f"v(d2g{bit})"] for bit in range(2 * SLICERS)], waves["v(ck1g)"], corner.vdd,
                             settle=RELEASE + 1e-9)
     result = capture.compare(capture.decode(words, corner.vdd), sent, SETTLE, COMPARED)

@@ -238,12 +238,105 @@ holds at every crossing.
 Doubled wire loads
 ------------------
 
-With every wire load doubled (``--at wire=2``), the CTLE keeps 11.3 dB of
-boost at the top code and a group-delay spread of 2.17 ps at tt, against 11.3 dB
-and 2.19 ps at the nominal load (run: ``signoff sim signoff/pam4rx.toml ctle
---corner tt --at wire=2``, transistors). The output section's pole sits far
-enough above 8 GHz that the doubled bus hardly moves it. The study is not a row
-of the specification.
+No analog block is drawn on this kit, so every bench that simulates the slice
+(term, ctle, offset, clocking, model and lane) is run again at tt, ss and ff
+with every wire load doubled, in place of a layout. ``make wires`` runs them
+outside CI at both loads on one commit and writes ``doc/wire_loads.rst``, which
+holds every figure that the benches print. The table below is its part on the
+rows, from the netlists of commit 60aaf29. A margin is the distance from the
+limit, positive while the row is met. Every figure comes from transistors,
+except the model rows, which are the model's estimates on transistor pulse
+responses. At both loads the lane chooses its boost code, thresholds and
+sampling instant from its own front-end transients at that load, as it does in
+CI, and not from the codes that rx_logic trains on the model.
+
+.. csv-table:: Rows at the estimated and the doubled wire loads (doc/wire_loads.rst)
+   :header-rows: 1
+
+   "Row", "Corner", "Limit", "Wire 1", "Margin", "Status", "Wire 2", "Margin", "Status"
+   "``lane_prbs_tt``", "tt", "≤ 0 symbols", "0", "0", "met", "0", "0", "met"
+   "``lane_prbs``", "tt", "≤ 0 symbols", "0", "0", "met", "0", "0", "met"
+   "``lane_symbols``", "tt", "≥ 127 symbols", "127", "0", "met", "127", "0", "met"
+   "``lane_eye_height``", "tt", "≥ 35 mV", "58.87", "23.87", "met", "58.86", "23.86", "met"
+   "``lane_eye_width``", "tt", "≥ 0.3 UI", "0.3516", "0.0516", "met", "0.3516", "0.0516", "met"
+   "``lane_energy``", "tt", "≤ 0.6 pJ/b", "0.2407", "0.3593", "met", "0.2436", "0.3564", "met"
+   "``model_agreement``", "tt", "", "", "", "not measured", "", "", "not measured"
+   "``lane_prbs_tt``", "ss", "≤ 0 symbols", "0", "0", "met", "0", "0", "met"
+   "``lane_prbs``", "ss", "≤ 0 symbols", "0", "0", "met", "0", "0", "met"
+   "``lane_symbols``", "ss", "≥ 127 symbols", "127", "0", "met", "127", "0", "met"
+   "``lane_eye_height``", "ss", "≥ 35 mV", "40.38", "5.38", "met", "39.66", "4.66", "met"
+   "``lane_eye_width``", "ss", "≥ 0.3 UI", "0.25", "−0.05", "missed", "0.25", "−0.05", "missed"
+   "``lane_energy``", "ss", "≤ 0.6 pJ/b", "0.2062", "0.3938", "met", "0.2093", "0.3907", "met"
+   "``model_agreement``", "ss", "", "", "", "not measured", "", "", "not measured"
+   "``lane_prbs_tt``", "ff", "≤ 0 symbols", "0", "0", "met", "0", "0", "met"
+   "``lane_prbs``", "ff", "≤ 0 symbols", "0", "0", "met", "0", "0", "met"
+   "``lane_symbols``", "ff", "≥ 127 symbols", "127", "0", "met", "127", "0", "met"
+   "``lane_eye_height``", "ff", "≥ 35 mV", "57.03", "22.03", "met", "56.63", "21.63", "met"
+   "``lane_eye_width``", "ff", "≥ 0.3 UI", "0.6406", "0.3406", "met", "0.6328", "0.3328", "met"
+   "``lane_energy``", "ff", "≤ 0.6 pJ/b", "0.3212", "0.2788", "met", "0.3237", "0.2763", "met"
+   "``model_agreement``", "ff", "", "", "", "not measured", "", "", "not measured"
+   "``clock_order``", "tt", "≤ 0 releases", "0", "0", "met", "0", "0", "met"
+   "``demux_setup``", "tt", "≥ 40 ps", "99.91", "59.91", "met", "93.75", "53.75", "met"
+   "``demux_hold``", "tt", "≥ 40 ps", "134.6", "94.6", "met", "138.7", "98.7", "met"
+   "``ck1g_margin``", "tt", "≥ 80 ps", "154.1", "74.1", "met", "144.4", "64.4", "met"
+   "``clock_order``", "ss", "≤ 0 releases", "0", "0", "met", "0", "0", "met"
+   "``demux_setup``", "ss", "≥ 40 ps", "89.49", "49.49", "met", "78.03", "38.03", "met"
+   "``demux_hold``", "ss", "≥ 40 ps", "140.6", "100.6", "met", "148.8", "108.8", "met"
+   "``ck1g_margin``", "ss", "≥ 80 ps", "140.6", "60.6", "met", "123.8", "43.8", "met"
+   "``clock_order``", "ff", "≤ 0 releases", "0", "0", "met", "0", "0", "met"
+   "``demux_setup``", "ff", "≥ 40 ps", "107.6", "67.6", "met", "102.5", "62.5", "met"
+   "``demux_hold``", "ff", "≥ 40 ps", "129.8", "89.8", "met", "132.9", "92.9", "met"
+   "``ck1g_margin``", "ff", "≥ 80 ps", "149.4", "69.4", "met", "154.7", "74.7", "met"
+   "``model_inner_eye``", "tt", "≥ 20 mV", "15.38", "−4.62", "missed", "11.95", "−8.049", "missed"
+   "``model_inner_eye_circuit``", "tt", "≥ 20 mV", "−7.305", "−27.31", "missed", "−5.437", "−25.44", "missed"
+   "``model_inner_eye``", "ss", "≥ 20 mV", "−0.8284", "−20.83", "missed", "0.2996", "−19.7", "missed"
+   "``model_inner_eye_circuit``", "ss", "≥ 20 mV", "−18.26", "−38.26", "missed", "−16.11", "−36.11", "missed"
+   "``model_inner_eye``", "ff", "≥ 20 mV", "19.31", "−0.689", "missed", "20.1", "0.0993", "met"
+   "``model_inner_eye_circuit``", "ff", "≥ 20 mV", "−7.274", "−27.27", "missed", "−6.797", "−26.8", "missed"
+   "``slicer_offset``", "tt", "≤ 8 mV", "1.375", "6.625", "met", "1.125", "6.875", "met"
+   "``slicer_offset_seeds``", "tt", "≥ 20 seeds", "20", "0", "met", "20", "0", "met"
+   "``slicer_offset``", "ss", "≤ 8 mV", "1.125", "6.875", "met", "1.125", "6.875", "met"
+   "``slicer_offset_seeds``", "ss", "≥ 20 seeds", "20", "0", "met", "20", "0", "met"
+   "``slicer_offset``", "ff", "≤ 8 mV", "1.375", "6.625", "met", "1.375", "6.625", "met"
+   "``slicer_offset_seeds``", "ff", "≥ 20 seeds", "20", "0", "met", "20", "0", "met"
+   "``ctle_boost_top``", "tt", "≥ 8 dB", "11.15", "3.148", "met", "11.13", "3.134", "met"
+   "``ctle_boost_bottom``", "tt", "≤ 0 dB", "−0.8944", "0.8944", "met", "−0.9673", "0.9673", "met"
+   "``ctle_boost_codes``", "tt", "≥ 5 codes", "7", "2", "met", "7", "2", "met"
+   "``ctle_gd_spread``", "tt", "≤ 5 ps", "1.964", "3.036", "met", "1.943", "3.057", "met"
+   "``ctle_boost_top``", "ss", "≥ 8 dB", "12.55", "4.552", "met", "12.48", "4.477", "met"
+   "``ctle_boost_bottom``", "ss", "≤ 0 dB", "−3.236", "3.236", "met", "−3.395", "3.395", "met"
+   "``ctle_boost_codes``", "ss", "≥ 5 codes", "7", "2", "met", "7", "2", "met"
+   "``ctle_gd_spread``", "ss", "≤ 5 ps", "3.79", "1.21", "met", "3.981", "1.019", "met"
+   "``ctle_boost_top``", "ff", "≥ 8 dB", "9.348", "1.348", "met", "9.356", "1.356", "met"
+   "``ctle_boost_bottom``", "ff", "≤ 0 dB", "−0.2915", "0.2915", "met", "−0.3225", "0.3225", "met"
+   "``ctle_boost_codes``", "ff", "≥ 5 codes", "7", "2", "met", "7", "2", "met"
+   "``ctle_gd_spread``", "ff", "≤ 5 ps", "1.86", "3.14", "met", "1.866", "3.134", "met"
+   "``term_corner``", "tt", "≤ 0.2 MHz", "0.1203", "0.07972", "met", "0.1202", "0.07979", "met"
+   "``term_return_loss``", "tt", "≥ 10 dB", "13.8", "3.802", "met", "13.79", "3.789", "met"
+   "``term_leak``", "tt", "≤ 2 %", "6.472e−06", "2", "met", "6.459e−06", "2", "met"
+   "``term_corner``", "ss", "≤ 0.2 MHz", "0.08446", "0.1155", "met", "0.08441", "0.1156", "met"
+   "``term_return_loss``", "ss", "≥ 10 dB", "11.33", "1.333", "met", "11.32", "1.322", "met"
+   "``term_leak``", "ss", "≤ 2 %", "0.0003191", "2", "met", "0.000318", "2", "met"
+   "``term_corner``", "ff", "≤ 0.2 MHz", "0.1855", "0.01452", "met", "0.1854", "0.01462", "met"
+   "``term_return_loss``", "ff", "≥ 10 dB", "14.49", "4.494", "met", "14.49", "4.486", "met"
+   "``term_leak``", "ff", "≤ 2 %", "6.517e−07", "2", "met", "6.51e−07", "2", "met"
+
+Every row that is met with the estimated loads is met with them doubled, and no
+row fails only at the doubled loads. The margins that moved most are the
+clocking rows at ss. ``ck1g_margin`` falls from 140.6 to 123.8 ps and
+``demux_setup`` from 89.5 to 78.0 ps, because the slicers' and demux bits'
+outputs slow with their loads (slicer clock to output at most 62 and 78 ps,
+demux 47 and 72 ps) and clk_buf's edge grows from 13.5 to 18.7 ps. The model's
+inner eye at tt falls from 15.4 to 12.0 mV at code 6, whose eye is sharply
+peaked in the CTLE's bandwidth (14.4 and 14.0 GHz at code 0). The lane hardly
+moves. Its smallest sub-eye at ss loses 0.7 mV, and its energy at tt rises by
+1.2 %.
+
+The first run of the study, on the netlists of commit ba0b88f, found the reset
+chain out of order at ss with doubled loads. The clocking bench put all eight
+releases of rst out of order, and the lane made 20 errors in 127 symbols, all
+on phase 3. rst_sync was mended (doc/failures.rst, Clocking), and the table
+above is of the mended netlists.
 
 Not yet met
 -----------
