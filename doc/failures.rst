@@ -484,6 +484,12 @@ that the bias does not follow detunes both. A tuning of the time constants and
 of gm against the load conductance, as in the pulse equalizer paper's "The
 tuning systems", is the cure; it is not built, and the crossings stay listed.
 
+After the reset chain was mended, the clocking bench ran again at the four
+crossings on commit d545c32 (``signoff sim signoff/pam4rx.toml clocking`` with
+each crossing's ``--corner`` and ``--at`` settings, transistors). Every row
+held, with no release out of order and at least 210.9 ps between each reset and
+the edge that takes it.
+
 Faults and sign-off
 -------------------
 
