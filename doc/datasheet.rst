@@ -20,7 +20,9 @@ The figures come from run C, which is ``.ci/run`` on a clean clone of commit
 7f9169d, with ``signoff run signoff/pam4rx.toml`` at every corner. Each table
 says whether its figures come from ngspice runs of the transistor netlists on
 the ASAP7 models (with estimated wire loads and no extracted layout), from the
-statistical model built on them, or from the logic's RTL.
+statistical model built on them, or from the logic's RTL. The reset chain in
+rst_sync changed after run C, and its figures are those of the section on
+doubled wire loads.
 
 Ports of rx_slice
 -----------------

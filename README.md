@@ -77,7 +77,9 @@ every block, the model and the logic are in `doc/datasheet.rst`, and the
 crossed corners in `doc/crossed_corners.rst`. Every row at every corner with
 the wire loads doubled, beside its value at the estimated loads, is in
 `doc/wire_loads.rst` (transistors, and the model on them, netlists of commit
-60aaf29), and every row that is met here is met there. A count of 127 symbols
+60aaf29), and every row that is met here is met there. The reset chain in
+rst_sync changed after run C (doc/failures.rst, Clocking), and the clocking
+rows of that table are of the changed chain. A count of 127 symbols
 proves no error rate.
 
 The benches of run C took 10,953 CPU seconds in all, as `make check` prints at
