@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CORES ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv channel logic training-plot eye ctle-plots model-plots tables crossed wires test lane check clean
+.PHONY: all venv channel logic training-plot eye ctle-plots model-plots tables crossed wires sdc test lane check clean
 
 all: channel logic
 
@@ -73,6 +73,10 @@ tables: all
 eye: venv
 	$(PYTHON) -m model.plots eye build/signoff/pam4rx.sim.lane/spec/lane/tt/eye.npz doc/img/lane_eye_tt.png \
 		--title "slicer inputs, transistor lane at tt, 127 PRBS7 symbols, thresholds dashed"
+
+# the slice's d2g arrivals and FO4 ratios from the clocking bench at tt, ss and ff, into the logic's SDC
+sdc: all
+	$(PYTHON) -m benches.slice_timing --cores $(CORES)
 
 # each block's shortest bench at the crossed corners, outside CI, into doc/crossed_corners.rst
 crossed: all

@@ -41,6 +41,10 @@ def prbs7(length, seed=0x7F):
 
 STREAM = prbs7(127)
 
+# supply and temperature of the kit's standard-cell libraries at each process, for the flow's clock derates
+LIBRARY_CONDITIONS = {"tt": (0.70, 25), "ss": (0.63, 100), "ff": (0.77, 0)}
+FO4_PERIOD = 400e-12
+
 
 def symbol_stream(index):
     """Decisions of the slicers with threshold index j, in symbol order."""
@@ -551,6 +555,47 @@ def measure_release(waves, requirement):
             "demux_delay": max(demux_delay), "slicer_delay": (min(slicer_delay), max(slicer_delay))}
 
 
+def fo4_deck(corner, vdd, temp, title):
+    """An inverter of the library's INVx1 size driving four like it, behind one such driver."""
+    area, perimeter = "{3*729e-18}", "{3*54e-9}"
+    junctions = f"asej={area} adej={area} psej={perimeter} pdej={perimeter}"
+    lines = [".subckt fo4_inverter a y vdd",
+             f"Nn y a 0 0 nmos_rvt l=20n nfin=3 {junctions}",
+             f"Np y a vdd vdd pmos_rvt l=20n nfin=3 {junctions}",
+             ".ends fo4_inverter",
+             f"vsup vdd 0 {vdd}",
+             f"vin in 0 pulse(0 {vdd} 50p 10p 10p {FO4_PERIOD / 2 - 10e-12:.4g} {FO4_PERIOD:.4g})",
+             "xdrive in a vdd fo4_inverter",
+             "xgate a b vdd fo4_inverter"]
+    lines += [f"xload{index} b c{index} vdd fo4_inverter" for index in range(4)]
+    lines += [f"xnext{index} c0 d{index} vdd fo4_inverter" for index in range(4)]
+    # the library's temperature overrides the corner's, and its supply is the source above
+    lines += [f".tran 0.1p {2 * FO4_PERIOD + 50e-12:.4g}", ".control", f"option temp={temp}", "run",
+              f"write {title}.raw v(a) v(b)", ".endc"]
+    return spice.deck(corner, "\n".join(lines), title)
+
+
+def fo4_delay(time, driving, driven, vdd):
+    """Mean of the rising and falling delays of the last full period, at half the supply."""
+    delays = []
+    for into, out in (("rise", "fall"), ("fall", "rise")):
+        starts = crossings(time, driving, vdd / 2, into)
+        ends = crossings(time, driven, vdd / 2, out)
+        if starts.size < 2:
+            raise ValueError(f"the driving inverter makes fewer than two {into} edges")
+        later = ends[ends > starts[-1]]
+        if later.size == 0:
+            raise ValueError(f"the driven inverter makes no {out} edge after the last {into} edge")
+        delays.append(later[0] - starts[-1])
+    return sum(delays) / 2
+
+
+def fo4(corner, vdd, temp, title):
+    stop = 2 * FO4_PERIOD + 50e-12
+    waves = simulate(corner, fo4_deck(corner, vdd, temp, title), title, stop)
+    return fo4_delay(waves["time"], waves["v(a)"], waves["v(b)"], vdd)
+
+
 def main():
     corner = spice.corner_from_environment()
 
@@ -620,6 +665,9 @@ def main():
     }
     if close:
         figures["order_errors_55ps"] = sum(not found["in_order"] for found in close)
+    library_vdd, library_temp = LIBRARY_CONDITIONS[corner.process]
+    figures["fo4_ps"] = fo4(corner, corner.vdd, corner.temp, "fo4") * 1e12
+    figures["fo4_library_ps"] = fo4(corner, library_vdd, library_temp, "fo4_library") * 1e12
     figures["cpu_s"] = spice.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
