@@ -1,0 +1,104 @@
+"""rx_logic through the kit's stock OpenROAD flow: routed slack at both corners, derate, violations, cells and area."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+from model.spice import ROOT
+
+CORNERS = ("slow", "fast")
+RESULTS = Path("reports") / "asap7" / "rx_logic" / "base"
+LOGS = Path("logs") / "asap7" / "rx_logic" / "base"
+VIOLATIONS = re.compile(r"Number of violations = (\d+)")
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+def _number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise FlowError(f"{what} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise FlowError(f"{what} is not finite: {text!r}")
+    return value
+
+
+def figures(text):
+    """The bench's figures from the report that flow/report.tcl writes; every line it writes must be there."""
+    slack, derate, found = {}, {}, {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] in ("slack", "derate") and len(words) == 4:
+            table = slack if words[0] == "slack" else derate
+            table[(words[1], words[2])] = _number(words[3], " ".join(words[:3]))
+        elif words[0] in ("cells", "area_um2") and len(words) == 2:
+            found[words[0]] = _number(words[1], words[0])
+        else:
+            raise FlowError(f"unreadable line in the flow's figures: {line!r}")
+    wanted = [("slack", check, corner) for check in ("setup", "hold") for corner in CORNERS]
+    wanted += [("derate", delay, corner) for delay in ("max", "min") for corner in CORNERS]
+    missing = [" ".join(key) for key in wanted if key[1:] not in (slack if key[0] == "slack" else derate)]
+    missing += [name for name in ("cells", "area_um2") if name not in found]
+    if missing:
+        raise FlowError(f"the flow's figures lack {', '.join(missing)}")
+    result = {
+        "setup_slack_ps": min(slack[("setup", corner)] for corner in CORNERS),
+        "hold_slack_ps": min(slack[("hold", corner)] for corner in CORNERS),
+        "derate_pct": min(derate.values()),
+        "cells": found["cells"],
+        "area_um2": found["area_um2"],
+    }
+    for check in ("setup", "hold"):
+        for corner in CORNERS:
+            result[f"{check}_slack_{corner}_ps"] = slack[(check, corner)]
+    return result
+
+
+def violations(log):
+    """Violations that the detailed router left, from the last count in its log."""
+    counts = VIOLATIONS.findall(log)
+    if not counts:
+        raise FlowError("the detailed router's log gives no count of violations")
+    return int(counts[-1])
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return sum(usage.ru_utime + usage.ru_stime for usage in used)
+
+
+def main():
+    if "SIGNOFF_DIR" not in os.environ:
+        raise FlowError("not run by signoff: SIGNOFF_DIR unset; use 'signoff sim signoff/pam4rx.toml flow'")
+    work = Path(os.environ["SIGNOFF_DIR"]) / "orfs"
+    with open(work.parent / "flow.log", "w") as log:
+        done = subprocess.run([str(ROOT / "flow" / "flow.sh"), str(work)], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise FlowError(f"the flow script exited with {done.returncode}; see {work.parent / 'flow.log'}")
+
+    report, route = work / RESULTS / "rx_logic_figures.txt", work / LOGS / "5_2_route.log"
+    for path in (report, route):
+        if not path.is_file():
+            raise FlowError(f"the flow left no {path.name}")
+    found = figures(report.read_text())
+    found["route_violations"] = violations(route.read_text(errors="replace"))
+    found["cpu_s"] = cpu_seconds()
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except FlowError as error:
+        print(f"flow bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

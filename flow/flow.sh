@@ -1,0 +1,7 @@
+#!/usr/bin/env bash
+# rx_logic through the asap7 platform's stock OpenROAD flow, every result under the folder given
+set -euo pipefail
+here=$(cd "$(dirname "$0")" && pwd)
+mkdir -p "$1"
+work=$(cd "$1" && pwd)
+make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" finish
