@@ -9,8 +9,9 @@ proc worst_end {corner delay args} {
   return [lindex $ends 0]
 }
 
+# launched on a rising edge at time zero, so the arrival less the launch clock's latency is the data path alone
 proc data_delay {end} {
-  expr {[$end data_arrival_time] - [$end source_clk_offset] - [$end source_clk_latency]}
+  expr {[$end data_arrival_time] - [$end source_clk_latency]}
 }
 
 # worst slack of every check at each corner, recovery and removal included
@@ -38,13 +39,22 @@ puts $figures "cells $cells"
 puts $figures "area_um2 [format %.2f $area]"
 
 # the derate in use, from the data delay of each corner's worst register-to-register paths with and without it
-set registers [list -from [all_registers -clock_pins] -to [all_registers -data_pins]]
+set registers [list -from [all_registers -rise_clock ck1g -clock_pins] -to [all_registers -data_pins]]
 set measured {}
 foreach corner $::env(CORNERS) {
   foreach delay {max min} {
     set end [worst_end $corner $delay {*}$registers]
-    set pins [[$end path] pins]
-    lappend measured [list $corner $delay [lindex $pins 0] [lindex $pins end] [data_delay $end]]
+    set launch ""
+    foreach pin [[$end path] pins] {
+      if {[get_property $pin is_register_clock]} {
+        set launch $pin
+        break
+      }
+    }
+    if {$launch == ""} {
+      error "the worst $delay register path at the $corner corner has no launching clock pin"
+    }
+    lappend measured [list $corner $delay $launch [$end pin] [data_delay $end]]
   }
 }
 unset_timing_derate
