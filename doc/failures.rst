@@ -556,3 +556,16 @@ from the saturation of the output code, which gives 15,060 cells.
 The headroom case first set a trim of 200 codes, which the typical DAC cannot
 reach, since its output clamps near 179 codes. The trim is now placed at 90 %
 of that slicer's own range.
+
+Flow
+----
+
+The first flow run of rx_logic read the SDC's 5 % derates at the floorplan and
+lost them from then on, because each stage of the stock flow reads the SDC that
+the stage before it wrote with ``write_sdc``, which leaves out
+``set_timing_derate``. Every stage now reads the project's SDC again over the
+written one (``flow/stage.tcl``, as the flow's layer-parasitics hook, with
+propagated clocks once the tree is built), and the flow bench measures the
+derate in the final timing session from the data delay of each corner's worst
+register paths with and without it. The planted fault stage_sdc_dropped leaves
+the hook out.
