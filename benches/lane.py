@@ -1,5 +1,7 @@
 """Transistor lane: far end, channel, and the whole slice at one corner, its d2g words compared with the symbols sent."""
 
+import argparse
+import math
 import sys
 from dataclasses import dataclass
 
@@ -198,14 +200,32 @@ def lane_deck(corner, channel_path, choice, delay, codes, seeds):
     return spice.deck(corner, body, "transistor lane", includes=["cells/ctle.sp", "cells/rx_slice.sp"]), sent["victim"], stop
 
 
-def main():
+def loss(text):
+    """A channel loss in dB at 8 GHz, finite and above zero."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a number of dB: {text!r}") from None
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"loss must be a positive number of dB, not {text!r}")
+    return value
+
+
+def options(arguments=None):
+    parser = argparse.ArgumentParser(prog="python -m benches.lane", description=__doc__)
+    parser.add_argument("--loss-db", type=loss, default=LOSS_DB, help="channel loss at 8 GHz (default %(default)g dB)")
+    return parser.parse_args(arguments)
+
+
+def main(arguments=None):
+    loss_db = options(arguments).loss_db
     corner = spice.corner_from_environment()
     folder = corner.folder
 
-    channel_path = channel.write_netlist(folder, LOSS_DB)
+    channel_path = channel.write_netlist(folder, loss_db)
     choice = choose_boost(corner, folder / "front", channel_path, LANE_SEEDS)
     screened = {code: f"{found.common_height * 1e3:.1f} mV {found.width_ui:.3f} UI" for code, found in sorted(choice.screened.items())}
-    print(f"lane: boost code {choice.code}, eyes at the slicer inputs by code {screened}", file=sys.stderr)
+    print(f"lane: {loss_db:g} dB channel, boost code {choice.code}, eyes at the slicer inputs by code {screened}", file=sys.stderr)
 
     trims = offset.characterise(corner, folder / "trim", LANE_SEEDS)
     thresholds = [value * 1e3 for value in choice.thresholds]

@@ -104,3 +104,19 @@ def test_margin_prefers_the_balanced_eye():
     tall_narrow = eye_of(75e-3, 0.18)
     balanced = eye_of(62e-3, 0.5)
     assert lane.margin(balanced) > lane.margin(tall_narrow)
+
+
+def test_loss_defaults_to_the_six_db_channel():
+    assert lane.options([]).loss_db == 6.0
+
+
+def test_loss_takes_the_eight_db_channel():
+    assert lane.options(["--loss-db", "8"]).loss_db == 8.0
+
+
+@pytest.mark.parametrize("text", ["8dB", "", "nan", "0", "-8"])
+def test_loss_refuses_a_garbled_or_impossible_value(text, capsys):
+    with pytest.raises(SystemExit) as stopped:
+        lane.options(["--loss-db", text])
+    assert stopped.value.code != 0
+    assert "--loss-db" in capsys.readouterr().err
