@@ -145,6 +145,31 @@ swing and the model, built from small-signal pulse responses, puts the sampling
 instant 36 ps before the transistor eye's centre at tt (doc/failures.rst,
 Lane).
 
+The stretch row ``lane_8db`` takes the same bench over the 8 dB channel at tt
+(bench lane8db). It was run once with ``signoff sim signoff/pam4rx.toml lane8db
+--corner tt`` on commit a58b5de, and its figures below come from transistors.
+The boost code, thresholds and sampling instant are those of the lane's own
+front-end search, as on the 6 dB channel, and not codes trained by rx_logic.
+The row gates nothing, and a count of zero in 127 symbols proves no error rate.
+
+=================================== ========== ===========
+Figure, 8 dB channel                tt         Limit
+=================================== ========== ===========
+PRBS7 symbol errors in 127 compared 0          0, stretch
+smallest sub-eye height (mV)        35.5
+smallest sub-eye width (UI)         0.24
+energy of the analog lane (pJ/b)    0.241
+power of the analog lane (mW)       7.70
+boost code chosen                   4
+CPU time of the lane8db bench (s)   1152
+=================================== ========== ===========
+
+The search tried codes 3, 4 and 5, whose eyes at the slicer inputs were
+15.3 mV by 0.148 UI, 33.9 mV by 0.242 UI and 44.8 mV by 0.180 UI, and kept
+code 4. Its eye is narrower than the specification's sub-eye of 0.3 UI. The
+sub-eye rows judge the 6 dB lane at ss, and no row judges the eye of the 8 dB
+lane.
+
 Statistical model
 -----------------
 
