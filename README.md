@@ -56,7 +56,7 @@ run at.
 | `flow_derate` | no figure |  |  | ≥ 5 % | flow |  | not built |
 | `flow_route` | no figure |  |  | ≤ 0 violations | flow |  | not built |
 | `train_time` (stretch) | 25.41 |  |  | ≤ 100 us | logic | RTL | met |
-| `lane_8db` (stretch) | no figure |  |  | ≤ 0 symbols | lane8db |  | not built |
+| `lane_8db` (stretch) | no figure |  |  | ≤ 0 symbols | lane8db | transistors | built after run C |
 | `clock_order` | 0 | 0 | 0 | ≤ 0 releases | clocking | transistors | met |
 | `demux_setup` | 99.72 | 89.46 | 107.5 | ≥ 40 ps | clocking | transistors | met |
 | `demux_hold` | 134.6 | 140.8 | 131.2 | ≥ 40 ps | clocking | transistors | met |
@@ -70,8 +70,12 @@ The lane still chooses its boost code, thresholds and sampling instant from
 its own transistor transients. The lane on the codes that rx_logic trains on
 the model is built, but the CTLE is not linear at the full pad swing and the
 model misses it, so that lane made 26 errors at tt (doc/failures.rst, Lane).
+The lane over the 8 dB channel (bench lane8db, stretch row `lane_8db`), on
+codes from its own search, was built after run C. Its one run at tt, with
+`signoff sim` on commit a58b5de, made no errors in 127 symbols (transistors,
+pam4rx datasheet, Lane).
 Every row that is not met, and what is not built (the flow of rx_logic, two
-planted faults, the 8 dB lane), is listed with its reason in
+planted faults), is listed with its reason in
 `signoff/pending`, so the sign-off ends in `SIGNOFF OPEN`. The figures of
 every block, the model and the logic are in `doc/datasheet.rst`, and the
 crossed corners in `doc/crossed_corners.rst`. Every row at every corner with
