@@ -1,5 +1,7 @@
 """Transistor lane: far end, channel, and the whole slice at one corner, its d2g words compared with the symbols sent."""
 
+import argparse
+import math
 import sys
 from dataclasses import dataclass
 
@@ -198,14 +200,49 @@ def lane_deck(corner, channel_path, choice, delay, codes, seeds):
     return spice.deck(corner, body, "transistor lane", includes=["cells/ctle.sp", "cells/rx_slice.sp"]), sent["victim"], stop
 
 
-def main():
+def loss(text):
+    """A channel loss in dB at 8 GHz, finite and above zero."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a number of dB: {text!r}") from None
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"loss must be a positive number of dB, not {text!r}")
+    return value
+
+
+def corners(text):
+    names = tuple(name.strip() for name in text.split(","))
+    if not all(names):
+        raise argparse.ArgumentTypeError(f"not a list of corner names: {text!r}")
+    return names
+
+
+def options(arguments=None):
+    parser = argparse.ArgumentParser(prog="python -m benches.lane", description=__doc__)
+    parser.add_argument("--loss-db", type=loss, default=LOSS_DB, help="channel loss at 8 GHz (default %(default)g dB)")
+    parser.add_argument("--corners", type=corners, default=None,
+                        help="the only corners to simulate, comma-separated (default: every corner it is given)")
+    return parser.parse_args(arguments)
+
+
+def main(arguments=None):
+    chosen = options(arguments)
+    loss_db = chosen.loss_db
     corner = spice.corner_from_environment()
     folder = corner.folder
 
-    channel_path = channel.write_netlist(folder, LOSS_DB)
+    # signoff runs a command bench at every corner, while a stretch row may judge one
+    if chosen.corners and corner.name not in chosen.corners:
+        print(f"lane: the {loss_db:g} dB lane is simulated at {', '.join(chosen.corners)} alone, so nothing runs at "
+              f"{corner.name}", file=sys.stderr)
+        print(f"cpu_s = {spice.cpu_seconds():.4g}")
+        return
+
+    channel_path = channel.write_netlist(folder, loss_db)
     choice = choose_boost(corner, folder / "front", channel_path, LANE_SEEDS)
     screened = {code: f"{found.common_height * 1e3:.1f} mV {found.width_ui:.3f} UI" for code, found in sorted(choice.screened.items())}
-    print(f"lane: boost code {choice.code}, eyes at the slicer inputs by code {screened}", file=sys.stderr)
+    print(f"lane: {loss_db:g} dB channel, boost code {choice.code}, eyes at the slicer inputs by code {screened}", file=sys.stderr)
 
     trims = offset.characterise(corner, folder / "trim", LANE_SEEDS)
     thresholds = [value * 1e3 for value in choice.thresholds]
