@@ -28,6 +28,8 @@ class Eye:
     common_centre: float = 0.0
     common_height: float = 0.0
     common_thresholds: tuple = ()
+    common_heights: tuple = ()
+    common_widths_ui: tuple = ()
 
     @property
     def height(self):
@@ -36,6 +38,10 @@ class Eye:
     @property
     def width_ui(self):
         return min(eye.width_ui for eye in self.sub_eyes)
+
+    @property
+    def common_width_ui(self):
+        return min(self.common_widths_ui)
 
 
 def _checked(time, wave, levels):
@@ -98,11 +104,29 @@ def find_delay(time, wave, levels, first, ui, search, steps_per_ui=64):
     return (delays[left] + delays[right]) / 2
 
 
-def measure(time, wave, levels, first, ui, delay, offsets=129):
+def _span(top, bottom, threshold, start):
+    """Steps of the scan around `start` over which the threshold stays between bottom and top; None if shut there."""
+    open_at = (top > threshold) & (bottom < threshold)
+    if not open_at[start]:
+        return None
+    left = right = start
+    while left > 0 and open_at[left - 1]:
+        left -= 1
+    while right < len(open_at) - 1 and open_at[right + 1]:
+        right += 1
+    return right - left
+
+
+def measure(time, wave, levels, first, ui, delay, offsets=129, thresholds=None):
     """Sub-eyes of the waveform, the symbols given from `first` with their centres at first + (k + 1/2) ui + delay.
 
     Each sub-eye's height is its best vertical opening over one UI; its width is the time over which it stays open
     at the threshold midway across that best opening, as a fraction of the UI.
+
+    The common instant is where the smallest sub-eye is largest. There each sub-eye's height is taken, and its
+    width around `thresholds`, one value or several for each sub-eye from the lowest up (the narrowest counts), or
+    around its own midpoint at that instant when none are given. A threshold outside its sub-eye at the common
+    instant gives a width of zero.
     """
     time, wave, levels = _checked(time, wave, levels)
     phase = np.linspace(-0.5, 0.5, offsets) * ui
@@ -121,18 +145,24 @@ def measure(time, wave, levels, first, ui, delay, offsets=129):
         opening = top - bottom
         best = _plateau_middle(opening)
         threshold = (top[best] + bottom[best]) / 2
-        open_at = (top > threshold) & (bottom < threshold)
-        width = 0
-        if opening[best] > 0:
-            left = best
-            while left > 0 and open_at[left - 1]:
-                left -= 1
-            right = best
-            while right < offsets - 1 and open_at[right + 1]:
-                right += 1
-            width = (phase[right] - phase[left]) / ui
+        steps = _span(top, bottom, threshold, best) if opening[best] > 0 else None
+        width = 0 if steps is None else steps * (phase[1] - phase[0]) / ui
         sub_eyes.append(SubEye(opening.max(), width, phase[best] / ui, threshold))
+
+    # the common instant
     smallest = np.min(np.array(tops) - np.array(bottoms), axis=0)
     common = _plateau_middle(smallest)
-    thresholds = tuple((top[common] + bottom[common]) / 2 for top, bottom in zip(tops, bottoms))
-    return Eye(tuple(sub_eyes), delay, phase[common] / ui, smallest.max(), thresholds)
+    midpoints = tuple((top[common] + bottom[common]) / 2 for top, bottom in zip(tops, bottoms))
+    heights = tuple(top[common] - bottom[common] for top, bottom in zip(tops, bottoms))
+    if thresholds is None:
+        thresholds = midpoints
+    if len(thresholds) != len(tops):
+        raise EyeError(f"{len(thresholds)} sets of thresholds for {len(tops)} sub-eyes")
+    widths = []
+    for top, bottom, values in zip(tops, bottoms, thresholds):
+        values = np.atleast_1d(np.asarray(values, dtype=float))
+        if values.ndim != 1 or not values.size or not np.all(np.isfinite(values)):
+            raise EyeError("every sub-eye needs one finite threshold or more")
+        spans = [_span(top, bottom, value, common) for value in values]
+        widths.append(0.0 if None in spans else min(spans) * (phase[1] - phase[0]) / ui)
+    return Eye(tuple(sub_eyes), delay, phase[common] / ui, smallest.max(), midpoints, heights, tuple(widths))
