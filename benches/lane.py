@@ -82,6 +82,48 @@ def climb(score, start, codes):
     return best, scores
 
 
+def characterise_slicers(corner, folder, boost, thresholds):
+    """Common mode, trims, DAC codes and sampling delay of the lane's slicers.
+
+    The DAC's step moves with the slicer's input common mode, so the slicers are characterised at the CTLE's own
+    output common mode at the corner and boost code, and not at the offset bench's default of 0.45 V.
+    """
+    common_mode = offset.ctle_common_mode(corner, folder / "common_mode", codes=[boost])
+    trims = offset.characterise(corner, folder / "trim", LANE_SEEDS, common_mode)
+    codes = [trim.code(thresholds[slicer % 3]) for slicer, trim in enumerate(trims)]
+    delay = sampling_delay(corner, folder / "sampling", common_mode=common_mode)
+    return common_mode, trims, codes, delay
+
+
+def trip_points(trims, codes):
+    """Each slicer's threshold in mV at its DAC code, from its offset at code 0 and its measured step."""
+    if len(trims) != SLICERS or len(codes) != SLICERS:
+        raise offset.OffsetError(f"{len(trims)} trims and {len(codes)} codes for {SLICERS} slicers")
+    found = np.array([trim.raw_offset_mv + code * trim.lsb_mv for trim, code in zip(trims, codes)], dtype=float)
+    if not np.all(np.isfinite(found)):
+        raise offset.OffsetError("a slicer's trim or step is not finite")
+    return found
+
+
+def threshold_placement(trips_mv, centres_mv, heights_mv):
+    """Worst distance of an outer slicer's threshold from its sub-eye's centre, in % of that sub-eye's height.
+
+    Slicer s serves sub-eye s mod 3 (lowest up), and the middle sub-eye is left out. Centres and heights are those
+    of the sub-eyes at the common sampling instant.
+    """
+    trips_mv = np.asarray(trips_mv, dtype=float)
+    centres_mv = np.asarray(centres_mv, dtype=float)
+    heights_mv = np.asarray(heights_mv, dtype=float)
+    if trips_mv.shape != (SLICERS,) or centres_mv.shape != (3,) or heights_mv.shape != (3,):
+        raise eye.EyeError("placement needs twelve thresholds and three sub-eyes")
+    if not (np.all(np.isfinite(trips_mv)) and np.all(np.isfinite(centres_mv)) and np.all(np.isfinite(heights_mv))):
+        raise eye.EyeError("placement input holds a value that is not finite")
+    if np.any(heights_mv[[0, 2]] <= 0):
+        raise eye.EyeError("an outer sub-eye is shut at the common instant, so it has no centre")
+    outer = [slicer for slicer in range(SLICERS) if slicer % 3 != 1]
+    return max(abs(trips_mv[slicer] - centres_mv[slicer % 3]) / heights_mv[slicer % 3] * 100 for slicer in outer)
+
+
 def static_inputs(boost, codes, cal=0):
     """Digital inputs of the slice, each tied to a rail through 1 kohm."""
     lines = [f"Rb{bit} b{bit} {'vdd' if boost >> bit & 1 else 'vss'} 1k" for bit in range(3)]
@@ -207,11 +249,11 @@ def main():
     screened = {code: f"{found.common_height * 1e3:.1f} mV {found.width_ui:.3f} UI" for code, found in sorted(choice.screened.items())}
     print(f"lane: boost code {choice.code}, eyes at the slicer inputs by code {screened}", file=sys.stderr)
 
-    trims = offset.characterise(corner, folder / "trim", LANE_SEEDS)
     thresholds = [value * 1e3 for value in choice.thresholds]
-    codes = [trim.code(thresholds[slicer % 3]) for slicer, trim in enumerate(trims)]
-    delay = sampling_delay(corner, folder / "sampling", common_mode=0.45)
+    common_mode, trims, codes, delay = characterise_slicers(corner, folder, choice.code, thresholds)
+    trips = trip_points(trims, codes)
     print(f"lane: thresholds {[round(float(value), 1) for value in thresholds]} mV, codes {codes}, "
+          f"trip points {[round(float(value), 1) for value in trips]} mV at {common_mode * 1e3:.1f} mV common mode, "
           f"sampling delay {delay * 1e12:.1f} ps", file=sys.stderr)
 
     text, sent, stop = lane_deck(corner, channel_path, choice, delay, codes, LANE_SEEDS)
@@ -226,8 +268,10 @@ def main():
     differential = waves["v(xdut.outp)"] - waves["v(xdut.outn)"]
     levels = sent[SETTLE:SETTLE + COMPARED]
     first = START + SETTLE * UI
+    in_use = [trips[sub::3] / 1e3 for sub in range(3)]
     found = eye.measure(time, differential, levels, first, UI,
-                        eye.find_delay(time, differential, levels, first, UI, (0, 4 * UI)))
+                        eye.find_delay(time, differential, levels, first, UI, (0, 4 * UI)), thresholds=in_use)
+    placement = threshold_placement(trips, np.array(found.common_thresholds) * 1e3, np.array(found.common_heights) * 1e3)
 
     before = time < START
     input_dc = np.mean(waves["v(xdut.inp)"][before] - waves["v(xdut.inn)"][before])
@@ -239,8 +283,9 @@ def main():
 
     print(f"errors = {result.errors}")
     print(f"symbols = {result.symbols}")
-    print(f"eye_height_mv = {found.height * 1e3:.4g}")
-    print(f"eye_width_ui = {found.width_ui:.4g}")
+    print(f"eye_height_mv = {found.common_height * 1e3:.4g}")
+    print(f"eye_width_ui = {found.common_width_ui:.4g}")
+    print(f"threshold_placement_pct = {placement:.4g}")
     print(f"energy_pj_per_bit = {power / (2 / UI) * 1e12:.4g}")
     print(f"boost_code = {choice.code}")
     print(f"front_end_eye_mv = {choice.final.common_height * 1e3:.4g}")
@@ -248,6 +293,9 @@ def main():
     print(f"undecided = {result.undecided}")
     print(f"input_dc_mv = {input_dc * 1e3:.4g}")
     print(f"power_mw = {power * 1e3:.4g}")
+    print(f"common_mode_mv = {common_mode * 1e3:.4g}")
+    print(f"best_eye_height_mv = {found.height * 1e3:.4g}")
+    print(f"best_eye_width_ui = {found.width_ui:.4g}")
     print(f"cpu_s = {spice.cpu_seconds():.4g}")
 
 
