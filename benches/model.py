@@ -333,14 +333,19 @@ def eyes_of(link, noises_mv, wander_mv):
 def code_in_use(eyes):
     """The code that training's rule picks on the model.
 
-    Among the codes whose 1e-12 contour stays open from 0.15 UI before to 0.15 UI after the common instant, the one
-    of largest inner eye; if there is none, the code open over the widest span.
+    Training ranks a code by its margin, the smaller outer sub-eye at the centre phase, and keeps a later code only
+    when it is eligible and the best so far is not, or when both are alike and its margin is strictly larger. An
+    eligible code is open on the 1e-12 contour from 0.15 UI before to 0.15 UI after the common instant. So an
+    eligible code always wins, and among equals the largest margin does, the lowest code on a tie. The span over
+    which a code stays open plays no part when none is eligible.
     """
     reach = int(round(WIDTH_UI * SAMPLES_PER_UI))
-    eligible = [code for code, found in eyes.items() if found.open_across(reach, reach)]
-    if eligible:
-        return max(eligible, key=lambda code: (eyes[code].height, -code))
-    return max(eyes, key=lambda code: (width(eyes[code]), eyes[code].height))
+
+    def rank(code):
+        heights = eyes[code].common.heights
+        return eyes[code].open_across(reach, reach), min(heights[0], heights[-1]), -code
+
+    return max(eyes, key=rank)
 
 
 def width(found):

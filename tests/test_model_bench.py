@@ -60,11 +60,36 @@ def test_code_in_use_takes_the_tallest_open_code_in_either_order():
     assert model.code_in_use(eyes) == 5
 
 
-def test_code_in_use_falls_back_on_the_widest():
-    eyes = {2: opening(30.0, 90, 120), 6: opening(45.0, 95, 110)}
-    assert model.code_in_use(eyes) == 2
-    eyes = {2: opening(45.0, 95, 110), 6: opening(30.0, 90, 120)}
-    assert model.code_in_use(eyes) == 6
+def test_code_in_use_takes_the_largest_margin_when_none_is_eligible():
+    # code 3 is taller at the centre, code 4 open longer; training applies 3, and so must the model
+    tall, wide = opening(15.0, 95, 105), opening(5.0, 80, 120)
+    assert model.code_in_use({3: tall, 4: wide}) == 3
+    assert model.code_in_use({4: wide, 3: tall}) == 3
+    assert model.code_in_use({3: wide, 4: tall}) == 4
+    assert model.code_in_use({4: tall, 3: wide}) == 4
+
+
+def test_code_in_use_keeps_the_lower_code_on_a_tie():
+    for left, right in ((95, 105), (80, 120)):
+        assert model.code_in_use({6: opening(15.0, 95, 105), 2: opening(15.0, left, right)}) == 2
+        assert model.code_in_use({2: opening(15.0, left, right), 6: opening(15.0, 95, 105)}) == 2
+
+
+def test_code_in_use_puts_an_eligible_code_before_a_taller_one():
+    eligible, taller = opening(10.0, 60, 140), opening(40.0, 90, 110)
+    assert model.code_in_use({1: eligible, 5: taller}) == 1
+    assert model.code_in_use({5: eligible, 1: taller}) == 5
+
+
+def test_code_in_use_ranks_by_the_outer_sub_eyes_alone():
+    # training searches only the outer thresholds, so a shallow middle sub-eye does not count against a code
+    def three(low, middle, high, left=95, right=105):
+        slice_ = stateye.Slice(100, (low, middle, high), (0.0, 0.0, 0.0))
+        return stateye.Opening(slice_, (slice_,), left, right)
+
+    assert model.code_in_use({0: three(20.0, 5.0, 25.0), 1: three(18.0, 30.0, 30.0)}) == 0
+    assert model.code_in_use({0: three(18.0, 30.0, 30.0), 1: three(30.0, 5.0, 20.0)}) == 1
+    assert model.code_in_use({0: three(30.0, 30.0, 12.0), 1: three(30.0, 5.0, 14.0)}) == 1
 
 
 def flat_runs(victim_gain, aggressor_gain, delay=100e-12):
