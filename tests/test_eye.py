@@ -134,3 +134,65 @@ def test_common_instant_follows_the_smallest_sub_eye():
         eye = measure(time, bent, levels, 100e-12, UI, 0.0)
         assert np.sign(eye.common_centre) == np.sign(late)
         assert eye.common_height <= min(sub.height for sub in eye.sub_eyes) + 1e-9
+
+
+def skewed_wave(levels, first=100e-12, step=0.25e-12):
+    """Outer sub-eyes of 60 mV at their best, the lower one at -0.2 UI and the upper at +0.2 UI, and 30 mV at 0.
+
+    The inner levels sit flat at +-30 mV. Each outer level rises towards its sub-eye by 0.15 V a UI up to its best
+    instant and falls away three times as fast after it.
+    """
+    time = np.arange(0, first + (len(levels) + 2) * UI, step)
+    index = np.floor((time - first) / UI).astype(int)
+    phase = (time - first) / UI - index - 0.5
+    inside = (index >= 0) & (index < len(levels))
+    level = np.where(inside, np.asarray(levels)[np.clip(index, 0, len(levels) - 1)], 0)
+    upper = np.where(phase <= 0.2, 0.09 - 0.15 * (0.2 - phase), 0.09 - 0.45 * (phase - 0.2))
+    lower = -np.where(phase >= -0.2, 0.09 - 0.15 * (phase + 0.2), 0.09 - 0.45 * (-0.2 - phase))
+    wave = np.select([level == 3, level == 1, level == -1, level == -3], [upper, 0.03, -0.03, lower], 0.0)
+    return time, wave
+
+
+def test_skewed_outer_sub_eyes_give_the_common_height():
+    levels = all_pairs()
+    time, wave = skewed_wave(levels)
+    found = measure(time, wave, levels, 100e-12, UI, 0.0)
+    # each outer sub-eye alone opens 60 mV, but at their shared instant both give 30 mV
+    assert found.height == pytest.approx(0.06, abs=1e-3)
+    assert found.common_height == pytest.approx(0.03, abs=1e-3)
+    assert found.common_centre == pytest.approx(0.0, abs=0.01)
+    assert found.common_heights == pytest.approx((0.03, 0.06, 0.03), abs=1e-3)
+    assert found.common_thresholds == pytest.approx((-0.045, 0.0, 0.045), abs=1e-3)
+    # at +-45 mV the upper sub-eye is open from -0.1 to +0.3 UI, the lower from -0.3 to +0.1
+    assert found.common_widths_ui[0] == pytest.approx(0.4, abs=0.02)
+    assert found.common_widths_ui[2] == pytest.approx(0.4, abs=0.02)
+    assert found.common_width_ui == pytest.approx(0.4, abs=0.02)
+    # each at its own best instant and midpoint, 60 mV: open from 0 to 0.267 UI
+    assert found.sub_eyes[2].width_ui == pytest.approx(0.267, abs=0.02)
+
+
+def test_common_width_follows_the_thresholds_in_use():
+    levels = all_pairs()
+    time, wave = skewed_wave(levels)
+    high = measure(time, wave, levels, 100e-12, UI, 0.0, thresholds=(-0.045, 0.0, 0.055))
+    # 55 mV holds from -0.033 to +0.278 UI
+    assert high.common_widths_ui[2] == pytest.approx(0.311, abs=0.02)
+    assert high.common_widths_ui[0] == pytest.approx(0.4, abs=0.02)
+    # the narrowest of several thresholds counts, in either order
+    for pair in ((0.045, 0.055), (0.055, 0.045)):
+        assert measure(time, wave, levels, 100e-12, UI, 0.0, thresholds=(-0.045, 0.0, pair)).common_widths_ui[2] \
+            == pytest.approx(0.311, abs=0.02)
+    # 65 mV is above the upper sub-eye at the common instant, though inside it later
+    shut = measure(time, wave, levels, 100e-12, UI, 0.0, thresholds=(-0.045, 0.0, 0.065))
+    assert shut.common_widths_ui[2] == 0
+    assert shut.common_width_ui == 0
+    mirrored = measure(time, wave, levels, 100e-12, UI, 0.0, thresholds=(-0.065, 0.0, 0.045))
+    assert mirrored.common_widths_ui == pytest.approx((0.0, high.common_widths_ui[1], 0.4), abs=0.02)
+
+
+@pytest.mark.parametrize("thresholds", [(0.0, 0.045), (-0.045, 0.0, np.nan), (-0.045, (), 0.045)])
+def test_garbled_thresholds_raise(thresholds):
+    levels = all_pairs()
+    time, wave = skewed_wave(levels)
+    with pytest.raises(EyeError):
+        measure(time, wave, levels, 100e-12, UI, 0.0, thresholds=thresholds)
