@@ -90,7 +90,8 @@ search         each outer threshold out to its upper error edge, then its lower 
 centre         each outer threshold set midway between its edges                    1 a code
 width          phase code at +6 and −6 (0.15 UI); 1024 symbols each with no error   162 a code
                on any slicer makes the code eligible
-apply          the widest eligible code with its thresholds, or the widest code     1
+apply          the eligible code of largest margin with its thresholds, or the      1
+               code of largest margin when none is eligible, the lower on a tie
 relock, verify checker restarted, then 4096 symbols that must be error-free         294
 ============== ==================================================================== ==============
 
@@ -177,12 +178,12 @@ Case            Passes when
 registers       every register reads its reset value, writable fields read back and drive their
                 outputs, read-only ones ignore writes, and every unmapped address gives PSLVERR
 normal          on the model's typical table, training is done and verified, the applied code is
-                the widest eligible one (the widest of all when none is eligible, which STATUS
-                then says), and the data match the symbols sent over 102,400 symbols, in the
-                bench's own compare and in ERRCNT
+                the eligible one of largest margin (of all codes when none is eligible, which
+                STATUS then says), and the data match the symbols sent over 102,400 symbols, in
+                the bench's own compare and in ERRCNT
 retrain         on the same table, training again without a reset straight after done, after a
                 failure with inverted data (NO_LOCK at apply, as no code locks), and once more
-                with good data, each good training applying the widest code by the rule above
+                with good data, each good training applying its code by the rule above
 cal_range       a slicer offset beyond the DAC's range stops calibration with CAL_RANGE
 cal_headroom    a trim near 200 codes under a large signal stops the level step with CAL_RANGE
 no_lock         inverted data ends with NO_LOCK
@@ -190,24 +191,29 @@ no_edge         a DAC whose range ends inside the upper sub-eye ends the search 
 timeout         a TIMEOUT of 100 cycles stops calibration with TIMEOUT
 narrow          the tallest code, whose eye closes 0.15 UI off centre, is not eligible and not applied,
                 and an eligible code is
-none_eligible   with every code narrow, the widest is applied and STATUS says none was eligible
+none_eligible   with every code narrow, the code of largest margin is applied and STATUS says none
+                was eligible
 skewed          with post-cursors whose patterns stretch each outer level's inner tail three times
                 further than the inner level's, every code still locks and has a margin
 table_*         a missing, short, out-of-order or non-finite table ends with its named error
 reset (Icarus)  no output bit is X or Z from the asynchronous assertion of rst_n to after its release
 =============== =====================================================================================
 
-Figures from the logic bench on the synthetic base table, model only
-(``signoff sim signoff/pam4rx.toml logic``, run of commit 81d34ec):
+The figures below come from rx_logic in Verilator, trained in the normal case
+on the model's typical table (tests/cases/frontend_tt.tab), and from the reset
+test in Icarus. They were given by ``signoff sim signoff/pam4rx.toml logic`` on
+commit d37faeb. No code of that table is eligible, so training applies the code
+of largest margin and STATUS reports that none was eligible.
 
 ========================================== ============
 Figure                                     Value
 ========================================== ============
-cases run, failures                        15, 0
+cases run, failures                        16, 0
 training time, reset release to done       25.41 µs
-code applied, its margin                   3, 37 LSB
+eligible codes                             0
+code applied, its margin                   6, 53 LSB
 unknown output bits after reset (Icarus)   0
-CPU time of the bench                      6.9 s
+CPU time of the bench                      8.2 s
 ========================================== ============
 
 The training trace of the normal case is plotted in ``doc/img/training_tt.png``
