@@ -410,3 +410,76 @@ The reviewer found sound the return loss with a tap (0.2 to 1.6 dB better at
 pole (85 to 424 GHz), the tap resistors' noise (0.16 mV referred to the pad at
 105 °C), the pad's ESD capacitance and common mode, and the DAC's full scale
 against the outer levels.
+
+Review of the built project
+---------------------------
+
+The built project was read as at a design review: the lane and model benches,
+the eye measurement, rx_logic's training and the logic document. Each case was
+checked against the code before it was fixed. The lane figures below come from
+transistors, in ``signoff sim signoff/pam4rx.toml lane --corner C`` at ss and
+tt on commit a4db872 and at ff on commit d37faeb. The model's code comes from
+the same command for the model bench at tt on commit a4db872.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - The fix of case 20 had reached the offset and model benches but not
+       the lane, which characterised its slicers and took its sampling delay
+       at 0.45 V while the CTLE's output sits near 436 mV at ss and 484 mV at
+       ff. At ff the DAC step is 1.642 mV at 0.45 V against 1.398 mV at
+       0.484 V, so every outer threshold landed at 0.85 of its target, 13 to
+       17 mV towards the middle of a 57 mV sub-eye, and about 7 % too far out
+       at ss.
+     - high
+     - The lane measures the CTLE's output common mode at the corner and its
+       boost code and characterises the trims, steps and sampling delay
+       there. It prints ``lane.threshold_placement_pct``, the worst distance
+       of an outer slicer's threshold, from its code and measured step, to
+       its sub-eye's centre at the common instant, as a share of that
+       sub-eye's height.
+     - ``lane_threshold_placement`` ≤ 15 % (project row): 3.51, 3.37 and
+       3.80 % at ss, tt and ff, at common modes of 436.4, 458.0 and
+       484.2 mV; the lane's tests of the placement and of the common mode
+       that it hands to the characterisation
+   * - 37
+     - ``lane_eye_height`` and ``lane_eye_width`` took each sub-eye at its own
+       best instant and its width at its own midpoint, while the three
+       slicers of a phase share one clock. Outer sub-eyes of 60 mV at −0.2 UI
+       and +0.2 UI gave 60 mV where the common height is 30 mV.
+     - medium
+     - The height is taken at the common instant, and each sub-eye's width
+       there around the thresholds that its four slicers have, the
+       narrowest counting. The old figures stay as
+       ``lane.best_eye_height_mv`` and ``lane.best_eye_width_ui``.
+     - ``lane_eye_height``: 39.82, 56.70 and 48.92 mV at ss, tt and ff at
+       the common instant, against 40.48, 58.87 and 57.02 mV at the best
+       instants; ``lane_eye_width`` 0.242 UI at ss (still missed), 0.352 and
+       0.641 UI; the eye test on the skewed synthetic waveform (30 mV)
+   * - 38
+     - The model's code in use fell back on the code open over the widest
+       span when none was eligible, while rx_logic applies the code of
+       largest margin at the centre phase. With code 3 at 15 mV and 0.05 UI
+       and code 4 at 5 mV and 0.20 UI, the model took 4 and the logic 3.
+     - medium
+     - The model ranks as training does: eligible before not eligible, then
+       the larger outer margin, the lower code on a tie.
+     - the model bench's tests of that pair and of ties in both orders; the
+       model bench at tt applies code 6, as the logic bench does on the
+       model's typical table (53 LSB, none eligible)
+   * - 39
+     - The logic document gave 15 cases and code 3 with 37 LSB from the
+       synthetic base table, while the bench trains on the model's typical
+       table.
+     - low
+     - The figures of the logic bench on the model's typical table replace
+       them.
+     - ``signoff sim signoff/pam4rx.toml logic`` on commit d37faeb: 16 cases,
+       0 failures, 25.41 µs, code 6 with 53 LSB
