@@ -339,6 +339,22 @@ step. Against 1 ps the ceiling moved the typical lane's eye by 0.6 mV and no
 decision. In run B of the datasheet the lane bench took 917, 830 and 931 CPU
 seconds at tt, ss and ff, and the whole CI run 1588 s on four cores.
 
+The lane characterised its slicers and took its sampling delay at an input
+common mode of 0.45 V, the offset bench's default, while the CTLE holds the
+slicer inputs at 436.4 mV at ss (code 4), 458.0 mV at tt (code 4) and 484.2 mV
+at ff (code 5). The DAC's step falls as the common mode rises (1.642 mV at
+0.45 V against 1.398 mV at 0.484 V at ff, figures of the design review), so at
+ff every outer threshold sat at 0.85 of its target. The lane now characterises
+at the CTLE's output common mode at its corner and boost code, and its outer
+thresholds lie 3.51, 3.37 and 3.80 % of their sub-eyes' heights from the
+centres at ss, tt and ff (lane bench, transistors).
+
+The lane's eye height took each sub-eye at its own best instant, although the
+three slicers of a phase share one clock. At ff the outer sub-eyes open best
+at different instants, so that figure was 57.02 mV against 48.92 mV at the
+common instant (lane bench at ff). The lane now reports the height at the
+common instant and each width there around its slicers' own thresholds.
+
 rx_term
 -------
 
@@ -531,6 +547,12 @@ now applies to the pulse as a whole.
 ``make tables`` stopped after the model bench, because ``signoff sim`` exits
 non-zero while a model row is missed. The target ignores that status, and the
 copy still fails when the bench left no table.
+
+The model's code in use fell back on the code open over the widest span when
+no code was eligible, while training applies the code of largest margin at the
+centre phase. The model now ranks the codes by training's own rule. At tt both
+rules give code 6, the code that the logic bench applies on the model's
+typical table (model bench and logic bench at tt); ss and ff were not rerun.
 
 Logic
 -----
