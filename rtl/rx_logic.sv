@@ -36,6 +36,9 @@ module rx_logic (
   logic [87:0] margins;
   logic [107:0] trims;
   logic [119:0] thresholds;
+  logic [2:0]  sequencer_boost;
+  logic        sequencer_cal;
+  logic [4:0]  sequencer_phase;
 
   reset_sync synchroniser (
     .ck     (ck1g),
@@ -43,19 +46,15 @@ module rx_logic (
     .reset_n(reset_n)
   );
 
-  // the falling edge holds the earlier eight symbols
-  always_ff @(negedge ck1g or negedge reset_n)
-    if (!reset_n) earlier <= '0;
-    else earlier <= d2g;
+  // the falling edge holds the earlier eight symbols. The capture flops take no reset, because the falling edge
+  // would have only half a period to meet its release.
+  always_ff @(negedge ck1g) earlier <= d2g;
+
+  always_ff @(posedge ck1g) thermometer <= {d2g, earlier};
 
   always_ff @(posedge ck1g or negedge reset_n)
-    if (!reset_n) begin
-      thermometer <= '0;
-      data <= '0;
-    end else begin
-      thermometer <= {d2g, earlier};
-      data <= gray;
-    end
+    if (!reset_n) data <= '0;
+    else data <= gray;
 
   pam4_decode decoder (
     .thermometer(thermometer),
@@ -88,9 +87,9 @@ module rx_logic (
     .symbol_errors  (symbol_errors),
     .slicer_errors  (slicer_errors),
     .restart        (restart),
-    .boost          (boost),
-    .cal            (cal),
-    .phase          (phase),
+    .boost          (sequencer_boost),
+    .cal            (sequencer_cal),
+    .phase          (sequencer_phase),
     .codes          (codes),
     .trims          (trims),
     .thresholds     (thresholds),
@@ -105,6 +104,18 @@ module rx_logic (
     .train_cycles   (train_cycles),
     .margins        (margins)
   );
+
+  // slice controls leave from their own flops
+  always_ff @(posedge ck1g or negedge reset_n)
+    if (!reset_n) begin
+      boost <= '0;
+      cal <= 1'b0;
+      phase <= '0;
+    end else begin
+      boost <= sequencer_boost;
+      cal <= sequencer_cal;
+      phase <= sequencer_phase;
+    end
 
   rx_regs registers (
     .ck             (ck1g),
@@ -130,8 +141,8 @@ module rx_logic (
     .none_eligible  (none_eligible),
     .cause          (cause),
     .step           (step),
-    .boost          (boost),
-    .phase          (phase),
+    .boost          (sequencer_boost),
+    .phase          (sequencer_phase),
     .error_count    (error_count),
     .symbol_count   (symbol_count),
     .train_cycles   (train_cycles),

@@ -201,13 +201,13 @@ module tb_logic;
 
   // training trace: a row at each change of step or code, and a row with a code's margin once its width is checked
   always @(posedge ck1g)
-    if (trace != 0 && (dut.sequencer.state != traced_state || boost != traced_boost)) begin
+    if (trace != 0 && (dut.sequencer.state != traced_state || dut.sequencer.boost != traced_boost)) begin
       if (traced_state == 4'd8)
         $fdisplay(trace, "%0.4f,measured,%0d,%0d,%0d", ($realtime - released_at) / 1e6, traced_boost,
                   dut.sequencer.margin[traced_boost], dut.sequencer.eligible[traced_boost]);
       traced_state = dut.sequencer.state;
-      traced_boost = boost;
-      $fdisplay(trace, "%0.4f,%s,%0d,,", ($realtime - released_at) / 1e6, step_name(int'(traced_state)), boost);
+      traced_boost = dut.sequencer.boost;
+      $fdisplay(trace, "%0.4f,%s,%0d,,", ($realtime - released_at) / 1e6, step_name(int'(traced_state)), traced_boost);
     end
 
   task automatic train(output logic [31:0] status, output real train_us);
