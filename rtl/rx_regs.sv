@@ -45,13 +45,18 @@ module rx_regs (
   localparam logic [5:0] LAST = 6'd27;
   localparam logic [15:0] TIMEOUT_RESET = 16'd4096;
 
-  logic [5:0] word;
-  logic       mapped;
-  logic       write;
+  logic [5:0]  word;
+  logic        mapped;
+  logic        setup;
+  logic        write;
+  logic [31:0] read_data;
 
+  // a transfer is taken at the end of its setup phase, where address and data are already valid: read data
+  // then leaves from a flop with no wait state, and a write has two cycles to reach the next read's data
   assign word = paddr[7:2];
   assign mapped = paddr[1:0] == 2'b00 && word <= LAST;
-  assign write = psel && penable && pwrite && mapped;
+  assign setup = psel && !penable;
+  assign write = setup && pwrite && mapped;
   assign pready = 1'b1;
   assign pslverr = psel && penable && !mapped;
 
@@ -67,23 +72,27 @@ module rx_regs (
     else if (write && word == TIMEOUT) timeout <= pwdata[15:0];
 
   always_comb begin
-    prdata = '0;
-    if (psel && mapped)
+    read_data = '0;
+    if (mapped)
       case (word)
-        STATUS: prdata = {16'd0, step, 1'b0, cause, 3'd0, none_eligible, lock, fail, done, busy};
-        BOOST: prdata = {29'd0, boost};
-        TIMEOUT: prdata = {16'd0, timeout};
-        PHASE: prdata = {27'd0, phase};
-        ERRCNT: prdata = {8'd0, error_count};
-        SYMCNT: prdata = symbol_count;
-        TRAIN_CYCLES: prdata = {12'd0, train_cycles};
+        STATUS: read_data = {16'd0, step, 1'b0, cause, 3'd0, none_eligible, lock, fail, done, busy};
+        BOOST: read_data = {29'd0, boost};
+        TIMEOUT: read_data = {16'd0, timeout};
+        PHASE: read_data = {27'd0, phase};
+        ERRCNT: read_data = {8'd0, error_count};
+        SYMCNT: read_data = symbol_count;
+        TRAIN_CYCLES: read_data = {12'd0, train_cycles};
         default:
           for (int index = 0; index < 12; index++) begin
             if (word == THR + 6'(index))
-              prdata = {3'd0, codes[9 * index +: 9], thresholds[10 * index +: 10], 1'b0, trims[9 * index +: 9]};
+              read_data = {3'd0, codes[9 * index +: 9], thresholds[10 * index +: 10], 1'b0, trims[9 * index +: 9]};
             if (index < 8 && word == MARGIN + 6'(index))
-              prdata = {14'd0, margins[11 * index + 9 +: 2], 7'd0, margins[11 * index +: 9]};
+              read_data = {14'd0, margins[11 * index + 9 +: 2], 7'd0, margins[11 * index +: 9]};
           end
       endcase
   end
+
+  always_ff @(posedge ck or negedge rst_n)
+    if (!rst_n) prdata <= '0;
+    else if (setup) prdata <= read_data;
 endmodule
