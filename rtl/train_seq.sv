@@ -40,6 +40,8 @@ module train_seq (
   localparam int SETTLE_COUPLING = 2000;
   localparam int WIDTH_STEPS = 6;
   localparam int DECISIONS = 4 * COUNT_CAL;
+  localparam logic [11:0] PLACE_WAIT = 12'd5;
+  localparam logic [11:0] CENTRE_WAIT = 12'd4;
 
   localparam logic [2:0] CAUSE_NONE = 3'd0;
   localparam logic [2:0] CAUSE_CAL_RANGE = 3'd1;
@@ -87,11 +89,28 @@ module train_seq (
   logic [8:0]  margin [8];
   logic [7:0]  eligible;
   logic [7:0]  locked;
+  logic        fresh_count;
+  logic [4:0]  fresh_errors;
+  logic        step_low_full;
+  logic        cycles_low_full;
+  logic        symbols_low_full;
 
   function automatic logic [8:0] saturate(input logic signed [10:0] sum);
     if (sum > 11'sd255) return 9'h0FF;
     if (sum < -11'sd256) return 9'h100;
     return sum[8:0];
+  endfunction
+
+  // the flow maps every adder to a ripple chain, so the effective code's sum selects its upper half on the
+  // lower half's carry
+  function automatic logic [8:0] effective(input logic [8:0] trim_code, input logic signed [9:0] level);
+    logic [10:0] first;
+    logic [10:0] second;
+    logic [5:0] lower;
+    first = 11'($signed(trim_code));
+    second = 11'(level);
+    lower = {1'b0, first[4:0]} + {1'b0, second[4:0]};
+    return saturate({lower[5] ? first[10:5] + second[10:5] + 6'd1 : first[10:5] + second[10:5], lower[4:0]});
   endfunction
 
   // outer slicer o: phase o/2, the low threshold for even o and the high one for odd o
@@ -104,47 +123,71 @@ module train_seq (
   endfunction
 
   // measurement windows
-  logic [11:0] settle_length;
-  logic [11:0] count_length;
-  logic        measuring;
-  logic        counting;
-  logic        window_end;
-  logic        last_bit;
+  logic measuring;
+  logic counting;
+  logic window_end;
+  logic counting_next;
+  logic window_end_next;
+  logic last_bit;
+
+  // counting and window end for the tick that follows this one
+  function automatic logic [1:0] window_ahead(input logic [11:0] at, input int settle, input int count);
+    return {at >= 12'(settle - 1) && at < 12'(settle + count - 1), at == 12'(settle + count - 1)};
+  endfunction
 
   always_comb begin
-    settle_length = 12'(SETTLE_STEP);
-    count_length = 12'd0;
     measuring = 1'b1;
+    {counting_next, window_end_next} = 2'b00;
     case (state)
-      CALIBRATE: begin
-        settle_length = 12'(SETTLE_CAL);
-        count_length = 12'(COUNT_CAL);
-      end
-      SETTLE: settle_length = 12'(SETTLE_COUPLING);
-      LEVEL: count_length = 12'(COUNT_LEVEL);
-      SEARCH: count_length = 12'(COUNT_SEARCH);
-      WIDTH: count_length = 12'(COUNT_WIDTH);
-      VERIFY: count_length = 12'(COUNT_VERIFY);
+      CALIBRATE: {counting_next, window_end_next} = window_ahead(tick, SETTLE_CAL, COUNT_CAL);
+      SETTLE: {counting_next, window_end_next} = window_ahead(tick, SETTLE_COUPLING, 0);
+      LEVEL: {counting_next, window_end_next} = window_ahead(tick, SETTLE_STEP, COUNT_LEVEL);
+      SEARCH: {counting_next, window_end_next} = window_ahead(tick, SETTLE_STEP, COUNT_SEARCH);
+      WIDTH: {counting_next, window_end_next} = window_ahead(tick, SETTLE_STEP, COUNT_WIDTH);
+      VERIFY: {counting_next, window_end_next} = window_ahead(tick, SETTLE_STEP, COUNT_VERIFY);
       default: measuring = 1'b0;
     endcase
   end
 
-  assign counting = measuring && tick >= settle_length && tick < settle_length + count_length;
-  assign window_end = measuring && tick == settle_length + count_length;
   assign last_bit = bit_index == 4'd0;
   assign restart = (state == LOCK || state == RELOCK) && tick < 12'(SETTLE_STEP);
   assign busy = state != IDLE && state != DONE && state != FAILED;
 
-  // trims of the code in use, which is the code being trained while busy
+  // step_time only counts up from zero, one a cycle, so it reaches TIMEOUT either now or had passed it on the
+  // cycle before, which is registered. A TIMEOUT written during training may take a cycle longer to apply.
+  logic passed;
+  logic timed_out;
+  assign timed_out = step_time == timeout || (passed && step_time != 16'd0);
+
+  // trims of the code in use, which is the code being trained while busy. They follow a change of code a cycle
+  // later, except on a BOOST write, where they change with it so that a read of THR straight after sees the
+  // new code's trims and effective codes.
   logic [8:0] applied [12];
+  logic [2:0] pick;
+  logic [8:0] picked [12];
+
+  assign pick = boost_write && !busy ? write_data[2:0] : boost;
 
   always_comb
     for (int slicer = 0; slicer < 12; slicer++) begin
-      applied[slicer] = trim[boost][slicer];
+      picked[slicer] = '0;
+      for (int code = 0; code < 8; code++)
+        if (pick == 3'(code)) picked[slicer] = picked[slicer] | trim[code][slicer];
       trims[9 * slicer +: 9] = applied[slicer];
       thresholds[10 * slicer +: 10] = threshold[slicer];
-      codes[9 * slicer +: 9] = saturate(11'($signed(applied[slicer])) + 11'(threshold[slicer]));
     end
+
+  always_ff @(posedge ck or negedge rst_n)
+    if (!rst_n)
+      for (int slicer = 0; slicer < 12; slicer++) begin
+        applied[slicer] <= '0;
+        codes[9 * slicer +: 9] <= '0;
+      end
+    else
+      for (int slicer = 0; slicer < 12; slicer++) begin
+        applied[slicer] <= picked[slicer];
+        codes[9 * slicer +: 9] <= effective(applied[slicer], threshold[slicer]);
+      end
 
   always_comb
     for (int index = 0; index < 8; index++) margins[11 * index +: 11] = {locked[index], eligible[index], margin[index]};
@@ -153,90 +196,148 @@ module train_seq (
   logic [8:0] calibrate_trial [12];
   logic       railed;
 
+  // railed counts only after the last bit, so it is found from bit 0 alone
   always_comb begin
     railed = 1'b0;
     for (int slicer = 0; slicer < 12; slicer++) begin
       logic [8:0] decided;
+      logic [8:0] final_trim;
       decided = applied[slicer];
       if (ones[slicer] <= 9'(DECISIONS / 2)) decided[bit_index] = ~decided[bit_index];
       calibrate_trial[slicer] = decided;
       if (!last_bit) calibrate_trial[slicer][bit_index - 4'd1] = 1'b1;
-      if (decided == 9'h0FF || decided == 9'h100) railed = 1'b1;
+      final_trim = applied[slicer];
+      if (ones[slicer] <= 9'(DECISIONS / 2)) final_trim[0] = ~final_trim[0];
+      if (final_trim == 9'h0FF || final_trim == 9'h100) railed = 1'b1;
     end
   end
 
   // level search and edge search on the eight outer thresholds, one adder each
-  logic [7:0] reach_decided [8];
-  logic [7:0] reach_next [8];
-  logic signed [9:0] proposal [8];
-  logic [8:0] opening [8];
-  logic [7:0] largest;
-  logic [8:0] smallest_eye;
-  logic       short_headroom;
+  logic [7:0] reach_decided [2][8];
+  logic [7:0] reach_next [2][8];
+  logic signed [9:0] planned [2][8];
+  logic [7:0] keep;
   logic       next_round;
 
   assign next_round = round ^ last_bit;
 
-  always_comb begin
-    largest = 8'd0;
-    smallest_eye = 9'h1FF;
+  // each outer level holds a quarter of the symbols, so the count beyond a threshold crosses 7/32 an eighth of the
+  // way into the outer level from the sub-eye and 9/32 an eighth of the way into the inner one; the levels' medians
+  // would do as well on paper, but PRBS7 patterns can stretch one level's tail towards the sub-eye so far that the
+  // medians' midpoint falls outside it and the checker never locks
+  always_comb
     for (int index = 0; index < 8; index++) begin
-      logic keep;
-      logic [8:0] beyond;
-      logic signed [9:0] base;
-      logic signed [9:0] operand;
-      logic subtract;
-
-      // each outer level holds a quarter of the symbols, so the count beyond a threshold crosses 7/32 an eighth of
-      // the way into the outer level from the sub-eye and 9/32 an eighth of the way into the inner one; the levels'
-      // medians would do as well on paper, but PRBS7 patterns can stretch one level's tail towards the sub-eye so
-      // far that the medians' midpoint falls outside it and the checker never locks
-      beyond = high(index) ? ones[outer(index)] : 9'(DECISIONS) - ones[outer(index)];
-      if (state == LEVEL) keep = beyond > (round ? 9'(9 * DECISIONS / 32) : 9'(7 * DECISIONS / 32));
-      else keep = !seen[outer(index)];
-      reach_decided[index] = round ? reach_down[index] : reach_up[index];
-      if (!keep) reach_decided[index][bit_index[2:0]] = 1'b0;
-      reach_next[index] = 8'h80;
-      if (!last_bit) begin
-        reach_next[index] = reach_decided[index];
-        reach_next[index][bit_index[2:0] - 3'd1] = 1'b1;
-      end
-
-      opening[index] = {1'b0, reach_up[index]} + {1'b0, reach_down[index]};
-      if (opening[index][8:1] > largest) largest = opening[index][8:1];
-      if (opening[index] < smallest_eye) smallest_eye = opening[index];
-
-      base = 10'(start_point[index]);
-      operand = 10'(reach_next[index]);
-      subtract = next_round;
-      case (state)
-        LEVEL: begin
-          base = '0;
-          subtract = !high(index);
-        end
-        PLACE: begin
-          base = '0;
-          operand = 10'(opening[index][8:1]);
-          subtract = !high(index);
-        end
-        LOCK: begin
-          operand = 10'sd128;
-          subtract = 1'b0;
-        end
-        CENTRE: begin
-          operand = $signed(10'(reach_up[index]) - 10'(reach_down[index])) >>> 1;
-          subtract = 1'b0;
-        end
-        default: ;
-      endcase
-      proposal[index] = subtract ? base - operand : base + operand;
+      logic [8:0] share;
+      share = round ? 9'(9 * DECISIONS / 32) : 9'(7 * DECISIONS / 32);
+      if (state != LEVEL) keep[index] = !seen[outer(index)];
+      else if (high(index)) keep[index] = ones[outer(index)] > share;
+      else keep[index] = ones[outer(index)] < 9'(DECISIONS) - share;
     end
 
-    short_headroom = 1'b0;
+  logic signed [9:0] base_next [8];
+  logic signed [9:0] operand_next [2][8];
+  logic signed [9:0] base_held [8];
+  logic signed [9:0] operand_held [2][8];
+
+  // eye openings, then their extremes one compare deep a stage, then the headroom check; place and centre wait
+  logic [8:0] opening [8];
+  logic signed [9:0] skew [8];
+  logic [8:0] widest [7];
+  logic [8:0] narrowest [7];
+  logic [7:0] largest;
+  logic [8:0] smallest_eye;
+  logic       short_headroom;
+  logic       wider;
+
+  assign largest = widest[6][8:1];
+  assign smallest_eye = narrowest[6];
+
+  always_ff @(posedge ck) begin
+    for (int index = 0; index < 8; index++) begin
+      opening[index] <= {1'b0, reach_up[index]} + {1'b0, reach_down[index]};
+      skew[index] <= 10'(reach_up[index]) - 10'(reach_down[index]);
+    end
+
+    // a tree of two-way extremes: entries 0-3 take the openings in pairs, 4-5 take 0-3, 6 takes 4-5
+    for (int node = 0; node < 7; node++) begin
+      logic [8:0] first_high;
+      logic [8:0] second_high;
+      logic [8:0] first_low;
+      logic [8:0] second_low;
+      if (node < 4) begin
+        first_high = opening[2 * node];
+        second_high = opening[2 * node + 1];
+        first_low = opening[2 * node];
+        second_low = opening[2 * node + 1];
+      end else begin
+        first_high = widest[2 * (node - 4)];
+        second_high = widest[2 * (node - 4) + 1];
+        first_low = narrowest[2 * (node - 4)];
+        second_low = narrowest[2 * (node - 4) + 1];
+      end
+      widest[node] <= first_high > second_high ? first_high : second_high;
+      narrowest[node] <= first_low < second_low ? first_low : second_low;
+    end
+
+    short_headroom <= 1'b0;
     for (int slicer = 0; slicer < 12; slicer++)
       if (10'($signed(applied[slicer])) > $signed(10'sd255 - 10'(largest))
-          || 10'($signed(applied[slicer])) < $signed(10'(largest) - 10'sd256)) short_headroom = 1'b1;
+          || 10'($signed(applied[slicer])) < $signed(10'(largest) - 10'sd256)) short_headroom <= 1'b1;
+
+    wider <= margin[boost] > best_margin;
+
+    for (int index = 0; index < 8; index++) begin
+      base_held[index] <= base_next[index];
+      for (int kept = 0; kept < 2; kept++) begin
+        operand_held[kept][index] <= operand_next[kept][index];
+        planned[kept][index] <= base_held[index] + operand_held[kept][index];
+      end
+    end
   end
+
+  // every proposal for a trial kept and for one dropped, its signed operands and then their sum registered while
+  // the window runs
+  always_comb
+    for (int kept = 0; kept < 2; kept++)
+      for (int index = 0; index < 8; index++) begin
+        logic signed [9:0] base;
+        logic signed [9:0] operand;
+        logic subtract;
+
+        reach_decided[kept][index] = round ? reach_down[index] : reach_up[index];
+        if (kept == 0) reach_decided[kept][index][bit_index[2:0]] = 1'b0;
+        reach_next[kept][index] = 8'h80;
+        if (!last_bit) begin
+          reach_next[kept][index] = reach_decided[kept][index];
+          reach_next[kept][index][bit_index[2:0] - 3'd1] = 1'b1;
+        end
+
+        base = 10'(start_point[index]);
+        operand = 10'(reach_next[kept][index]);
+        subtract = next_round;
+        case (state)
+          LEVEL: begin
+            base = '0;
+            subtract = !high(index);
+          end
+          PLACE: begin
+            base = '0;
+            operand = 10'(opening[index][8:1]);
+            subtract = !high(index);
+          end
+          LOCK: begin
+            operand = 10'sd128;
+            subtract = 1'b0;
+          end
+          CENTRE: begin
+            operand = skew[index] >>> 1;
+            subtract = 1'b0;
+          end
+          default: ;
+        endcase
+        base_next[index] = base;
+        operand_next[kept][index] = subtract ? -operand : operand;
+      end
 
   // a kept trial at the DAC's end code in the search's direction: no edge before full scale
   logic edge_at_rail;
@@ -250,8 +351,7 @@ module train_seq (
   logic width_now;
   logic better;
   assign width_now = width_clean && seen == 12'd0;
-  assign better = !best_valid || (width_now && !best_eligible)
-                  || (width_now == best_eligible && margin[boost] > best_margin);
+  assign better = !best_valid || (width_now && !best_eligible) || (width_now == best_eligible && wider);
 
   always_ff @(posedge ck or negedge rst_n)
     if (!rst_n) begin
@@ -259,7 +359,15 @@ module train_seq (
       bit_index <= 4'd0;
       round <= 1'b0;
       tick <= '0;
+      counting <= 1'b0;
+      window_end <= 1'b0;
       step_time <= '0;
+      passed <= 1'b0;
+      step_low_full <= 1'b0;
+      cycles_low_full <= 1'b0;
+      symbols_low_full <= 1'b0;
+      fresh_count <= 1'b0;
+      fresh_errors <= '0;
       seen <= '0;
       boost <= 3'd0;
       cal <= 1'b0;
@@ -294,12 +402,29 @@ module train_seq (
         margin[index] <= '0;
       end
     end else begin
-      if (!(measuring || state == LOCK || state == RELOCK)) tick <= 12'd0;
+      logic step_restart;
+      step_restart = 1'b0;
+
+      if (!(measuring || state == LOCK || state == RELOCK || state == PLACE || state == CENTRE)) tick <= 12'd0;
       else if (tick != 12'hFFF) tick <= tick + 12'd1;
-      if (step_time != 16'hFFFF) step_time <= step_time + 16'd1;
+      counting <= counting_next && !timed_out;
+      window_end <= window_end_next && !timed_out;
+      passed <= step_time >= timeout;
+
+      // the flow maps counters to ripple chains, so each counter's upper half steps on a registered flag that says
+      // the lower half is full, and the chain is cut in two
+      if (step_time != 16'hFFFF) begin
+        step_time[7:0] <= step_time[7:0] + 8'd1;
+        step_low_full <= step_time[7:0] == 8'hFE;
+        if (step_low_full) step_time[15:8] <= step_time[15:8] + 8'd1;
+      end
       if (busy) begin
         step <= state;
-        if (train_cycles != 20'hFFFFF) train_cycles <= train_cycles + 20'd1;
+        if (train_cycles != 20'hFFFFF) begin
+          train_cycles[9:0] <= train_cycles[9:0] + 10'd1;
+          cycles_low_full <= train_cycles[9:0] == 10'h3FE;
+          if (cycles_low_full) train_cycles[19:10] <= train_cycles[19:10] + 10'd1;
+        end
       end
 
       // ones and sticky errors of each slicer over a window
@@ -313,17 +438,35 @@ module train_seq (
           seen[slicer] <= seen[slicer] | slicer_errors[slicer];
         end
 
-      // symbol errors while verifying and once trained
+      // symbol errors while verifying and once trained, added to the counts a cycle after they are taken
+      fresh_count <= 1'b0;
+      fresh_errors <= '0;
       if (clear || (state == VERIFY && tick == 12'd0)) begin
         error_count <= '0;
         symbol_count <= '0;
-      end else if (lock && ((state == VERIFY && counting) || state == DONE)) begin
-        if (symbol_count <= 32'hFFFFFFEF) symbol_count <= symbol_count + 32'd16;
-        if (error_count <= 24'hFFFFEF) error_count <= error_count + 24'($countones(symbol_errors));
+        symbols_low_full <= 1'b0;
+      end else begin
+        if (lock && ((state == VERIFY && counting) || state == DONE)) begin
+          fresh_count <= 1'b1;
+          fresh_errors <= 5'($countones(symbol_errors));
+        end
+        if (fresh_count) begin
+          if (symbol_count <= 32'hFFFFFFEF) begin
+            symbol_count[17:4] <= symbol_count[17:4] + 14'd1;
+            symbols_low_full <= symbol_count[17:4] == 14'h3FFE;
+            if (symbols_low_full) symbol_count[31:18] <= symbol_count[31:18] + 14'd1;
+          end
+          if (error_count <= 24'hFFFFEF) begin
+            logic [8:0] lower;
+            lower = {1'b0, error_count[7:0]} + 9'(fresh_errors);
+            error_count[7:0] <= lower[7:0];
+            if (lower[8]) error_count[23:8] <= error_count[23:8] + 16'd1;
+          end
+        end
       end
 
       // lock waits end in their own way; every other step past TIMEOUT stops the training
-      if (busy && state != LOCK && state != RELOCK && step_time >= timeout) begin
+      if (busy && state != LOCK && state != RELOCK && timed_out) begin
         state <= FAILED;
         fail <= 1'b1;
         cause <= CAUSE_TIMEOUT;
@@ -344,8 +487,9 @@ module train_seq (
               phase <= 5'd0;
               bit_index <= 4'd8;
               tick <= '0;
-              step_time <= '0;
+              step_restart = 1'b1;
               train_cycles <= '0;
+              cycles_low_full <= 1'b0;
               done <= 1'b0;
               fail <= 1'b0;
               none_eligible <= 1'b0;
@@ -379,11 +523,11 @@ module train_seq (
               end else if (boost == 3'd7) begin
                 state <= SETTLE;
                 cal <= 1'b0;
-                step_time <= '0;
+                step_restart = 1'b1;
               end else begin
                 boost <= boost + 3'd1;
                 bit_index <= 4'd8;
-                step_time <= '0;
+                step_restart = 1'b1;
                 for (int code = 0; code < 8; code++)
                   if (3'(code) == boost + 3'd1)
                     for (int slicer = 0; slicer < 12; slicer++) trim[code][slicer] <= '0;
@@ -397,7 +541,7 @@ module train_seq (
               round <= 1'b0;
               bit_index <= 4'd7;
               tick <= '0;
-              step_time <= '0;
+              step_restart = 1'b1;
               for (int index = 0; index < 8; index++) begin
                 reach_up[index] <= 8'h80;
                 threshold[outer(index)] <= high(index) ? 10'sd128 : -10'sd128;
@@ -409,11 +553,12 @@ module train_seq (
             if (window_end) begin
               tick <= '0;
               for (int index = 0; index < 8; index++) begin
-                threshold[outer(index)] <= proposal[index];
+                threshold[outer(index)] <= planned[keep[index]][index];
                 if (!round) begin
-                  reach_up[index] <= last_bit ? reach_decided[index] : reach_next[index];
+                  reach_up[index] <= last_bit ? reach_decided[keep[index]][index] : reach_next[keep[index]][index];
                   if (last_bit) reach_down[index] <= 8'h80;
-                end else reach_down[index] <= last_bit ? reach_decided[index] : reach_next[index];
+                end else
+                  reach_down[index] <= last_bit ? reach_decided[keep[index]][index] : reach_next[keep[index]][index];
               end
               if (state == SEARCH && edge_at_rail) edge_missing <= 1'b1;
               bit_index <= last_bit ? 4'd7 : bit_index - 4'd1;
@@ -424,21 +569,22 @@ module train_seq (
               end
             end
 
-          PLACE: begin
-            for (int index = 0; index < 8; index++) begin
-              start_point[index] <= 9'(proposal[index]);
-              threshold[outer(index)] <= proposal[index];
-            end
-            if (short_headroom) begin
-              state <= FAILED;
-              fail <= 1'b1;
-              cause <= CAUSE_CAL_RANGE;
-            end else begin
-              state <= LOCK;
+          PLACE:
+            if (tick == PLACE_WAIT) begin
               tick <= '0;
-              step_time <= '0;
+              for (int index = 0; index < 8; index++) begin
+                start_point[index] <= 9'(planned[1][index]);
+                threshold[outer(index)] <= planned[1][index];
+              end
+              if (short_headroom) begin
+                state <= FAILED;
+                fail <= 1'b1;
+                cause <= CAUSE_CAL_RANGE;
+              end else begin
+                state <= LOCK;
+                step_restart = 1'b1;
+              end
             end
-          end
 
           LOCK:
             if (tick > 12'(SETTLE_STEP) && lock) begin
@@ -448,15 +594,15 @@ module train_seq (
               bit_index <= 4'd7;
               edge_missing <= 1'b0;
               tick <= '0;
-              step_time <= '0;
+              step_restart = 1'b1;
               for (int index = 0; index < 8; index++) begin
                 reach_up[index] <= 8'h80;
-                threshold[outer(index)] <= proposal[index];
+                threshold[outer(index)] <= planned[1][index];
               end
-            end else if (step_time >= timeout) begin
+            end else if (timed_out) begin
               margin[boost] <= '0;
               eligible[boost] <= 1'b0;
-              step_time <= '0;
+              step_restart = 1'b1;
               if (boost == 3'd7) state <= APPLY;
               else begin
                 state <= LEVEL;
@@ -471,22 +617,23 @@ module train_seq (
               end
             end
 
-          CENTRE: begin
-            for (int index = 0; index < 8; index++) threshold[outer(index)] <= proposal[index];
-            margin[boost] <= smallest_eye;
-            if (edge_missing) begin
-              state <= FAILED;
-              fail <= 1'b1;
-              cause <= CAUSE_NO_EDGE;
-            end else begin
-              state <= WIDTH;
-              round <= 1'b0;
-              phase <= 5'(WIDTH_STEPS);
-              width_clean <= 1'b1;
+          CENTRE:
+            if (tick == CENTRE_WAIT) begin
               tick <= '0;
-              step_time <= '0;
+              for (int index = 0; index < 8; index++) threshold[outer(index)] <= planned[1][index];
+              margin[boost] <= smallest_eye;
+              if (edge_missing) begin
+                state <= FAILED;
+                fail <= 1'b1;
+                cause <= CAUSE_NO_EDGE;
+              end else begin
+                state <= WIDTH;
+                round <= 1'b0;
+                phase <= 5'(WIDTH_STEPS);
+                width_clean <= 1'b1;
+                step_restart = 1'b1;
+              end
             end
-          end
 
           // the centred thresholds 0.15 UI either side of the centre phase
           WIDTH:
@@ -506,7 +653,7 @@ module train_seq (
                   best_eligible <= width_now;
                   for (int index = 0; index < 8; index++) best_threshold[index] <= threshold[outer(index)];
                 end
-                step_time <= '0;
+                step_restart = 1'b1;
                 if (boost == 3'd7) state <= APPLY;
                 else begin
                   state <= LEVEL;
@@ -532,7 +679,7 @@ module train_seq (
               phase <= 5'd0;
               none_eligible <= !best_eligible;
               tick <= '0;
-              step_time <= '0;
+              step_restart = 1'b1;
               for (int index = 0; index < 8; index++) threshold[outer(index)] <= best_threshold[index];
             end
 
@@ -540,8 +687,8 @@ module train_seq (
             if (tick > 12'(SETTLE_STEP) && lock) begin
               state <= VERIFY;
               tick <= '0;
-              step_time <= '0;
-            end else if (step_time >= timeout) begin
+              step_restart = 1'b1;
+            end else if (timed_out) begin
               state <= FAILED;
               fail <= 1'b1;
               cause <= CAUSE_NO_LOCK;
@@ -549,7 +696,7 @@ module train_seq (
 
           VERIFY:
             if (window_end) begin
-              if (error_count != 24'd0) begin
+              if (error_count != 24'd0 || fresh_errors != 5'd0) begin
                 state <= FAILED;
                 fail <= 1'b1;
                 cause <= CAUSE_VERIFY;
@@ -561,5 +708,10 @@ module train_seq (
 
           default: state <= IDLE;
         endcase
+
+      if (step_restart) begin
+        step_time <= '0;
+        step_low_full <= 1'b0;
+      end
     end
 endmodule
