@@ -39,9 +39,14 @@ exclusive-or the high one, which gives 00, 01, 11, 10 for −3, −1, +1, +3.
 
 Every d2g bit goes straight into a capture flip-flop, 24 on the falling edge and
 24 on the rising edge, so the flow can time d2g against both edges of ck1g with
-no logic in between. The codes are combinational from registers and change only
-at the steps of training, each followed by a settling time before anything is
-counted.
+no logic in between. The capture flip-flops have no reset, because the falling
+edge would have only half a period to meet a release from the synchroniser.
+
+boost, cal, codes and phase each leave from a flip-flop. boost, cal and phase
+are registered once more at the port, and each code is registered after its
+sum, so the slice sees a change of the sequencer's code, trims or thresholds
+one cycle later than before. They change only at the steps of training, each
+followed by a settling time of at least 16 cycles before anything is counted.
 
 Registers
 ---------
@@ -63,6 +68,14 @@ THR[0..11]       0x40    R/W    0         8:0 trim of slicer S at the code in BO
                                           19:10 threshold (10-bit signed), 28:20 effective code (read only)
 ================ ======= ====== ========= ==========================================================
 
+A transfer is taken at the end of its setup phase, where address, direction and
+write data are already valid. A write takes effect there, and the read data are
+registered there and driven through the access phase, with PREADY high and no
+wait state. A read therefore returns the state of the cycle before its access
+phase, and a read straight after a write sees the write, including the effective
+codes that follow from a BOOST or THR write. ERRCNT and SYMCNT take each cycle's
+symbols a cycle after they are checked, so they always agree with each other.
+
 Any other address, or one whose two low bits are not zero, returns PSLVERR and
 changes nothing. Writes to read-only registers and fields are ignored. The
 effective code is the trim plus the threshold, saturated to −256 and +255, and
@@ -74,8 +87,9 @@ Training
 
 Training starts from CTRL at any time outside training, with or without a
 reset before it, and needs PRBS7 from the far end. Each step is bounded by
-TIMEOUT, which must stay above the 2001 cycles of the settling wait. A window
-takes one cycle more than its settling and counting cycles.
+TIMEOUT, which must stay above the 2001 cycles of the settling wait. A TIMEOUT
+written during training can take a cycle longer to apply. A window takes one
+cycle more than its settling and counting cycles.
 
 ============== ==================================================================== ==============
 Step           Action                                                               Cycles
@@ -83,11 +97,11 @@ Step           Action                                                           
 calibrate      cal high; all twelve trims by successive approximation at once,      873 a code
                9 bits of 32 settling and 64 counting cycles, at each boost code
 settle         cal low; wait for the coupling network                               2001
-level          a start inside each outer sub-eye, found by counting (below)         1297 a code
+level          a start inside each outer sub-eye, found by counting (below)         1302 a code
 lock           PRBS7 checker restarted; locks after 64 error-free symbols           21 to 24 a code
 search         each outer threshold out to its upper error edge, then its lower     528 a code
                one, 8 steps each way of 16 settling cycles and 256 symbols
-centre         each outer threshold set midway between its edges                    1 a code
+centre         each outer threshold set midway between its edges                    5 a code
 width          phase code at +6 and −6 (0.15 UI); 1024 symbols each with no error   162 a code
                on any slicer makes the code eligible
 apply          the widest eligible code with its thresholds, or the widest code     1
@@ -95,7 +109,11 @@ relock, verify checker restarted, then 4096 symbols that must be error-free     
 ============== ==================================================================== ==============
 
 The trims of every code are kept (864 flip-flops), and each code is searched
-and applied with its own. A code's margin is its smallest outer
+and applied with its own. The level step ends with 6 cycles in which the eye
+openings, their largest and smallest, and the headroom check are registered in
+turn, and the centre step takes 5 cycles for the smallest opening in the same
+way. Both waits hold the reach registers still, and together they add 72
+cycles to a training of eight codes. A code's margin is its smallest outer
 sub-eye, the distance between the two edges in LSB, at phase code 0.
 
 The outer thresholds need a start inside their sub-eyes before the checker can
@@ -197,18 +215,25 @@ table_*         a missing, short, out-of-order or non-finite table ends with its
 reset (Icarus)  no output bit is X or Z from the asynchronous assertion of rst_n to after its release
 =============== =====================================================================================
 
-Figures from the logic bench on the synthetic base table, model only
-(``signoff sim signoff/pam4rx.toml logic``, run of commit 81d34ec):
+Figures from the logic bench, model only (``signoff sim signoff/pam4rx.toml
+logic`` on the registered slice controls and pipelined training). The training
+time is that of the normal case on the model's typical table, and the code
+applied is that of a training on the synthetic base table:
 
 ========================================== ============
 Figure                                     Value
 ========================================== ============
-cases run, failures                        15, 0
-training time, reset release to done       25.41 µs
+cases run, failures                        16, 0
+training time, start to done               25.48 µs
+TRAIN_CYCLES of the normal case            25,424
 code applied, its margin                   3, 37 LSB
 unknown output bits after reset (Icarus)   0
 CPU time of the bench                      6.9 s
 ========================================== ============
+
+On both tables the trained codes, trims, thresholds and margins are the same as
+those of the earlier logic given the same added waits and the same write timing,
+so the changes for timing leave training's decisions as they were.
 
 The training trace of the normal case is plotted in ``doc/img/training_tt.png``
 (``make training-plot``).
@@ -216,6 +241,34 @@ The training trace of the normal case is plotted in ``doc/img/training_tt.png``
 Size
 ----
 
-rx_logic holds 1776 flip-flops, of which 864 are the trims of the eight codes.
-``yosys -p "read_slang rtl/*.sv; synth -top rx_logic"`` maps it to 15,060
-generic cells. The kit's OpenROAD flow is not run yet.
+rx_logic holds 2676 flip-flops after synthesis in the kit's OpenROAD flow, of
+which 864 are the trims of the eight codes and 680 the pipeline of the eye
+extremes and threshold proposals, 14,848 cells in all with RVT cells.
+
+The flow maps every adder, incrementer and magnitude compare to a ripple chain
+of half and full adders. The logic therefore keeps each chain in a cycle of its
+own. The step, training and symbol counters step their upper half on a
+registered flag that says the lower half is full. The effective code's sum
+selects its upper half on the lower half's carry. The time-out is found as an
+equality with TIMEOUT or a registered compare of the cycle before. The errors of
+a cycle are counted in one cycle and added in the next.
+
+Setup slack at the slow corner after floorplan and its repair, before placement,
+from the flow on commit 9afeb6f with the VT of the flow's configuration (RVT) and
+with LVT given on the command line:
+
+================================== ============ ============
+Path group                         RVT          LVT
+================================== ============ ============
+worst of all endpoints             +61 ps       +33 ps
+ERRCNT accumulation                +61 ps       above +200 ps
+reset recovery (set pins)          +70 ps       +33 ps
+d2g capture, both edges            +97 ps       +103 ps
+SYMCNT                             +122 ps      above +200 ps
+every other group                  above +137 ps above +200 ps
+================================== ============ ============
+
+The reset recovery is that of one inverter driving the reset of every flip-flop,
+which placement buffers, and the d2g capture has no logic between port and
+flip-flop, so its slack is set by the input delays in the SDC.
+
