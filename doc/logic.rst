@@ -257,16 +257,16 @@ Setup slack at the slow corner after floorplan and its repair, before placement,
 from the flow on commit 9afeb6f with the VT of the flow's configuration (RVT) and
 with LVT given on the command line:
 
-================================== ============ ============
-Path group                         RVT          LVT
-================================== ============ ============
-worst of all endpoints             +61 ps       +33 ps
-ERRCNT accumulation                +61 ps       above +200 ps
-reset recovery (set pins)          +70 ps       +33 ps
-d2g capture, both edges            +97 ps       +103 ps
-SYMCNT                             +122 ps      above +200 ps
-every other group                  above +137 ps above +200 ps
-================================== ============ ============
+================================== =============== ===============
+Path group                         RVT             LVT
+================================== =============== ===============
+worst of all endpoints             +61 ps          +33 ps
+ERRCNT accumulation                +61 ps          over +200 ps
+reset recovery (set pins)          +70 ps          +33 ps
+d2g capture, both edges            +97 ps          +103 ps
+SYMCNT                             +122 ps         over +200 ps
+every other group                  +138 ps or more over +200 ps
+================================== =============== ===============
 
 The reset recovery is that of one inverter driving the reset of every flip-flop,
 which placement buffers, and the d2g capture has no logic between port and
