@@ -220,7 +220,7 @@ reset (Icarus)  no output bit is X or Z from the asynchronous assertion of rst_n
 The figures below come from rx_logic in Verilator, trained in the normal case
 on the model's typical table (tests/cases/frontend_tt.tab), and from the reset
 test in Icarus, on the registered slice controls and pipelined training. They
-were given by ``signoff sim signoff/pam4rx.toml logic`` on commit JOINCOMMIT. No code
+were given by ``signoff sim signoff/pam4rx.toml logic`` on commit 8523188. No code
 of that table is eligible, so training applies the code of largest margin and
 STATUS reports that none was eligible.
 
