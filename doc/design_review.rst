@@ -483,3 +483,14 @@ the same command for the model bench at tt on commit a4db872.
        them.
      - ``signoff sim signoff/pam4rx.toml logic`` on commit d37faeb: 16 cases,
        0 failures, 25.41 µs, code 6 with 53 LSB
+   * - 40
+     - CI ran past the 30 minutes that the specification aims at on 8 cores
+       (2258 s in run C, 2443 s on commit 5cae098), and neither the pending
+       list nor the README said so. The lane takes 1,253 to 1,395 CPU seconds
+       a corner in one thread, three or four of its front-end screens of 168
+       symbols among them, and the faults group runs after the spec group.
+     - medium
+     - The miss is a row of the pending list with its figure; ``.ci/run``
+       prints the wall time and ``make check`` the CPU seconds of every bench
+       and their sum halved, the estimate for two cores.
+     - the pending row ``ci_time``; the CPU report at the end of every CI run

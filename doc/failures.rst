@@ -579,6 +579,25 @@ The headroom case first set a trim of 200 codes, which the typical DAC cannot
 reach, since its output clamps near 179 codes. The trim is now placed at 90 %
 of that slicer's own range.
 
+Logic timing
+------------
+
+rx_logic first went through the kit's OpenROAD flow with a worst setup slack of
+−3.1 ns at the slow corner after the floorplan (RVT cells, 1 GHz, 5 % derate),
+and −1.5 ns with SLVT cells. Training's datapath was written for function
+alone: the eye openings, the maximum and minimum over eight of them, the
+headroom compares and the state change sat in one cycle, the effective codes and
+the APB read multiplexer ran straight to their ports, and one inverter released
+the reset of every flip-flop into the falling-edge capture flops half a period
+later. The flow maps every adder, incrementer and compare to a ripple chain, and
+a counter split into two halves was merged back into one chain of 17 stages.
+The extremes, the headroom check and the threshold proposals now take a cycle
+each, with waits in the place and centre steps, the slice controls and APB read
+data are registered, the capture flops have no reset, and each long counter
+steps its upper half on a registered flag that its lower half is full. The
+worst slack after the floorplan is +61 ps with RVT cells (+33 ps with LVT), and
+training takes 25.48 µs in place of 25.41 µs, with the same decisions.
+
 Flow
 ----
 
