@@ -107,19 +107,26 @@ and ``doc/img/ctle_ss.png`` (``make ctle-plots``).
 Lane
 ----
 
-Figures from run C, all from transistors.
+Figures from transistors, in ``signoff sim signoff/pam4rx.toml lane --corner C``
+on commit a4db872 at tt and ss and on commit d37faeb at ff, with the slicers
+characterised at the CTLE's output common mode and the eye taken at the common
+sampling instant of each phase around the thresholds in use. The heights at each
+sub-eye's own best instant are given for comparison with run C.
 
-=================================== ========== ========== ========== ===========
-Figure                              tt         ss         ff         Limit
-=================================== ========== ========== ========== ===========
-PRBS7 symbol errors in 127 compared 0          0          0          0
-smallest sub-eye height (mV)        58.9       40.4       57.0       ≥ 35 at ss
-smallest sub-eye width (UI)         0.35       0.25       0.64       ≥ 0.3 at ss
-energy of the analog lane (pJ/b)    0.241      0.206      0.321      ≤ 0.6 at tt
-power of the analog lane (mW)       7.70       6.60       10.28
-boost code chosen                   4          4          5
-CPU time of the lane bench (s)      1380       1299       1395
-=================================== ========== ========== ========== ===========
+========================================== ========== ========== ========== ===========
+Figure                                     tt         ss         ff         Limit
+========================================== ========== ========== ========== ===========
+PRBS7 symbol errors in 127 compared        0          0          0          0
+smallest sub-eye height (mV)               56.7       39.8       48.9       ≥ 35 at ss
+smallest sub-eye width (UI)                0.35       0.24       0.64       ≥ 0.3 at ss
+height at each sub-eye's best instant (mV) 58.9       40.5       57.0
+threshold placement (% of sub-eye)         3.4        3.5        3.8        ≤ 15
+CTLE output common mode (mV)               458.0      436.4      484.2
+energy of the analog lane (pJ/b)           0.241      0.206      0.321      ≤ 0.6 at tt
+power of the analog lane (mW)              7.70       6.60       10.28
+boost code chosen                          4          4          5
+CPU time of the lane bench (s)             1305       1253       1274
+========================================== ========== ========== ========== ===========
 
 The lane bench runs the far end (victim PRBS7, aggressors PRBS9 and PRBS11),
 the 6 dB channel and the whole of rx_slice at one corner. It chooses the boost
@@ -136,7 +143,8 @@ nothing about a low error rate. The eye at the slicer inputs at tt is plotted
 in ``doc/img/lane_eye_tt.png``.
 
 The sub-eye width at ss misses its row: over the whole PRBS7 period the lowest
-sub-eye at ss is at most 0.25 UI wide at codes 3, 4 and 5.
+sub-eye at ss is at most 0.25 UI wide at codes 3, 4 and 5, and 0.24 UI at the
+common instant around the thresholds in use.
 
 The lane on the codes that rx_logic trains on the model is built but does not
 yet replace this choice. On the present CTLE it made 26 errors in 127 symbols
