@@ -3,12 +3,11 @@
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
-from model.spice import ROOT
+from model.spice import ROOT, cpu_seconds
 
 CORNERS = ("slow", "fast")
 RESULTS = Path("reports") / "asap7" / "rx_logic" / "base"
@@ -69,11 +68,6 @@ def violations(log):
     if not counts:
         raise FlowError("the detailed router's log gives no count of violations")
     return int(counts[-1])
-
-
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return sum(usage.ru_utime + usage.ru_stime for usage in used)
 
 
 def main():
