@@ -25,3 +25,7 @@ export LAYER_PARASITICS_FILE  = $(PROJECT_ROOT)/flow/stage.tcl
 export HOLD_SLACK_MARGIN      = 15
 export SETUP_SLACK_MARGIN     = 15
 export POST_FINAL_REPORT_TCL  = $(PROJECT_ROOT)/flow/report.tcl
+
+# the stock per-stage reports took about ten CPU minutes at the global route alone; the flow bench's own
+# report in the final session is what the rows read
+export SKIP_REPORT_METRICS = 1
