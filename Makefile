@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CORES ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv channel logic training-plot eye ctle-plots model-plots tables crossed wires sdc layout-plot test lane check clean
+.PHONY: all venv channel logic training-plot eye ctle-plots model-plots tables crossed wires sdc flow test lane check clean
 
 all: channel logic
 
@@ -80,9 +80,9 @@ sdc: all
 
 FLOW_RUN := build/signoff/pam4rx.sim.flow/spec/flow/tt/orfs
 
-# the routed logic, from the flow bench's own run
-layout-plot: all
-	signoff sim signoff/pam4rx.toml flow
+# rx_logic through the stock flow, outside CI, then a picture of the routed layout
+flow: all
+	FLOW_THREADS=$(CORES) signoff sim flow/signoff.toml flow
 	$$PYTHON_EXE flow/layout_png.py $(FLOW_RUN)/results/asap7/rx_logic/base/6_final.gds doc/img/rx_logic_layout.png
 
 # each block's shortest bench at the crossed corners, outside CI, into doc/crossed_corners.rst

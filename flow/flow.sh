@@ -4,4 +4,7 @@ set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 mkdir -p "$1"
 work=$(cd "$1" && pwd)
-make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" finish
+
+# signoff gives a bench one thread (OMP_NUM_THREADS, which the flow's nproc follows); FLOW_THREADS gives more
+threads=${FLOW_THREADS:-1}
+make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES="$threads" finish
