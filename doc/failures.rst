@@ -610,3 +610,14 @@ propagated clocks once the tree is built), and the flow bench measures the
 derate in the final timing session from the data delay of each corner's worst
 register paths with and without it. The planted fault stage_sdc_dropped leaves
 the hook out.
+
+The stock flow of rx_logic was meant to run in CI as the bench ``flow``, with
+its planted fault run a second time. On one thread, which signoff gives each
+bench, the first full run spent 12 CPU minutes in pin access at the global
+route, 12 more in pin access at the detailed route and about 30 in the detailed
+route's first pass, near an hour in all, against a CI budget of about 5,600 CPU
+seconds left for the whole of it on two cores. The flow and its fault run
+outside CI (``make flow``, with its own sign-off configuration), and the flow
+rows stay on the pending list with the figures of that run. The stock
+per-stage metric reports, which took about ten CPU minutes at the global route
+alone, are switched off.
