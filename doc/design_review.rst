@@ -142,9 +142,10 @@ specification and the plan, whose findings follow in the next table.
      - The flow is given the slice's minimum and maximum d2g arrivals against
        both ck1g edges at each corner, and times capture with the propagated
        clock inside its setup and hold checks.
-     - pending: the flow is not built. ``ck1g_margin`` is 140.6 ps at ss in
-       run B, which leaves the logic at most about 60 ps of late insertion
-       delay.
+     - ``flow_setup`` and ``flow_hold`` from ``make flow``, outside CI
+       (doc/datasheet.rst, Logic layout), with the d2g window of the
+       clocking bench at tt, ss and ff written into the SDC by ``make sdc``
+       and the clock propagated; ``ck1g_margin`` at every corner
    * - 12
      - At ss the coupling time constant (500 fF, 640 kΩ, ×1.44) is 461 ns, so
        random PAM4 of 186 mV rms wanders by 1.5 mV rms, more than the noise
@@ -221,10 +222,13 @@ Review of the changed plan
        voltages and temperatures (an FO4 delay 8.9 % slower at the slow corner,
        5.4 % faster at the fast), which uses up the 5 % derate in hold.
      - medium
-     - The flow measures the ratio of the two corners with an FO4 bench and
-       scales its clock-path derates by it, and the 80 ps ck1g rule carries an
-       allowance for the logic's insertion delay.
-     - pending: the flow is not built
+     - The clocking bench measures an FO4 inverter of the kit's devices at
+       the corner and at the library's supply and temperature, and ``make
+       sdc`` scales the SDC's clock-path derates by the ratio (0.95 / 1.071
+       early, 1.05 / 0.970 late).
+     - ``clocking.fo4_ps`` and ``clocking.fo4_library_ps`` at every corner,
+       with the measurement's tests; ``flow_hold`` and ``flow_setup`` from
+       ``make flow``, outside CI
 
 The reviewer also found sound the coupling time constants (1.28 µs at tt,
 1.84 µs at ss, 0.82 µs at ff) and the group delay that the larger resistor
