@@ -21,7 +21,6 @@ export PLACE_DENSITY    = 0.60
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(PROJECT_ROOT)/flow/post_cts.tcl
 export RX_LOGIC_SDC           = $(SDC_FILE)
-export LAYER_PARASITICS_FILE  = $(PROJECT_ROOT)/flow/stage.tcl
 export HOLD_SLACK_MARGIN      = 15
 export SETUP_SLACK_MARGIN     = 15
 export POST_FINAL_REPORT_TCL  = $(PROJECT_ROOT)/flow/report.tcl

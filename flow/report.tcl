@@ -9,11 +9,6 @@ proc worst_end {corner delay args} {
   return [lindex $ends 0]
 }
 
-# launched on a rising edge at time zero, so the arrival less the launch clock's latency is the data path alone
-proc data_delay {end} {
-  expr {[$end data_arrival_time] - [$end source_clk_latency]}
-}
-
 # worst slack of every check at each corner, recovery and removal included
 foreach corner $::env(CORNERS) {
   foreach {check delay} {setup max hold min} {
@@ -38,7 +33,15 @@ foreach inst [$block getInsts] {
 puts $figures "cells $cells"
 puts $figures "area_um2 [format %.2f $area]"
 
-# the derate in use, from the data delay of each corner's worst register-to-register paths with and without it
+# the derate in use: the arrival at each corner's worst register paths as the SDC derates it, and again with
+# the data derates at 1 and at 2, which leave the launch clock's latency as it was and scale the data delay alone
+proc data_derate {scale} {
+  foreach kind {-cell_delay -net_delay} {
+    set_timing_derate $kind -early -data $scale
+    set_timing_derate $kind -late -data $scale
+  }
+}
+
 set registers [list -from [all_registers -rise_clock ck1g -clock_pins] -to [all_registers -data_pins]]
 set measured {}
 foreach corner $::env(CORNERS) {
@@ -54,13 +57,24 @@ foreach corner $::env(CORNERS) {
     if {$launch == ""} {
       error "the worst $delay register path at the $corner corner has no launching clock pin"
     }
-    lappend measured [list $corner $delay $launch [$end pin] [data_delay $end]]
+    lappend measured [list $corner $delay $launch [$end pin] [$end data_arrival_time]]
   }
 }
-unset_timing_derate
+set arrivals {}
+foreach scale {1.0 2.0} {
+  data_derate $scale
+  foreach entry $measured {
+    lassign $entry corner delay from to
+    dict set arrivals $scale $corner $delay [[worst_end $corner $delay -from $from -to $to] data_arrival_time]
+  }
+}
 foreach entry $measured {
   lassign $entry corner delay from to derated
-  set plain [data_delay [worst_end $corner $delay -from $from -to $to]]
-  puts $figures "derate $delay $corner [format %.3f [expr {100.0 * abs($derated / $plain - 1.0)}]]"
+  set plain [dict get $arrivals 1.0 $corner $delay]
+  set doubled [dict get $arrivals 2.0 $corner $delay]
+  if {$doubled <= $plain} {
+    error "the worst $delay register path at the $corner corner has no data delay to derate"
+  }
+  puts $figures "derate $delay $corner [format %.3f [expr {100.0 * abs(($derated - $plain) / ($doubled - $plain))}]]"
 }
 close $figures
