@@ -258,6 +258,49 @@ bench cases, failures                       16, 0
 output bits X or Z after reset (Icarus)     0
 =========================================== ==========
 
+Logic layout
+------------
+
+rx_logic goes through the kit's stock OpenROAD flow (asap7 platform) by
+``flow/flow.sh``, at 1 GHz, synthesised on the slow library and timed and
+repaired at the library's slow corner (SS, 0.63 V, 100 °C) and fast corner
+(FF, 0.77 V, 0 °C) with a 5 % derate on every cell and net. Once the clock tree
+is built, the clock is propagated. The d2g inputs change between 149.4 ps and
+359.4 ps after either edge of ck1g at the port, the envelope of the clocking
+bench at tt, ss and ff, written into ``flow/rx_logic.sdc`` by ``make sdc``. In
+an FO4 inverter of the kit's devices (clocking bench), the library's slow
+corner is 7.1 % slower and its fast corner 3.0 % faster than the
+specification's ss and ff, so the clock paths are derated by 0.95 / 1.071
+early and 1.05 / 0.970 late, which keeps the logic's insertion delay from
+flattering setup at slow and hold at fast.
+
+Figures from the flow bench (``signoff sim flow/signoff.toml flow``, four
+threads) on commit 898fd7d with the flow configuration that commit
+76649b3 holds (the stage hook left out), outside CI, on the routed layout
+with its extracted parasitics; its final report, ``flow/report.tcl`` of commit
+76649b3, was run again on that flow's final database.
+
+=========================================== ==========
+Figure                                      Value
+=========================================== ==========
+worst setup slack, slow / fast (ps)         1.2 / 104.0
+worst hold slack, slow / fast (ps)          53.3 / 12.1
+derate measured in the final timing (%)     5.00
+violations left by the detailed router      0
+standard cells, physical-only cells aside   17065
+their area (µm²)                            2374
+CPU time of the flow, 4 threads (s)         9630
+=========================================== ==========
+
+The slack includes recovery and removal at the reset pins. The derate is
+measured on each corner's worst register paths, from their arrival as the SDC
+derates it and with the data derates set to 1 and to 2. The routed layout is plotted in ``doc/img/rx_logic_layout.png``.
+The flow and its planted fault (sdc_derate_dropped, which drops the 5 % derate
+from the SDC) run outside CI, because the flow takes near an hour of CPU time on
+one thread. With the data derates taken out of the final timing session of the
+same layout, the report gives a derate of 0.00 %, which fails
+``flow_derate``; the fault's own flow run was not made.
+
 Corners
 -------
 
@@ -381,6 +424,6 @@ Not yet met
 ``signoff/pending`` lists every row that is not met or not built, with its
 reason: the lane's sub-eye width at ss, the model's inner eye with either
 noise, the model's agreement with the transistors (the lane on trained codes),
-the flow of rx_logic, the CTLE at the crossed passives, a planted fault that
-the ctle bench misses at ff, and the planted faults of the model and the
-layout.
+the flow rows, which are met outside CI but not judged in it, the CTLE at the
+crossed passives, a planted fault that the ctle bench misses at ff, the planted
+fault of the model, and CI's wall time on 8 cores.

@@ -601,15 +601,15 @@ training takes 25.48 µs in place of 25.41 µs, with the same decisions.
 Flow
 ----
 
-The first flow run of rx_logic read the SDC's 5 % derates at the floorplan and
-lost them from then on, because each stage of the stock flow reads the SDC that
-the stage before it wrote with ``write_sdc``, which leaves out
-``set_timing_derate``. Every stage now reads the project's SDC again over the
-written one (``flow/stage.tcl``, as the flow's layer-parasitics hook, with
-propagated clocks once the tree is built), and the flow bench measures the
-derate in the final timing session from the data delay of each corner's worst
-register paths with and without it. The planted fault stage_sdc_dropped leaves
-the hook out.
+The flow bench first measured the derate as 5.53 % on a flow run with a 5 %
+derate, because it took the data delay as the arrival less the launch clock's
+latency, and the clock paths carry their own derates (the FO4-scaled ones). The
+derate is now measured from the arrival at each corner's worst register paths as
+the SDC derates it and again with the data derates at 1 and at 2, which leave
+the clock's latency as it was, and the same final database gives 5.000 %. A
+hook that read the project's SDC again at every stage, added in the belief that
+``write_sdc`` drops ``set_timing_derate``, was removed: the SDC of every stage
+carries the derates.
 
 The stock flow of rx_logic was meant to run in CI as the bench ``flow``, with
 its planted fault run a second time. On one thread, which signoff gives each

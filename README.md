@@ -22,73 +22,102 @@ and threshold, feed a transistor 1:2 demux.
 
 ## Results
 
-Every row of the specification and the project at every corner, from run C,
-which is `.ci/run` on a clean clone of commit 7f9169d on 8 cores: `make
-check`, with `signoff run signoff/pam4rx.toml` at every corner, in 2258 s.
+Every row of the specification and the project at every corner. The run
+column names the run that printed the row's figures:
+
+- C: `.ci/run` on a clean clone of commit 7f9169d on 8 cores (`make check`,
+  with `signoff run signoff/pam4rx.toml` at every corner, 2258 s).
+- L: `signoff sim signoff/pam4rx.toml lane --corner C` at tt and ss on commit
+  a4db872 and at ff on commit d37faeb, with the slicers characterised at the
+  CTLE's output common mode and the eye taken at each phase's common sampling
+  instant around the thresholds in use.
+- G: `signoff sim signoff/pam4rx.toml logic` on commit 61cce21, the logic
+  pipelined for 1 GHz.
+- E: `signoff sim signoff/pam4rx.toml lane8db --corner tt` on commit a58b5de.
+- F: the flow bench (`signoff sim flow/signoff.toml flow`, as `make flow`
+  runs it) outside CI, on commit 898fd7d with the flow configuration of commit
+  76649b3, its final report rerun with that commit's `flow/report.tcl`
+  (doc/datasheet.rst, Logic layout).
+
 The source says whether a figure comes from ngspice runs of the transistor
 netlists (with estimated wire loads and no extracted layout), from the
-statistical model built on them, or from the logic's RTL in Verilator and
-Icarus. A figure in parentheses was printed by the bench at a corner where the
-row does not judge it, and an empty cell is a corner that the bench does not
-run at.
+statistical model built on them, from the logic's RTL in Verilator and
+Icarus, or from the kit's OpenROAD flow. A figure in parentheses was printed by
+the bench at a corner where the row does not judge it, and an empty cell is a
+corner that the bench does not run at.
 
-| Row | tt | ss | ff | Limit | Bench | Source | Status |
-|---|---|---|---|---|---|---|---|
-| `lane_prbs_tt` | 0 | (0) | (0) | ≤ 0 symbols | lane | transistors | met |
-| `lane_prbs` | 0 | 0 | 0 | ≤ 0 symbols | lane | transistors | met |
-| `lane_symbols` | 127 | 127 | 127 | ≥ 127 symbols | lane | transistors | met |
-| `lane_eye_height` | (58.85) | 40.37 | (57.03) | ≥ 35 mV | lane | transistors | met |
-| `lane_eye_width` | (0.3516) | 0.25 | (0.6406) | ≥ 0.3 UI | lane | transistors | not met, pending |
-| `lane_energy` | 0.2407 | (0.2062) | (0.3211) | ≤ 0.6 pJ/b | lane | transistors | met |
-| `model_agreement` | no figure | no figure | no figure | ≤ 20 % | lane | model against transistors | not met, pending |
-| `ctle_boost_top` | 11.15 | 12.55 | 9.348 | ≥ 8 dB | ctle | transistors | met |
-| `ctle_boost_bottom` | −0.8944 | −3.236 | −0.2915 | ≤ 0 dB | ctle | transistors | met |
-| `ctle_boost_codes` | 7 | 7 | 7 | ≥ 5 codes | ctle | transistors | met |
-| `ctle_gd_spread` | 1.964 | 3.79 | 1.86 | ≤ 5 ps | ctle | transistors | met |
-| `slicer_offset` | 1.375 | 1.125 | 1.375 | ≤ 8 mV | offset | transistors | met |
-| `slicer_offset_seeds` | 20 | 20 | 20 | ≥ 20 seeds | offset | transistors | met |
-| `model_inner_eye` | 15.38 | −0.8284 | 19.31 | ≥ 20 mV | model | model | not met, pending |
-| `logic_bench` | 0 |  |  | ≤ 0 failures | logic | RTL | met |
-| `logic_cases` | 16 |  |  | ≥ 4 cases | logic | RTL | met |
-| `logic_reset` | 0 |  |  | ≤ 0 bits | logic | RTL | met |
-| `flow_setup` | no figure |  |  | ≥ 0 ps | flow |  | not built |
-| `flow_hold` | no figure |  |  | ≥ 0 ps | flow |  | not built |
-| `flow_derate` | no figure |  |  | ≥ 5 % | flow |  | not built |
-| `flow_route` | no figure |  |  | ≤ 0 violations | flow |  | not built |
-| `train_time` (stretch) | 25.41 |  |  | ≤ 100 us | logic | RTL | met |
-| `lane_8db` (stretch) | no figure |  |  | ≤ 0 symbols | lane8db | transistors | built after run C |
-| `clock_order` | 0 | 0 | 0 | ≤ 0 releases | clocking | transistors | met |
-| `demux_setup` | 99.72 | 89.46 | 107.5 | ≥ 40 ps | clocking | transistors | met |
-| `demux_hold` | 134.6 | 140.8 | 131.2 | ≥ 40 ps | clocking | transistors | met |
-| `ck1g_margin` | 154.2 | 140.6 | 149.4 | ≥ 80 ps | clocking | transistors | met |
-| `model_inner_eye_circuit` | −7.305 | −18.26 | −7.274 | ≥ 20 mV | model | model | not met, pending |
-| `term_corner` | 0.1203 | 0.08446 | 0.1855 | ≤ 0.2 MHz | term | transistors | met |
-| `term_return_loss` | 13.8 | 11.33 | 14.49 | ≥ 10 dB | term | transistors | met |
-| `term_leak` | 6.472e−06 | 0.0003191 | 6.517e−07 | ≤ 2 % | term | transistors | met |
+| Row | tt | ss | ff | Limit | Bench | Source | Run | Status |
+|---|---|---|---|---|---|---|---|---|
+| `lane_prbs_tt` | 0 | (0) | (0) | ≤ 0 symbols | lane | transistors | L | met |
+| `lane_prbs` | 0 | 0 | 0 | ≤ 0 symbols | lane | transistors | L | met |
+| `lane_symbols` | 127 | 127 | 127 | ≥ 127 symbols | lane | transistors | L | met |
+| `lane_eye_height` | (56.7) | 39.82 | (48.92) | ≥ 35 mV | lane | transistors | L | met |
+| `lane_eye_width` | (0.3516) | 0.2422 | (0.6406) | ≥ 0.3 UI | lane | transistors | L | not met, pending |
+| `lane_energy` | 0.2407 | (0.2062) | (0.3212) | ≤ 0.6 pJ/b | lane | transistors | L | met |
+| `lane_threshold_placement` | 3.368 | 3.505 | 3.797 | ≤ 15 % | lane | transistors | L | met |
+| `model_agreement` | no figure | no figure | no figure | ≤ 20 % | lane | model against transistors | L | not met, pending |
+| `ctle_boost_top` | 11.15 | 12.55 | 9.348 | ≥ 8 dB | ctle | transistors | C | met |
+| `ctle_boost_bottom` | −0.8944 | −3.236 | −0.2915 | ≤ 0 dB | ctle | transistors | C | met |
+| `ctle_boost_codes` | 7 | 7 | 7 | ≥ 5 codes | ctle | transistors | C | met |
+| `ctle_gd_spread` | 1.964 | 3.79 | 1.86 | ≤ 5 ps | ctle | transistors | C | met |
+| `slicer_offset` | 1.375 | 1.125 | 1.375 | ≤ 8 mV | offset | transistors | C | met |
+| `slicer_offset_seeds` | 20 | 20 | 20 | ≥ 20 seeds | offset | transistors | C | met |
+| `model_inner_eye` | 15.38 | −0.8284 | 19.31 | ≥ 20 mV | model | model | C | not met, pending |
+| `model_inner_eye_circuit` | −7.305 | −18.26 | −7.274 | ≥ 20 mV | model | model | C | not met, pending |
+| `logic_bench` | 0 |  |  | ≤ 0 failures | logic | RTL | G | met |
+| `logic_cases` | 16 |  |  | ≥ 4 cases | logic | RTL | G | met |
+| `logic_reset` | 0 |  |  | ≤ 0 bits | logic | RTL | G | met |
+| `flow_setup` | 1.216 |  |  | ≥ 0 ps | flow | OpenROAD flow | F | met, outside CI, pending |
+| `flow_hold` | 12.12 |  |  | ≥ 0 ps | flow | OpenROAD flow | F | met, outside CI, pending |
+| `flow_derate` | 5 |  |  | ≥ 5 % | flow | OpenROAD flow | F | met, outside CI, pending |
+| `flow_route` | 0 |  |  | ≤ 0 violations | flow | OpenROAD flow | F | met, outside CI, pending |
+| `train_time` (stretch) | 25.48 |  |  | ≤ 100 us | logic | RTL | G | met |
+| `lane_8db` (stretch) | 0 |  |  | ≤ 0 symbols | lane8db | transistors | E | met |
+| `clock_order` | 0 | 0 | 0 | ≤ 0 releases | clocking | transistors | C | met |
+| `demux_setup` | 99.72 | 89.46 | 107.5 | ≥ 40 ps | clocking | transistors | C | met |
+| `demux_hold` | 134.6 | 140.8 | 131.2 | ≥ 40 ps | clocking | transistors | C | met |
+| `ck1g_margin` | 154.2 | 140.6 | 149.4 | ≥ 80 ps | clocking | transistors | C | met |
+| `term_corner` | 0.1203 | 0.08446 | 0.1855 | ≤ 0.2 MHz | term | transistors | C | met |
+| `term_return_loss` | 13.8 | 11.33 | 14.49 | ≥ 10 dB | term | transistors | C | met |
+| `term_leak` | 6.472e−06 | 0.0003191 | 6.517e−07 | ≤ 2 % | term | transistors | C | met |
+
+The flow rows are judged by `make flow`, outside CI. On the one thread that
+signoff gives a bench, the kit's stock flow of rx_logic takes near an hour of
+CPU time (pin access twice and the detailed route), and with its planted
+fault's second run it would take CI past its limit on a machine of two cores
+(doc/failures.rst, Flow). The flow's slack is the worse of the kit library's
+slow and fast corners with a 5 % derate, on the routed layout with its
+extracted parasitics, and the layout is plotted in
+`doc/img/rx_logic_layout.png`.
 
 The lane still chooses its boost code, thresholds and sampling instant from
 its own transistor transients. The lane on the codes that rx_logic trains on
 the model is built, but the CTLE is not linear at the full pad swing and the
 model misses it, so that lane made 26 errors at tt (doc/failures.rst, Lane).
-The lane over the 8 dB channel (bench lane8db, stretch row `lane_8db`), on
-codes from its own search, was built after run C. Its one run at tt, with
-`signoff sim` on commit a58b5de, made no errors in 127 symbols (transistors,
-pam4rx datasheet, Lane).
-Every row that is not met, and what is not built (the flow of rx_logic, two
-planted faults), is listed with its reason in
-`signoff/pending`, so the sign-off ends in `SIGNOFF OPEN`. The figures of
-every block, the model and the logic are in `doc/datasheet.rst`, and the
-crossed corners in `doc/crossed_corners.rst`. Every row at every corner with
-the wire loads doubled, beside its value at the estimated loads, is in
-`doc/wire_loads.rst` (transistors, and the model on them, netlists of commit
-60aaf29), and every row that is met here is met there. The reset chain in
-rst_sync changed after run C (doc/failures.rst, Clocking), and the clocking
-rows of that table are of the changed chain. A count of 127 symbols
-proves no error rate.
+The lane over the 8 dB channel (bench lane8db, stretch row `lane_8db`) uses
+codes from the same search and runs at tt alone. Every row that is not met or
+not run in CI is listed with its reason in `signoff/pending`, so the sign-off
+ends in `SIGNOFF OPEN`. The figures of every block, the model, the logic and
+its layout are in `doc/datasheet.rst`, and the crossed corners in
+`doc/crossed_corners.rst`. Every row at every corner with the wire loads
+doubled, beside its value at the estimated loads, is in `doc/wire_loads.rst`
+(transistors, and the model on them, netlists of commit 60aaf29), and every
+row that is met here is met there. The reset chain in rst_sync changed after
+run C (doc/failures.rst, Clocking), and the clocking rows of that table are of
+the changed chain.
+
+A lane run compares 127 symbols, one PRBS7 period, after 33 of settling, at
+each corner. It shows that the slice decides every symbol of that period
+correctly with both aggressors switching, and gives the eye of that period at
+the slicer inputs. It proves no error rate: ngspice's devices are silent in a
+transient, so the rate at 1e-12 is the statistical model's estimate, with the
+noise and jitter that it assumes.
 
 The benches of run C took 10,953 CPU seconds in all, as `make check` prints at
 its end (the lane 1,299 to 1,395 s a corner, clocking 839 to 1,049 s, the model
-547 to 691 s), which is about 91 minutes on a machine of two cores.
+547 to 691 s), which is about 91 minutes on a machine of two cores. CI's wall
+time on 8 cores is above the 30 minutes that the specification aims at, which
+`signoff/pending` records.
 
 ## Commands
 
@@ -97,6 +126,8 @@ its end (the lane 1,299 to 1,395 s a corner, clocking 839 to 1,049 s, the model
     make tables        # the model bench at tt, which writes the logic's typical table
     make model-plots   # margin scans of the model at tt and ss
     make crossed       # each block's shortest bench at the crossed corners, outside CI
+    make sdc           # the slice's d2g arrivals and FO4 ratios from the clocking bench, into flow/rx_logic.sdc
+    make flow          # rx_logic through the kit's OpenROAD flow, outside CI (CORES threads), and its layout plot
     make wires         # every slice bench at tt, ss and ff with the wire loads doubled, outside CI
     make check         # build, unit tests, signoff run on every configuration, CPU seconds, then the pending list
 
@@ -104,6 +135,9 @@ its end (the lane 1,299 to 1,395 s a corner, clocking 839 to 1,049 s, the model
 
 The project needs `signoff`, the sign-off command installed on the design machine
 (`signoff help`), with ngspice 45, the ASAP7 kit under `$PDK_ROOT` and Python 3.11.
+`make flow` also needs OpenROAD-flow-scripts with its asap7 platform under
+`$FLOW_HOME` (OpenROAD, Yosys with its built-in slang reader, KLayout) and
+`$PYTHON_EXE`, a Python with the klayout module, for the layout plot.
 `signoff run signoff/pam4rx.toml` judges every row of the specification at the
 typical, slow and fast corners. Only a last line of `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`,
