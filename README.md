@@ -115,9 +115,10 @@ noise and jitter that it assumes.
 
 The benches of run C took 10,953 CPU seconds in all, as `make check` prints at
 its end (the lane 1,299 to 1,395 s a corner, clocking 839 to 1,049 s, the model
-547 to 691 s), which is about 91 minutes on a machine of two cores. CI's wall
-time on 8 cores is above the 30 minutes that the specification aims at, which
-`signoff/pending` records.
+547 to 691 s), which is about 91 minutes on a machine of two cores. In the CI
+run of commit f6015bb, with the 8 dB lane added, the benches took 13,129 CPU
+seconds (about 109 minutes on two cores) and CI 2680 s on 8 cores, above the 30
+minutes that the specification aims at, which `signoff/pending` records.
 
 ## Commands
 
