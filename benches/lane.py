@@ -253,33 +253,16 @@ def loss(text):
     return value
 
 
-def corners(text):
-    names = tuple(name.strip() for name in text.split(","))
-    if not all(names):
-        raise argparse.ArgumentTypeError(f"not a list of corner names: {text!r}")
-    return names
-
-
 def options(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m benches.lane", description=__doc__)
     parser.add_argument("--loss-db", type=loss, default=LOSS_DB, help="channel loss at 8 GHz (default %(default)g dB)")
-    parser.add_argument("--corners", type=corners, default=None,
-                        help="the only corners to simulate, comma-separated (default: every corner it is given)")
     return parser.parse_args(arguments)
 
 
 def main(arguments=None):
-    chosen = options(arguments)
-    loss_db = chosen.loss_db
+    loss_db = options(arguments).loss_db
     corner = spice.corner_from_environment()
     folder = corner.folder
-
-    # signoff runs a command bench at every corner, while a stretch row may judge one
-    if chosen.corners and corner.name not in chosen.corners:
-        print(f"lane: the {loss_db:g} dB lane is simulated at {', '.join(chosen.corners)} alone, so nothing runs at "
-              f"{corner.name}", file=sys.stderr)
-        print(f"cpu_s = {spice.cpu_seconds():.4g}")
-        return
 
     channel_path = channel.write_netlist(folder, loss_db)
     choice = choose_boost(corner, folder / "front", channel_path, LANE_SEEDS)

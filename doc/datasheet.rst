@@ -159,8 +159,7 @@ The stretch row ``lane_8db`` takes the same bench over the 8 dB channel at tt
 The boost code, thresholds and sampling instant are those of the lane's own
 front-end search, as on the 6 dB channel, and not codes trained by rx_logic.
 The row gates nothing, and a count of zero in 127 symbols proves no error rate.
-The bench simulates at tt alone (``--corners tt``); at ss and ff it says so
-and prints only its CPU time, to keep CI inside its time.
+signoff runs the bench at tt alone, the one corner that its row judges.
 
 =================================== ========== ===========
 Figure, 8 dB channel                tt         Limit

@@ -121,27 +121,3 @@ def test_loss_refuses_a_garbled_or_impossible_value(text, capsys):
     assert stopped.value.code != 0
     assert "--loss-db" in capsys.readouterr().err
 
-
-def test_corners_default_to_every_corner():
-    assert lane.options([]).corners is None
-    assert lane.options(["--corners", "tt"]).corners == ("tt",)
-    assert lane.options(["--corners", "tt,ss"]).corners == ("tt", "ss")
-
-
-@pytest.mark.parametrize("text", ["", "tt,", ",ss"])
-def test_corners_refuse_an_empty_name(text):
-    with pytest.raises(SystemExit):
-        lane.options(["--corners", text])
-
-
-def test_a_corner_outside_the_list_simulates_nothing(monkeypatch, tmp_path, capsys):
-    for name, value in {"SIGNOFF_CORNER": "ss", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "0.665", "SIGNOFF_TEMP": "105",
-                        "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
-                        "SIGNOFF_DIR": str(tmp_path)}.items():
-        monkeypatch.setenv(name, value)
-    monkeypatch.setattr(lane.channel, "write_netlist", lambda *arguments: pytest.fail("simulated at ss"))
-    lane.main(["--loss-db", "8", "--corners", "tt"])
-    printed = capsys.readouterr()
-    assert "nothing runs at ss" in printed.err
-    assert printed.out.startswith("cpu_s = ")
-    assert "errors" not in printed.out
