@@ -1,10 +1,11 @@
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from benches import offset
+from benches import offset, tuning
 from model import channel, eye, farend, prbs
 from model.spice import ROOT, SimulationError, corner_from_environment, cpu_seconds, deck, read_raw, run, run_steady, values
 
@@ -30,10 +31,21 @@ EYE_STOP = EYE_START + EYE_SYMBOLS * UI + 0.3e-9
 EYE_SEARCH = (0, 4 * UI)
 SMALL = 0.25
 
+# each integrating node's driving and cross-coupled OTA
+NODE_OTAS = {"a1": ("xin1", "xxa1"), "a2": ("xfw1", "xxa2"), "b1": ("xin2", "xxb1"), "b2": ("xfw2", "xxb2"),
+             "out": ("xin3", "xxo")}
+
+# gm/g loop: gain sweep, and the power-up run with supplies ramped in 1 ns and trun released at 20 ns
+LOOP_SWEEP = "dec 40 1k 1g"
+POWER_UP = (1e-9, 20e-9)
+SETTLE_STOP = 500e-9
+# At some corners ngspice's step control stalls where the loop's comparator switches or trun rises, and neither
+# gear nor tighter tolerances get past it. A shorter ceiling does, so the run steps down through these.
+SETTLE_CEILINGS = (100e-12, 50e-12, 20e-12, 10e-12)
+
 # output bus and twelve slicers held in precharge, thresholds at 0.45 V through a DAC-like 10k
-LOAD = [
-    "cbusp outp 0 {6f*wire*cfac}",
-    "cbusn outn 0 {6f*wire*cfac}",
+BUS = ["cbusp outp 0 {6f*wire*cfac}", "cbusn outn 0 {6f*wire*cfac}"]
+LOAD = BUS + [
     "vck ckd 0 0",
     "rck ckd ck 50",
     "vth thd 0 0.45",
@@ -171,8 +183,8 @@ def compression(sweep, output, level=0.25):
     return float(100 * (1 - swing / (2 * level * slope)))
 
 
-def bench(code, analysis, source=None):
-    """Far end, rx_term, bias and ctle with its load; the ctle and bias have a supply of their own."""
+def bench(code, analysis, trim, source=None, drive=None):
+    """Far end, rx_term, bias, gm/g loop and ctle with its load; the ctle, bias and loop have a supply of their own."""
     bits = [(code >> k) & 1 for k in range(3)]
     if source is None:
         source = [
@@ -195,8 +207,7 @@ def bench(code, analysis, source=None):
     lines += code_lines(bits)
     lines += [
         "xterm padp padn inp inn cal calb vcm vddb 0 rx_term",
-        "xbias vtail vbst1 vbst2 vcm vdda 0 bias",
-        "xctle inp inn outp outn b0 b1 b2 vtail vbst1 vbst2 vdda 0 ctle " + mismatch_text(),
+        *tuning.front_end(trim, mismatch_text(), vdd="vdda", drive=drive),
     ]
     return "\n".join(lines + LOAD) + "\n" + analysis
 
@@ -205,21 +216,22 @@ def code_lines(bits):
     return [f"vb{k} b{k}d 0 {{vdd*{bit}}}\nrb{k} b{k}d b{k} 1k" for k, bit in enumerate(bits)]
 
 
-def ac_run(corner, code):
+def ac_run(corner, code, trim, probes=()):
+    """Operating point and .ac of one boost code; probes are control lines run on the operating point."""
     name = f"ctle_code{code}"
-    analysis = (f".control\nop\nwrite {name}_op.raw\nac dec 100 10meg 40g\n"
-                f"write {name}.raw v(outp) v(outn) v(inp) v(inn) v(srcp) v(srcn)\n.endc\n")
-    text = deck(corner, bench(code, analysis), f"ctle bench, boost code {code}", includes=["cells/ctle.sp"])
-    run(text, name, corner.folder)
-    return read_raw(corner.folder / f"{name}_op.raw"), read_raw(corner.folder / f"{name}.raw")
+    analysis = "\n".join([".control", "op", f"write {name}_op.raw", *probes, "ac dec 100 10meg 40g",
+                          f"write {name}.raw v(outp) v(outn) v(inp) v(inn) v(srcp) v(srcn)", ".endc", ""])
+    text = deck(corner, bench(code, analysis, trim), f"ctle bench, boost code {code}", includes=["cells/ctle.sp"])
+    log, _ = run(text, name, corner.folder)
+    return read_raw(corner.folder / f"{name}_op.raw"), read_raw(corner.folder / f"{name}.raw"), values(log)
 
 
-def driven(analysis, code=0):
+def driven(analysis, trim, code=0, power_up=None, load=LOAD):
     """The ctle at one boost code with its input driven from the bench around vcm."""
+    supply = "{vdd}" if power_up is None else f"pwl(0 0 {power_up[0]:.6g} {{vdd}})"
     lines = [
-        "vctle vdda 0 {vdd}",
-        "vrest vddb 0 {vdd}",
-        "xbias vtail vbst1 vbst2 vcm vdda 0 bias",
+        f"vctle vdda 0 {supply}",
+        f"vrest vddb 0 {supply}",
         "* the source sets the differential input, half on each side",
         "vin vin 0 dc 0 ac 1",
         "einp inpd vcm vin 0 0.5",
@@ -227,19 +239,19 @@ def driven(analysis, code=0):
         "rinp inpd inp 50 noisy=0",
         "rinn innd inn 50 noisy=0",
         *code_lines([(code >> k) & 1 for k in range(3)]),
-        "xctle inp inn outp outn b0 b1 b2 vtail vbst1 vbst2 vdda 0 ctle " + mismatch_text(),
+        *tuning.front_end(trim, mismatch_text(), vdd="vdda", power_up=power_up),
     ]
-    return "\n".join(lines + LOAD) + "\n" + analysis
+    return "\n".join(lines + load) + "\n" + analysis
 
 
-def noise_run(corner, code=0, folder=None):
+def noise_run(corner, code, trim, folder=None):
     """Frequency, output and input-referred noise densities (V/rtHz) of the ctle at one code."""
     name = f"ctle_noise{code}"
     folder = corner.folder if folder is None else folder
     # KLU gives wrong .noise results, so this deck asks for the sparse solver.
     analysis = (f".options sparse\n.control\nnoise v(outp,outn) vin {NOISE_SWEEP}\n"
                 f"setplot noise1\nwrite {name}.raw onoise_spectrum inoise_spectrum\n.endc\n")
-    text = deck(corner, driven(analysis, code), f"ctle noise, code {code}", includes=["cells/ctle.sp"])
+    text = deck(corner, driven(analysis, trim, code), f"ctle noise, code {code}", includes=["cells/ctle.sp"])
     run(text, name, folder)
     waves = read_raw(Path(folder) / f"{name}.raw")
     missing = [vector for vector in ("frequency", "onoise_spectrum", "inoise_spectrum") if vector not in waves]
@@ -265,10 +277,10 @@ def integrated(freq, density, low, high):
     return float(np.sqrt(np.trapezoid(power, grid)))
 
 
-def sweep_run(corner, code=0):
+def sweep_run(corner, code, trim):
     name = f"ctle_dc{code}"
     analysis = f".control\ndc vin -0.3 0.3 0.005\nwrite {name}.raw v(outp) v(outn) v(inp) v(inn)\n.endc\n"
-    text = deck(corner, driven(analysis, code), f"ctle DC transfer, code {code}", includes=["cells/ctle.sp"])
+    text = deck(corner, driven(analysis, trim, code), f"ctle DC transfer, code {code}", includes=["cells/ctle.sp"])
     run(text, name, corner.folder)
     waves = read_raw(corner.folder / f"{name}.raw")
     for vector in ("v(outp)", "v(outn)", "v(inp)", "v(inn)"):
@@ -277,7 +289,7 @@ def sweep_run(corner, code=0):
     return waves["v(inp)"] - waves["v(inn)"], waves["v(outp)"] - waves["v(outn)"]
 
 
-def eye_run(corner, code, scale, path):
+def eye_run(corner, code, scale, path, trim):
     """Smallest sub-eye at the ctle output, in volts, with the whole far end at `scale` of its swing."""
     name = f"ctle_eye{code}_{round(scale * 100)}"
     source, sent = [], {}
@@ -287,7 +299,7 @@ def eye_run(corner, code, scale, path):
     source.append(channel.bench_lines(path))
     # a 2 ps ceiling moved the front end's eye by under 1 mV against 1 ps, at half the time
     analysis = f".option klu\n.tran 1p {EYE_STOP:.6g} 0 2p\n.control\nrun\nwrite {name}.raw v(outp) v(outn)\n.endc\n"
-    text = deck(corner, bench(code, analysis, source), f"ctle eye, boost code {code}, {scale:g} of the swing",
+    text = deck(corner, bench(code, analysis, trim, source), f"ctle eye, boost code {code}, {scale:g} of the swing",
                 includes=["cells/ctle.sp"])
     _, waves = run_steady(text, name, corner.folder, stop=EYE_STOP, raw=f"{name}.raw")
     return smallest_eye(waves["time"], waves["v(outp)"] - waves["v(outn)"], sent["victim"])
@@ -326,17 +338,237 @@ def common_modes(operating):
     return found
 
 
+def cell_lines(path):
+    """The lines of a netlist with continuations joined, comments and trailing remarks dropped."""
+    joined = []
+    for line in Path(path).read_text().splitlines():
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.strip())
+    return joined
+
+
+def subcircuit(path):
+    """(name, ports, {device: (drain, gate)}) of the one .subckt of a cell file."""
+    lines = cell_lines(path)
+    heads = [line.split() for line in lines if line.lower().startswith(".subckt")]
+    if len(heads) != 1:
+        raise SimulationError(f"{Path(path).name} holds {len(heads)} .subckt lines, not one")
+    ports = [token.lower() for token in heads[0][2:] if "=" not in token]
+    devices = {line.split()[0].lower(): (line.split()[1].lower(), line.split()[2].lower())
+               for line in lines if line[0] in "nN" and len(line.split()) > 5}
+    return heads[0][1].lower(), ports, devices
+
+
+@dataclass(frozen=True)
+class Side:
+    net: str
+    resistors: tuple
+    drains: tuple
+    cross: tuple
+    driver: tuple
+
+
+def node_sides(node, cell=ROOT / "cells" / "ctle.sp"):
+    """Both sides of an integrating node: its resistors, every drain on it, its cross-coupled and driving devices."""
+    driver, cross = NODE_OTAS[node]
+    cells = {}
+    instances = {}
+    for line in cell_lines(cell):
+        tokens = line.split()
+        if tokens[0][0] in "xX":
+            nets = [token.lower() for token in tokens[1:] if "=" not in token]
+            name = nets.pop()
+            if name not in cells:
+                cells[name] = subcircuit(ROOT / "cells" / f"{name}.sp")
+            _, ports, devices = cells[name]
+            if len(nets) != len(ports):
+                raise SimulationError(f"{tokens[0]} gives {len(nets)} nets to the {len(ports)} ports of {name}")
+            places = dict(zip(ports, nets))
+            instances[tokens[0].lower()] = {device: (places.get(drain), places.get(gate))
+                                            for device, (drain, gate) in devices.items()}
+    resistors = [line.split()[:3] for line in cell_lines(cell) if line[0] in "rR"]
+    sides = []
+    for net, other in ((f"{node}p", f"{node}n"), (f"{node}n", f"{node}p")):
+        drains = tuple((instance, device) for instance, devices in instances.items()
+                       for device, (drain, _) in devices.items() if drain == net)
+        crossed = [(instance, device) for instance, device in drains
+                   if instance == cross and instances[instance][device][1] == other]
+        driving = [(instance, device) for instance, device in drains if instance == driver]
+        if len(crossed) != 1 or len(driving) != 1:
+            raise SimulationError(f"{net}: {len(crossed)} cross-coupled and {len(driving)} driving devices, "
+                                  "not one each")
+        loads = tuple(name.lower() for name, one, two in resistors if net in (one.lower(), two.lower()))
+        if not loads:
+            raise SimulationError(f"{net} has no load resistor")
+        sides.append(Side(net, loads, drains, crossed[0], driving[0]))
+    return tuple(sides)
+
+
+def parameter_name(instance, device, parameter):
+    return f"op_{instance}_{device}_{parameter}"
+
+
+def probe_lines(sides):
+    """Control lines that print every resistance, gds and gm that node_ratio needs, from inside xctle."""
+    lets = {}
+    for side in sides:
+        for resistor in side.resistors:
+            lets[f"op_{resistor}"] = f"@r.xctle.{resistor}[resistance]"
+        for instance, device in side.drains:
+            lets[parameter_name(instance, device, "gds")] = f"@n.xctle.{instance}.{device}[gds]"
+        for instance, device in (side.cross, side.driver):
+            lets[parameter_name(instance, device, "gm")] = f"@n.xctle.{instance}.{device}[gm]"
+    lines = [f"let {name} = {path}" for name, path in lets.items()]
+    names = list(lets)
+    return lines + ["print " + " ".join(names[start:start + 8]) for start in range(0, len(names), 8)]
+
+
+def node_ratio(found, sides):
+    """Net conductance of a node over the gm of its driving OTA, both sides summed.
+
+    Each side's conductance is 1/R plus the gds of every drain on it, less the gm of its cross-coupled device.
+    """
+    def take(name):
+        if name not in found:
+            raise SimulationError(f"the operating point lacks {name}")
+        value = found[name]
+        if not np.isfinite(value):
+            raise SimulationError(f"{name} is not finite")
+        return value
+
+    conductance = drive = 0.0
+    for side in sides:
+        for resistor in side.resistors:
+            resistance = take(f"op_{resistor}")
+            if resistance <= 0:
+                raise SimulationError(f"{resistor} has a resistance of {resistance:.4g}")
+            conductance += 1 / resistance
+        for instance, device in side.drains:
+            gds = take(parameter_name(instance, device, "gds"))
+            if gds < 0:
+                raise SimulationError(f"{instance}.{device} has a negative gds")
+            conductance += gds
+        conductance -= take(parameter_name(*side.cross, "gm"))
+        gm = take(parameter_name(*side.driver, "gm"))
+        if gm <= 0:
+            raise SimulationError(f"the driving device {side.driver[0]}.{side.driver[1]} has no gm")
+        drive += gm
+    return float(conductance / drive)
+
+
+def tail_voltages(operating, cell=ROOT / "cells" / "ctle.sp"):
+    """{instance: tail voltage} of every signal and cross-coupled OTA of the ctle, from an operating point."""
+    found = {}
+    for line in cell_lines(cell):
+        tokens = line.split()
+        if tokens[0][0] in "xX" and "ctle_ota" in [token.lower() for token in tokens]:
+            vector = f"v(xctle.{tokens[0].lower()}.tail)"
+            if vector not in operating:
+                raise SimulationError(f"the operating point lacks {vector}")
+            found[tokens[0].lower()] = float(operating[vector][0])
+    if not found:
+        raise SimulationError("the ctle has no ctle_ota instance")
+    return found
+
+
+def loop_gain_run(corner, trim):
+    """Frequency and gain of the gm/g loop broken at vx, the ctle's tails and the replica on the far side.
+
+    A series source between ctle_tune's output and vx injects the test voltage (Middlebrook); T = -v(vxo)/v(vx).
+    Above a few hundred MHz the tails' gate capacitance is no longer large against the vx diode's impedance, which
+    this method needs, so the sweep ends at 1 GHz.
+    """
+    name = "ctle_tune_loop"
+    source = ["vsrcp srcp 0 dc 0.35", "vsrcn srcn 0 dc 0.35", "rsrcp srcp padp 50 noisy=0",
+              "rsrcn srcn padn 50 noisy=0", "vinject vx vxo dc 0 ac 1"]
+    analysis = f".control\nop\nac {LOOP_SWEEP}\nwrite {name}.raw v(vx) v(vxo)\n.endc\n"
+    text = deck(corner, bench(0, analysis, trim, source, drive="vxo"), "gm/g loop gain at vx",
+                includes=["cells/ctle.sp"])
+    run(text, name, corner.folder)
+    waves = read_raw(corner.folder / f"{name}.raw")
+    missing = [vector for vector in ("frequency", "v(vx)", "v(vxo)") if vector not in waves]
+    if missing:
+        raise SimulationError(f"{name}: the raw data lacks {', '.join(missing)}")
+    return np.asarray(waves["frequency"], dtype=float), -np.asarray(waves["v(vxo)"]) / np.asarray(waves["v(vx)"])
+
+
+def settle_run(corner, trim):
+    """vx from power-up: supplies ramp from 0, trun rises later, the trim applied throughout.
+
+    The slicers are left off the bus, since they play no part in vx and cost most of the run's time.
+    """
+    name = "ctle_tune_settle"
+    analysis = [".options method=gear", ".control", "run", f"write {name}.raw v(vx) v(hold)", ".endc"]
+    text = driven("", trim, power_up=POWER_UP, load=BUS)
+    failure = None
+    for ceiling in SETTLE_CEILINGS:
+        body = text + "\n" + "\n".join([f".tran 10p {SETTLE_STOP:.6g} 0 {ceiling:.6g}", *analysis])
+        try:
+            _, waves = run(deck(corner, body, f"gm/g loop from power-up, {ceiling * 1e12:g} ps ceiling",
+                                includes=["cells/ctle.sp"]), name, corner.folder, stop=SETTLE_STOP, raw=f"{name}.raw")
+        except SimulationError as error:
+            if "Timestep too small" not in str(error):
+                raise
+            # signoff voids a run whose output quotes an ngspice error, so the retry is told in other words
+            failure = error
+            print(f"{name}: the step stalled under a {ceiling * 1e12:g} ps ceiling, so a shorter one is tried",
+                  file=sys.stderr)
+            continue
+        if "v(vx)" not in waves:
+            raise SimulationError(f"{name}: the raw data lacks v(vx)")
+        return waves["time"], waves["v(vx)"]
+    raise failure
+
+
+def seed_trims(corner):
+    """The trim search of each of the offset bench's seeds, each with its own draw for the loop's devices."""
+    return {seed: tuning.search(corner, seed, corner.folder / "tune_seeds") for seed in offset.SEEDS}
+
+
+def seed_figures(trims):
+    """The loop over its seeds: the largest departure from the ratio, how many latched, and the codes' range."""
+    if not trims:
+        raise SimulationError("no seed was searched")
+    errors = [abs(trim.error_pct) for trim in trims.values()]
+    if not np.all(np.isfinite(errors)):
+        raise SimulationError("a seed's replica gain is not finite")
+    codes = [trim.code for trim in trims.values()]
+    return {"tune_error_pct": max(errors), "tune_latched": sum(trim.latched for trim in trims.values()),
+            "tune_code_min": min(codes), "tune_code_max": max(codes)}
+
+
+def lowest_tail(operating_points):
+    """(voltage, instance, boost code) of the lowest tail of any signal or cross-coupled OTA over the codes' points."""
+    tails = {(code, name): value for code, operating in operating_points.items()
+             for name, value in tail_voltages(operating).items()}
+    if not tails:
+        raise SimulationError("no operating point to read tails from")
+    code, name = min(tails, key=tails.get)
+    return tails[(code, name)], name, code
+
+
 def main():
     corner = corner_from_environment()
+    trim = tuning.tuned(corner).code
     top = max(CODES)
     path = channel.write_netlist(corner.folder, LOSS_DB)
-    eyes = {scale: eye_run(corner, top, scale, path) for scale in (1.0, SMALL)}
-    runs = {code: ac_run(corner, code) for code in CODES}
-    noises = {code: noise_run(corner, code) for code in CODES}
-    sweeps = {code: sweep_run(corner, code) for code in (min(CODES), top)}
+    sides = {node: node_sides(node) for node in INTEGRATING}
+    probes = [line for node in INTEGRATING for line in probe_lines(sides[node])]
+    eyes = {scale: eye_run(corner, top, scale, path, trim) for scale in (1.0, SMALL)}
+    runs = {code: ac_run(corner, code, trim, probes if code == 0 else ()) for code in CODES}
+    noises = {code: noise_run(corner, code, trim) for code in CODES}
+    sweeps = {code: sweep_run(corner, code, trim) for code in (min(CODES), top)}
+    seeds = seed_trims(corner)
+    margin, unity = tuning.phase_margin(*loop_gain_run(corner, trim))
+    settle = tuning.settling_time(*settle_run(corner, trim))
 
     boosts, spreads, modes = {}, {}, {}
-    for code, (operating, waves) in runs.items():
+    for code, (operating, waves, _) in runs.items():
         freq, h = transfer(waves, "v(outp)", "v(outn)")
         h = h / transfer(waves, "v(srcp)", "v(srcn)")[1]
         boosts[code] = boost_db(freq, h)
@@ -349,6 +581,11 @@ def main():
             if "i(vctle)" not in operating:
                 raise SimulationError("the operating point lacks i(vctle)")
             power = -operating["i(vctle)"][0] * corner.vdd
+    tail, tail_name, tail_code = lowest_tail({code: operating for code, (operating, _, _) in runs.items()})
+    print(f"ctle: lowest tail {tail * 1e3:.1f} mV on {tail_name} at boost code {tail_code}", file=sys.stderr)
+    for seed, found in seeds.items():
+        print(f"ctle: loop seed {seed}: code {found.code}, gain {found.gain:.4f} ({found.error_pct:+.2f} %), "
+              f"vx {found.vx * 1e3:.1f} mV{', latched' if found.latched else ''}", file=sys.stderr)
 
     shift = max(max(modes[code][node] for code in CODES) - min(modes[code][node] for code in CODES) for node in INTEGRATING)
     worst_code, spread = worst(spreads)
@@ -374,6 +611,13 @@ def main():
     for code in CODES:
         figures[f"boost_code{code}_db"] = boosts[code]
         figures[f"noise_out_code{code}_uv"] = output_noise[code] * 1e6
+    figures["tune_code"] = trim
+    figures.update(seed_figures(seeds))
+    figures.update({"tune_phase_margin_deg": margin, "tune_unity_mhz": unity / 1e6, "tune_settle_ns": settle * 1e9,
+                    "min_tail_mv": tail * 1e3})
+    for node in INTEGRATING:
+        figures[f"node_{node}_ratio"] = node_ratio(runs[0][2], sides[node])
+        figures[f"node_{node}_cm_mv"] = modes[0][node] * 1e3
     figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

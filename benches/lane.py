@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from benches import ctle, offset
+from benches import ctle, offset, tuning
 from benches.model import sampling_delay
 from model import capture, channel, eye, farend, spice
 
@@ -36,10 +36,12 @@ FIRST_CODE = 4
 EYE_HEIGHT = 35e-3
 EYE_WIDTH_UI = 0.3
 
-# ports of rx_slice: supplies, pads, clocks, rst, cal, boost, twelve 9-bit codes, d2g, ck1g
+# ports of rx_slice: supplies, pads, clocks, rst, cal, boost, twelve 9-bit codes, d2g, ck1g, the gm/g loop's
+# controls, trim and comparator
 CODE_PORTS = " ".join(f"c{slicer}_{bit}" for slicer in range(SLICERS) for bit in range(BITS))
 D2G_PORTS = " ".join(f"d2g{bit}" for bit in range(2 * SLICERS))
-SLICE = f"vdd vss padp padn ck0 ck1 ck2 ck3 rst cal b0 b1 b2 {CODE_PORTS} {D2G_PORTS} ck1g"
+TRIM_PORTS = " ".join(f"trim{bit}" for bit in range(tuning.BITS))
+SLICE = f"vdd vss padp padn ck0 ck1 ck2 ck3 rst cal b0 b1 b2 {CODE_PORTS} {D2G_PORTS} ck1g trun tcal {TRIM_PORTS} tcmp"
 
 
 @dataclass(frozen=True)
@@ -84,13 +86,13 @@ def climb(score, start, codes):
     return best, scores
 
 
-def characterise_slicers(corner, folder, boost, thresholds):
+def characterise_slicers(corner, folder, boost, thresholds, trim):
     """Common mode, trims, DAC codes and sampling delay of the lane's slicers.
 
     The DAC's step moves with the slicer's input common mode, so the slicers are characterised at the CTLE's own
     output common mode at the corner and boost code, and not at the offset bench's default of 0.45 V.
     """
-    common_mode = offset.ctle_common_mode(corner, folder / "common_mode", codes=[boost])
+    common_mode = offset.ctle_common_mode(corner, folder / "common_mode", trim, codes=[boost])
     trims = offset.characterise(corner, folder / "trim", LANE_SEEDS, common_mode)
     codes = [trim.code(thresholds[slicer % 3]) for slicer, trim in enumerate(trims)]
     delay = sampling_delay(corner, folder / "sampling", common_mode=common_mode)
@@ -126,10 +128,13 @@ def threshold_placement(trips_mv, centres_mv, heights_mv):
     return max(abs(trips_mv[slicer] - centres_mv[slicer % 3]) / heights_mv[slicer % 3] * 100 for slicer in outer)
 
 
-def static_inputs(boost, codes, cal=0):
-    """Digital inputs of the slice, each tied to a rail through 1 kohm."""
+def static_inputs(boost, codes, trim, cal=0):
+    """Digital inputs of the slice, each tied to a rail through 1 kohm; the gm/g loop runs at its trim."""
     lines = [f"Rb{bit} b{bit} {'vdd' if boost >> bit & 1 else 'vss'} 1k" for bit in range(3)]
     lines.append(f"Rcal cal {'vdd' if cal else 'vss'} 1k")
+    lines += ["Rtrun trun vdd 1k", "Rtcal tcal vss 1k"]
+    lines += [f"Rtrim{bit} trim{bit} {'vdd' if value else 'vss'} 1k"
+              for bit, value in enumerate(tuning.code_bits(trim))]
     for slicer, code in enumerate(codes):
         unsigned = code & ((1 << BITS) - 1)
         lines += [f"Rc{slicer}_{bit} c{slicer}_{bit} {'vdd' if unsigned >> bit & 1 else 'vss'} 1k" for bit in range(BITS)]
@@ -143,18 +148,18 @@ def slice_instance(seeds):
     for slicer, seed in enumerate(seeds):
         for name, value in offset.mismatch(seed, devices).items():
             params.append(f"s{slicer}_{name}={value:.6g}")
-    return f"Xdut {SLICE} rx_slice " + " ".join(params) + " " + ctle.mismatch_text(prefix="ctle_")
+    loop = [tuning.parameters("ctle_replica", prefix="replica_"), tuning.parameters("ctle_tune", prefix="tune_")]
+    return f"Xdut {SLICE} rx_slice " + " ".join(params + [ctle.mismatch_text(prefix="ctle_")] + loop)
 
 
-def front_end(seeds):
-    """rx_term, bias and ctle driving the bus and the twelve seeded slicers, clocks held low.
+def front_end(seeds, trim):
+    """rx_term, bias, gm/g loop and ctle driving the bus and the twelve seeded slicers, clocks held low.
 
     The DACs are left out: their outputs are static here, so the slicers' thresholds come from a bench source
     at the DAC's common mode through the DAC's output resistance.
     """
     lines = ["Xterm padp padn inp inn cal calb vcm vdd vss rx_term",
-             "Xbias vtail vbst1 vbst2 vcm vdd vss bias",
-             "Xctle inp inn outp outn b0 b1 b2 vtail vbst1 vbst2 vdd vss ctle " + ctle.mismatch_text(),
+             *tuning.front_end(trim, ctle.mismatch_text(), vss="vss"),
              "Cbusp outp vss {6f*wire*cfac}", "Cbusn outn vss {6f*wire*cfac}",
              "Rcal cal vss 1k", "Rcalb calb vdd 1k", "Rck ck vss 50",
              "Vthreshold threshold 0 {0.657*vdd}"]
@@ -165,7 +170,7 @@ def front_end(seeds):
     return "\n".join(lines)
 
 
-def front_end_eye(corner, folder, channel_path, seeds, code, symbols=SENT, settle=SETTLE):
+def front_end_eye(corner, folder, channel_path, seeds, code, trim, symbols=SENT, settle=SETTLE):
     """The eye at the slicer inputs for one boost code, from a transient of the far end, channel and front end."""
     text, sent = farend.far_end(channel.FAR_END_NODES, symbols, START)
     name = f"front_{code}_{symbols}"
@@ -176,7 +181,7 @@ def front_end_eye(corner, folder, channel_path, seeds, code, symbols=SENT, settl
         text,
         channel.bench_lines(channel_path),
         *[f"Rb{bit} b{bit} {'vdd' if code >> bit & 1 else 'vss'} 1k" for bit in range(3)],
-        front_end(seeds),
+        front_end(seeds, trim),
         SOLVER,
         f".tran {STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
         ".control", "run", f"write {name}.raw v(outp) v(outn)", ".endc",
@@ -190,7 +195,7 @@ def front_end_eye(corner, folder, channel_path, seeds, code, symbols=SENT, settl
     return eye.measure(waves["time"], differential, levels, first, UI, delay)
 
 
-def choose_boost(corner, folder, channel_path, seeds):
+def choose_boost(corner, folder, channel_path, seeds, trim):
     """The boost code whose eye at the slicer inputs clears the specification's sub-eye by the widest factor.
 
     Each code tried runs over the symbols that the lane compares, which cover the whole PRBS7 period. A shorter
@@ -200,7 +205,7 @@ def choose_boost(corner, folder, channel_path, seeds):
     screened = {}
 
     def screen(code):
-        screened[code] = front_end_eye(corner, folder, channel_path, seeds, code)
+        screened[code] = front_end_eye(corner, folder, channel_path, seeds, code, trim)
         return margin(screened[code])
 
     code, _ = climb(screen, FIRST_CODE, CODES)
@@ -219,7 +224,7 @@ def clock_sources(sample_at, delay):
     return "\n".join(lines)
 
 
-def lane_deck(corner, channel_path, choice, delay, codes, seeds):
+def lane_deck(corner, channel_path, choice, delay, codes, seeds, trim):
     text, sent = farend.far_end(channel.FAR_END_NODES, SENT, START)
     stop = START + SENT * UI + TAIL
     probes = ["v(xdut.outp)", "v(xdut.outn)", "v(xdut.inp)", "v(xdut.inn)", "v(ck1g)", "i(vdd)"]
@@ -232,7 +237,7 @@ def lane_deck(corner, channel_path, choice, delay, codes, seeds):
         clock_sources(choice.sample_at, delay),
         f"Vrst rsts 0 pwl(0 {{vdd}} {RELEASE:.6g} {{vdd}} {RELEASE + RAMP:.6g} 0)",
         "Rrst rsts rst 50",
-        static_inputs(choice.code, codes),
+        static_inputs(choice.code, codes, trim),
         slice_instance(seeds),
         *[f"Cd2g{bit} d2g{bit} vss {{2f*wire*cfac}}" for bit in range(2 * SLICERS)],
         SOLVER,
@@ -264,19 +269,20 @@ def main(arguments=None):
     corner = spice.corner_from_environment()
     folder = corner.folder
 
+    trim = tuning.tuned(corner).code
     channel_path = channel.write_netlist(folder, loss_db)
-    choice = choose_boost(corner, folder / "front", channel_path, LANE_SEEDS)
+    choice = choose_boost(corner, folder / "front", channel_path, LANE_SEEDS, trim)
     screened = {code: f"{found.common_height * 1e3:.1f} mV {found.width_ui:.3f} UI" for code, found in sorted(choice.screened.items())}
     print(f"lane: {loss_db:g} dB channel, boost code {choice.code}, eyes at the slicer inputs by code {screened}", file=sys.stderr)
 
     thresholds = [value * 1e3 for value in choice.thresholds]
-    common_mode, trims, codes, delay = characterise_slicers(corner, folder, choice.code, thresholds)
+    common_mode, trims, codes, delay = characterise_slicers(corner, folder, choice.code, thresholds, trim)
     trips = trip_points(trims, codes)
     print(f"lane: thresholds {[round(float(value), 1) for value in thresholds]} mV, codes {codes}, "
           f"trip points {[round(float(value), 1) for value in trips]} mV at {common_mode * 1e3:.1f} mV common mode, "
           f"sampling delay {delay * 1e12:.1f} ps", file=sys.stderr)
 
-    text, sent, stop = lane_deck(corner, channel_path, choice, delay, codes, LANE_SEEDS)
+    text, sent, stop = lane_deck(corner, channel_path, choice, delay, codes, LANE_SEEDS, trim)
     _, waves = spice.run_steady(text, "lane", folder, stop=stop, raw="lane.raw", minutes=25)
     time = waves["time"]
 
@@ -316,6 +322,7 @@ def main(arguments=None):
     print(f"common_mode_mv = {common_mode * 1e3:.4g}")
     print(f"best_eye_height_mv = {found.height * 1e3:.4g}")
     print(f"best_eye_width_ui = {found.width_ui:.4g}")
+    print(f"tune_code = {trim}")
     print(f"cpu_s = {spice.cpu_seconds():.4g}")
 
 

@@ -20,7 +20,10 @@ SECONDS = 600
 CODES = 8
 SLICERS = 12
 LEVELS = {(0, 0): -3, (0, 1): -1, (1, 1): 1, (1, 0): 3}
-CAUSES = ("NONE", "CAL_RANGE", "NO_LOCK", "NO_EDGE", "VERIFY", "TIMEOUT")
+CAUSES = ("NONE", "CAL_RANGE", "NO_LOCK", "NO_EDGE", "VERIFY", "TIMEOUT", "TUNE_RANGE")
+TUNE_LOW, TUNE_HIGH = -256, 255
+TABLE_VARIABLE = "PAM4RX_FRONTEND_TABLE"
+TUNE_SWING = 4.5
 
 
 class LogicError(RuntimeError):
@@ -34,6 +37,7 @@ class Training:
     none_eligible: bool
     boost: int
     phase: int
+    tune: int
     codes: tuple
     thresholds: tuple
     trims: tuple
@@ -132,7 +136,7 @@ def parse_training(text):
         if key in lines:
             raise LogicError(f"result {key} given twice")
         lines[key] = fields[2:]
-    wanted = ("status", "cause", "none_eligible", "boost", "phase", "codes", "thresholds", "cycles", "train_us")
+    wanted = ("status", "cause", "none_eligible", "boost", "phase", "tune", "codes", "thresholds", "cycles", "train_us")
     missing = [key for key in wanted if key not in lines]
     if missing or len(trims) != CODES or len(margins) != CODES:
         raise LogicError(f"training result incomplete: missing {missing}, trims for {sorted(trims)}, margins for {sorted(margins)}")
@@ -151,15 +155,17 @@ def parse_training(text):
     none_eligible = integers(lines["none_eligible"], 1, "none_eligible")[0]
     boost = integers(lines["boost"], 1, "boost")[0]
     phase = integers(lines["phase"], 1, "phase")[0]
+    tune = integers(lines["tune"], 1, "tune")[0]
     codes = integers(lines["codes"], SLICERS, "codes")
     thresholds = integers(lines["thresholds"], SLICERS, "thresholds")
     per_code = [integers(margins[code], 3, f"margin of code {code}") for code in range(CODES)]
-    if none_eligible not in (0, 1) or not 0 <= boost < CODES or not -8 <= phase <= 8:
-        raise LogicError(f"out of range: none_eligible {none_eligible}, boost {boost}, phase {phase}")
+    if (none_eligible not in (0, 1) or not 0 <= boost < CODES or not -8 <= phase <= 8
+            or not TUNE_LOW <= tune <= TUNE_HIGH):
+        raise LogicError(f"out of range: none_eligible {none_eligible}, boost {boost}, phase {phase}, tune {tune}")
     if any(not -256 <= value <= 255 for value in codes) or any(flag not in (0, 1) for row in per_code for flag in row[1:]):
         raise LogicError("a code or flag out of range")
     return Training(status=status[0], cause=cause[0], none_eligible=bool(none_eligible), boost=boost, phase=phase,
-                    codes=codes, thresholds=thresholds,
+                    tune=tune, codes=codes, thresholds=thresholds,
                     trims=tuple(integers(trims[code], SLICERS, f"trims of code {code}") for code in range(CODES)),
                     margins=tuple(row[0] for row in per_code), eligible=tuple(bool(row[1]) for row in per_code),
                     locked=tuple(bool(row[2]) for row in per_code),
@@ -274,7 +280,13 @@ def narrow_code():
     return int(lines[0])
 
 
-def cases(folder):
+def model_table():
+    """The model's typical table, or the one that PAM4RX_FRONTEND_TABLE names."""
+    named = os.environ.get(TABLE_VARIABLE)
+    return Path(named).resolve() if named else MODEL_TABLE
+
+
+def cases(folder, table=MODEL_TABLE):
     """Name, plusargs and the table error expected (None for a case that must pass on its own).
 
     Training and retraining run on the model's typical table; the cases that need a particular front end run on
@@ -283,13 +295,16 @@ def cases(folder):
     base = CASES / "base.tbl"
     return [
         ("registers", [], None),
-        ("normal", [f"+table={MODEL_TABLE}", f"+trace={Path(folder).resolve() / 'training.csv'}"], None),
-        ("retrain", [f"+table={MODEL_TABLE}"], None),
+        ("normal", [f"+table={table}", f"+trace={Path(folder).resolve() / 'training.csv'}"], None),
+        ("retrain", [f"+table={table}"], None),
         ("cal_range", [f"+table={CASES / 'cal_range.tbl'}"], None),
         ("cal_headroom", [f"+table={CASES / 'cal_headroom.tbl'}"], None),
         ("no_lock", [f"+table={base}"], None),
         ("no_edge", [f"+table={CASES / 'no_edge.tbl'}"], None),
-        ("timeout", [f"+table={base}", "+timeout=100"], None),
+        ("timeout", [f"+table={base}", "+timeout=100", "+timeout_at=1"], None),
+        ("tune_timeout", [f"+table={base}", "+timeout=100"], None),
+        ("tune_range", [f"+table={CASES / 'tune_range.tbl'}"], None),
+        ("tune_alternating", [f"+table={base}", f"+tune_swing={TUNE_SWING}"], None),
         ("narrow", [f"+table={CASES / 'narrow.tbl'}", f"+narrow={narrow_code()}"], None),
         ("none_eligible", [f"+table={CASES / 'none_eligible.tbl'}"], None),
         ("skewed", [f"+table={CASES / 'skewed.tbl'}"], None),
@@ -297,6 +312,8 @@ def cases(folder):
         ("table_short", [f"+table={CASES / 'short.tbl'}"], "TABLE_SHORT"),
         ("table_order", [f"+table={CASES / 'order.tbl'}"], "TABLE_ORDER"),
         ("table_nonfinite", [f"+table={CASES / 'nonfinite.tbl'}"], "TABLE_VALUE"),
+        ("table_tune_null_missing", [f"+table={CASES / 'tune_null_missing.tbl'}"], "TABLE_ORDER"),
+        ("table_tune_null_nonfinite", [f"+table={CASES / 'tune_null_nonfinite.tbl'}"], "TABLE_VALUE"),
     ]
 
 
@@ -314,18 +331,24 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", type=Path, default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder; signoff gives SIGNOFF_DIR")
+    parser.add_argument("--table", type=Path, default=model_table(),
+                        help=f"the typical table for the normal and retrain cases; {TABLE_VARIABLE} gives it too")
     options = parser.parse_args(arguments)
     if options.folder is None:
         raise LogicError("no run folder: run it through signoff sim or give --folder")
     folder = options.folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    table = options.table.resolve()
+    if table != MODEL_TABLE:
+        print(f"logic: the normal and retrain cases run on {table}, not on the kept typical table", file=sys.stderr)
 
     failures = 0
     count = 0
     broken = 0
     train_us = None
     normal = {}
-    for name, plusargs, table_error in cases(folder):
+    tune_mean = None
+    for name, plusargs, table_error in cases(folder, table):
         count += 1
         try:
             good, text = run_case(name, plusargs, table_error, folder)
@@ -334,10 +357,15 @@ def main(arguments=None):
             good, text = False, ""
             broken += 1
         if name == "normal":
-            found = {key: re.findall(rf"^{key} = ([\d.]+)$", text, re.M) for key in ("train_us", "eligible_codes", "applied_code")}
+            counts = ("eligible_codes", "applied_code", "tune_trim")
+            found = {key: re.findall(rf"^{key} = (-?[\d.]+)$", text, re.M) for key in ("train_us", *counts)}
             if good and all(len(values) == 1 for values in found.values()):
                 train_us = float(found["train_us"][0])
-                normal = {key: int(found[key][0]) for key in ("eligible_codes", "applied_code")}
+                normal = {key: int(found[key][0]) for key in counts}
+        if name == "tune_alternating":
+            found = re.findall(r"^tune_mean = (-?\d+)$", text, re.M)
+            if good and len(found) == 1:
+                tune_mean = int(found[0])
         failures += not good
         print(f"logic: case {name} {'passed' if good else 'FAILED'}", file=sys.stderr)
 
@@ -356,6 +384,8 @@ def main(arguments=None):
         print(f"train_us = {train_us:.4g}")
     for key, value in normal.items():
         print(f"{key} = {value}")
+    if tune_mean is not None:
+        print(f"tune_mean = {tune_mean}")
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
     print(f"cpu_s = {cpu_seconds():.4g}")

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy import interpolate
 
-from benches import ctle, offset
+from benches import ctle, offset, tuning
 from model import channel, farend, prbs, pulse, spice, stateye, tables
 
 UI = farend.UI
@@ -85,15 +85,15 @@ def code_pins(label, code):
     return [f"rc{label}_{bit} c{label}_{bit} {'vdd' if unsigned >> bit & 1 else 'vss'} 1k" for bit in range(BITS)]
 
 
-def receiver(seeds, codes, clocked):
-    """rx_term, bias and the seeded ctle driving the bus, twelve seeded slicers with their DACs, on four phases.
+def receiver(seeds, codes, clocked, trim):
+    """rx_term, bias, gm/g loop and the seeded ctle driving the bus, twelve seeded slicers with their DACs, on four
+    phases.
 
     With clocked set each phase has its clk_buf, wire, divider and the reset synchroniser as in the slice;
     otherwise every clock pin is held low, which keeps the slicers in precharge.
     """
     lines = ["xterm padp padn inp inn cal calb vcm vdd vss rx_term", "rcal cal vss 1k", "rcalb calb vdd 1k",
-             "xbias vtail vbst1 vbst2 vcm vdd vss bias",
-             "xctle inp inn outp outn b0 b1 b2 vtail vbst1 vbst2 vdd vss ctle " + ctle.mismatch_text(),
+             *tuning.front_end(trim, ctle.mismatch_text(), vss="vss"),
              "cbusp outp vss {6f*wire*cfac}", "cbusn outn vss {6f*wire*cfac}"]
     for phase in range(PHASES):
         if clocked:
@@ -118,7 +118,7 @@ def boost_pins(code):
     return [f"vb{bit} b{bit}d 0 {{vdd*{code >> bit & 1}}}\nrb{bit} b{bit}d b{bit} 1k" for bit in range(3)]
 
 
-def ac_runs(corner, folder, channel_path, seeds):
+def ac_runs(corner, folder, channel_path, seeds, trim):
     """Raw data of the victim at every code and of each aggressor at the last, all in one deck.
 
     KLU gives the same .ac result as the default solver here to 1e-7 and finds each operating point in a third of
@@ -128,7 +128,7 @@ def ac_runs(corner, folder, channel_path, seeds):
     sweep = f"ac lin {count} {SPACING:.9g} {count * SPACING:.9g}"
     probes = "v(outp) v(outn) v(padp) v(padn)"
     lines = ["vdd vdd 0 {vdd}", "vss vss 0 0", *far_end_ac("victim"), channel.bench_lines(channel_path),
-             *receiver(seeds, [0] * SLICERS, clocked=False), *boost_pins(0), ".options klu", ".control"]
+             *receiver(seeds, [0] * SLICERS, clocked=False, trim=trim), *boost_pins(0), ".options klu", ".control"]
     for code in CODES:
         lines += [f"alter vb{bit} dc = {corner.vdd * (code >> bit & 1):.6g}" for bit in range(3)]
         lines += [f"ac lin 1 {DC_GAIN_HZ:g} {DC_GAIN_HZ:g}", f"write model_dc{code}.raw {probes}",
@@ -362,13 +362,13 @@ def clock_sources(sample_at, delay, running=True):
     return lines
 
 
-def transient(corner, folder, channel_path, seeds, code, codes, sample_at, delay, clocked):
+def transient(corner, folder, channel_path, seeds, code, codes, sample_at, delay, clocked, trim):
     """The slicer inputs over SYMBOLS symbols of every far-end stream, with the slicers clocking or held."""
     text, sent = farend.far_end(channel.FAR_END_NODES, SYMBOLS, START)
     stop = START + SYMBOLS * UI + 0.2e-9
     name = f"model_tran_{'clocked' if clocked else 'held'}"
     lines = ["vdd vdd 0 {vdd}", "vss vss 0 0", text, channel.bench_lines(channel_path), *boost_pins(code),
-             *receiver(seeds, codes, clocked=True), *clock_sources(sample_at, delay, running=clocked),
+             *receiver(seeds, codes, clocked=True, trim=trim), *clock_sources(sample_at, delay, running=clocked),
              ".option klu", f".tran {TRANSIENT_STEP:.3g} {stop:.6g} 0 {TRANSIENT_CEILING:.3g}",
              ".control", "run", f"write {name}.raw v(outp) v(outn)", ".endc"]
     deck = spice.deck(corner, "\n".join(lines), f"model: clocked front end, boost code {code}", includes=["cells/ctle.sp"])
@@ -398,7 +398,7 @@ def progress(stage):
     print(f"model: {stage}, {spice.cpu_seconds():.0f} CPU s so far", file=sys.stderr)
 
 
-def model_step(corner, folder, seeds):
+def model_step(corner, folder, seeds, trim):
     """Every block run at the corner, the links and eyes of all codes, the tables and the pulse responses."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -406,7 +406,7 @@ def model_step(corner, folder, seeds):
     channel_path = channel.write_netlist(folder, LOSS_DB)
     checks = {"channel_error_db": channel_check(here, folder, channel_path)}
 
-    runs = ac_runs(here, folder, channel_path, seeds)
+    runs = ac_runs(here, folder, channel_path, seeds, trim)
     progress(".ac runs")
     responses, checks["crosstalk_product_error_pct"] = pulses(runs)
     time_constant = coupling_time_constant(runs["coupling"])
@@ -415,8 +415,8 @@ def model_step(corner, folder, seeds):
 
     links, offset_mv, noise_mv, wander_mv = {}, {}, {}, {}
     for code in CODES:
-        transfer, offset_mv[code] = large_signal(ctle.sweep_run(here, code))
-        frequency, density, _ = ctle.noise_run(here, code, folder)
+        transfer, offset_mv[code] = large_signal(ctle.sweep_run(here, code, trim))
+        frequency, density, _ = ctle.noise_run(here, code, trim, folder)
         noise_mv[code] = ctle.integrated(frequency, density, *ctle.NOISE_BAND) * 1e3
         victim, aggressor_a, aggressor_b = responses[code]
         level = victim.sum() / SAMPLES_PER_UI
@@ -428,7 +428,7 @@ def model_step(corner, folder, seeds):
                                    offset_mv[code], tables.PRE, tables.POST)
 
     progress("DC sweeps and noise")
-    common_mode = offset.ctle_common_mode(here, folder)
+    common_mode = offset.ctle_common_mode(here, folder, trim)
     trims = offset.characterise(here, folder / "trim", seeds, common_mode)
     delay = sampling_delay(here, folder / "sampling", common_mode)
 
@@ -443,16 +443,17 @@ def model_step(corner, folder, seeds):
     sample_at = eyes[chosen].common.instant * STEP
     thresholds = eyes[chosen].common.thresholds
     codes = [trim.code(thresholds[slicer % 3]) for slicer, trim in enumerate(trims)]
-    held = transient(here, folder, channel_path, seeds, chosen, codes, sample_at, delay, clocked=False)
-    clocked = transient(here, folder, channel_path, seeds, chosen, codes, sample_at, delay, clocked=True)
+    held = transient(here, folder, channel_path, seeds, chosen, codes, sample_at, delay, False, trim)
+    clocked = transient(here, folder, channel_path, seeds, chosen, codes, sample_at, delay, True, trim)
     checks.update(superposition_check(links[chosen], held[:2], clocked[:2], clocked[2], sample_at))
 
     progress("clocked transients")
     table_path = folder / f"frontend_{corner.name}.tab"
     slicers = tuple(tables.Slicer(trim.raw_offset_mv, trim.lsb_mv, trim.low_mv, trim.high_mv) for trim in trims)
+    # the logic's own search settles on the code just below the comparator's null
     written = tables.Tables(corner.name, delay * 1e12, tuple(table_code(links[code], eyes[code], dc_gain[code],
                                                                          offset_mv[code], noise_mv[code], wander_mv[code])
-                                                              for code in CODES), slicers)
+                                                              for code in CODES), slicers, trim + 0.5)
     tables.write(table_path, written, f"benches/model.py (model bench) at corner {corner.name}")
 
     pulse_path = folder / "pulses.npz"
@@ -498,7 +499,8 @@ def main():
     from benches.lane import LANE_SEEDS  # the lane imports this module
 
     corner = spice.corner_from_environment()
-    result = model_step(corner, corner.folder, LANE_SEEDS)
+    trim = tuning.tuned(corner).code
+    result = model_step(corner, corner.folder, LANE_SEEDS, trim)
     code = result.code
     figures = {
         "inner_eye_mv": result.eyes[code].height,
@@ -524,6 +526,7 @@ def main():
         figures[f"dc_gain_code{each}"] = result.dc_gain[each]
         figures[f"offset_code{each}_mv"] = result.offset_mv[each]
         figures[f"noise_code{each}_mv"] = result.noise_mv[each]
+    figures["tune_code"] = trim
     figures["cpu_s"] = spice.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

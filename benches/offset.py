@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import tuning
 from model import spice
 
 SIGMA_VT = 25e-3
@@ -496,8 +497,9 @@ def capacitance(corner, folder, common_mode=COMMON_MODE):
     return figures
 
 
-def ctle_common_mode(corner, folder, codes=range(8)):
-    """Output common mode of the ctle (V), with its seeded mismatch and its load, averaged over the boost codes."""
+def ctle_common_mode(corner, folder, trim, codes=range(8)):
+    """Output common mode of the ctle (V), with its seeded mismatch, its load and its loop at the trim code, averaged
+    over the boost codes."""
     from benches import ctle
 
     lines = [".control"]
@@ -505,7 +507,8 @@ def ctle_common_mode(corner, folder, codes=range(8)):
         lines += [f"alter vb{bit} dc = {corner.vdd * (code >> bit & 1):.6g}" for bit in range(3)]
         lines += ["op", f"let common{code} = (v(outp) + v(outn)) / 2", f"print common{code}"]
     lines.append(".endc")
-    text = spice.deck(corner, ctle.driven("\n".join(lines)), "ctle output common mode", includes=["cells/ctle.sp"])
+    text = spice.deck(corner, ctle.driven("\n".join(lines), trim), "ctle output common mode",
+                      includes=["cells/ctle.sp"])
     log, _ = spice.run_steady(text, "common_mode", folder)
     found = spice.values(log)
     missing = [code for code in codes if f"common{code}" not in found]
@@ -516,7 +519,8 @@ def ctle_common_mode(corner, folder, codes=range(8)):
 
 def main():
     corner = spice.corner_from_environment()
-    common_mode = ctle_common_mode(corner, corner.folder / "common_mode")
+    trim = tuning.tuned(corner).code
+    common_mode = ctle_common_mode(corner, corner.folder / "common_mode", trim)
     results = characterise(corner, corner.folder / "trim", SEEDS, common_mode)
     for result in results:
         print(f"seed {result.seed}: trim {result.trim}, trimmed {result.offset_mv:.3f} mV, raw {result.raw_offset_mv:.2f} mV, "
@@ -553,6 +557,7 @@ def main():
         "dac_settle_ns": settle,
         "dac_power_uw": dac_power.max() * 1e6,
         "common_mode_mv": common_mode * 1e3,
+        "tune_code": trim,
         "cpu_s": spice.cpu_seconds(),
     }
     for name, value in figures.items():

@@ -1,10 +1,10 @@
 """Pad termination bench: rx_term from a 100 ohm differential source into the CTLE input, in use and in calibration."""
 
-import re
 import sys
 
 import numpy as np
 
+from benches import tuning
 from model import spice
 
 REFERENCE_HZ = 100e6
@@ -12,11 +12,9 @@ BAND_HZ = (50e6, 8e9)
 LEAK_HZ = 8e9
 CORNER = 1 / np.sqrt(2)
 
-# ctle at code 0 on its own bias, driving the bus and twelve slicers in precharge
-CTLE = """
-Xbias{tag} {bias} bias
+# ctle at code 0 on its own bias and gm/g loop, driving the bus and twelve slicers in precharge
+BUS = """
 Rcode{tag} low code{tag} 100
-Xctle{tag} inp{tag} inn{tag} outp{tag} outn{tag} code{tag} code{tag} code{tag} {taps} vdd 0 ctle
 Cbusp{tag} outp{tag} 0 {{6f*wire*cfac}}
 Cbusn{tag} outn{tag} 0 {{6f*wire*cfac}}
 Rth{tag} threshold th{tag} 100k
@@ -139,50 +137,28 @@ def measure(waves):
     }
 
 
-def ports(text, name):
-    """Ports of .subckt name in a netlist, or None where it is not there."""
-    found = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I)
-    if found is None:
-        return None
-    return [port.lower() for port in found[1].split() if "=" not in port]
-
-
-def load(tag, cells, ctle_text):
-    """The CTLE on its bias with the bus and twelve slicers, for the copy of the circuit named tag."""
-    bias = ports(cells, "bias")
-    ctle = ports(ctle_text, "ctle") if ctle_text else None
-    if bias is None or ctle is None or ports(cells, "slicer") is None:
-        raise ValueError("rx_term is loaded by bias, ctle and the slicers, and one of them is missing")
-    if ctle[:7] != ["inp", "inn", "outp", "outn", "b0", "b1", "b2"] or ctle[-2:] != ["vdd", "vss"]:
-        raise ValueError(f"ctle ports {ctle} do not follow inp inn outp outn b0 b1 b2 ... vdd vss")
-    if "vcm" not in bias:
-        raise ValueError("bias has no vcm port")
-    missing = [port for port in ctle[7:-2] if port not in bias]
-    if missing:
-        raise ValueError(f"ctle takes {missing}, which bias does not give")
-    nets = {"vdd": "vdd", "vss": "0"}
-    bias_nets = " ".join(nets.get(port, f"{port}{tag}") for port in bias)
-    taps = " ".join(f"{port}{tag}" for port in ctle[7:-2])
-    text = CTLE.format(tag=tag, bias=bias_nets, taps=taps)
+def load(tag, trim):
+    """The CTLE with its bias and loop, the bus and twelve slicers, for the copy of the circuit named tag."""
+    nets = f"inp{tag} inn{tag} outp{tag} outn{tag} code{tag} code{tag} code{tag}"
+    text = "\n".join(tuning.front_end(trim, nets=nets, tag=tag)) + BUS.format(tag=tag)
     return text + "".join(SLICER.format(tag=tag, index=index) for index in range(12))
 
 
-def deck(corner):
-    cells = corner.netlist.read_text()
-    ctle_path = spice.ROOT / "cells" / "ctle.sp"
-    ctle_text = ctle_path.read_text() if ctle_path.is_file() else ""
+def deck(corner, trim):
     body = BODY
     for tag, cal, calb in (("", "low", "high"), ("cal", "high", "low")):
-        body += CIRCUIT.format(tag=tag, cal=cal, calb=calb) + load(tag, cells, ctle_text)
+        body += CIRCUIT.format(tag=tag, cal=cal, calb=calb) + load(tag, trim)
     return spice.deck(corner, body + CONTROL, "rx_term termination, coupling and calibration leak",
                       includes=["cells/ctle.sp"])
 
 
 def main():
     corner = spice.corner_from_environment()
-    _, waves = spice.run(deck(corner), "term", corner.folder, raw="term.raw")
+    trim = tuning.tuned(corner).code
+    _, waves = spice.run(deck(corner, trim), "term", corner.folder, raw="term.raw")
     for name, value in measure(waves).items():
         print(f"{name} = {value:.6g}")
+    print(f"tune_code = {trim}")
     print(f"cpu_s = {spice.cpu_seconds():.4g}")
 
 

@@ -18,12 +18,12 @@ n8 vtail vtail vss vss nmos_slvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} 
 
 * boost columns, their densities differ so that the two boost zeros meet
 n9 vbst1 d2 vdd vdd pmos_slvt l=20n nfin=4 asej={4*729e-18} adej={4*729e-18} psej={4*54e-9} pdej={4*54e-9} $ copies the core current
-n10 vbst1 vbst1 vss vss nmos_slvt l=20n nfin=15 asej={15*729e-18} adej={15*729e-18} psej={15*54e-9} pdej={15*54e-9} $ S1 boost tails at 0.53 of the OTA tail density
+n10 vbst1 vbst1 vss vss nmos_slvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={8*54e-9} pdej={8*54e-9} $ S1 boost tails at the OTA tail density, so both boost currents move alike over the corners
 n11 vbst2 d2 vdd vdd pmos_slvt l=20n nfin=4 asej={4*729e-18} adej={4*729e-18} psej={4*54e-9} pdej={4*54e-9} $ copies the core current
 n12 vbst2 vbst2 vss vss nmos_slvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={8*54e-9} pdej={8*54e-9} $ S2 boost tails at the OTA tail density
 
 * vcm, a replica of one side of an OTA and its load
-r3 vdd vcm {27.3k*rfac} $ 0.25 V drop, as on the integrating nodes
+r3 vdd vcm {27.3k*rfac} $ 0.25 V drop, as on the integrating nodes, so the input pair drains at the same voltage as every other pair
 n13 vcm vcm rep vss nmos_slvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*54e-9} pdej={2*54e-9} $ pair device with its gate at its own drain
 n14 rep vtail vss vss nmos_slvt l=20n nfin=4 asej={4*729e-18} adej={4*729e-18} psej={4*54e-9} pdej={4*54e-9} $ tail of one pair side
 c1 vcm vss {2p*cfac} $ holds vcm against the coupling capacitors' bias resistors

@@ -1,4 +1,4 @@
-.subckt ctle_boost inp inn outp outn b0 b1 b2 bias vdd vss fins=8 unit=2 dvt_1=0 dvt_2=0 dvt_3=0 dvt_4=0
+.subckt ctle_boost inp inn outp outn b0 b1 b2 bias vdd vss fins=8 unit=2 lsb=1 mid=2 msb=4 dvt_1=0 dvt_2=0 dvt_3=0 dvt_4=0
 
 * boost pair and its twin with crossed outputs
 n1 outn inp spair vss nmos_slvt l=20n nfin={fins} asej={fins*729e-18} adej={fins*729e-18} psej={fins*54e-9} pdej={fins*54e-9} delvtrand={dvt_1} $ sized for the whole tail at the top code
@@ -6,14 +6,17 @@ n2 outp inn spair vss nmos_slvt l=20n nfin={fins} asej={fins*729e-18} adej={fins
 n3 outp inp stwin vss nmos_slvt l=20n nfin={fins} asej={fins*729e-18} adej={fins*729e-18} psej={fins*54e-9} pdej={fins*54e-9} delvtrand={dvt_3} $ equal to the pair, so an even split injects nothing
 n4 outn inn stwin vss nmos_slvt l=20n nfin={fins} asej={fins*729e-18} adej={fins*729e-18} psej={fins*54e-9} pdej={fins*54e-9} delvtrand={dvt_4} $ matched to n3
 
-* seven tail units stay on the pair, seven are steered by the code
-n5 spair bias vss vss nmos_slvt l=20n nfin={7*unit} asej={7*unit*729e-18} adej={7*unit*729e-18} psej={7*unit*54e-9} pdej={7*unit*54e-9} $ fixed half of the tail
-n6 spair g0p vss vss nmos_slvt l=20n nfin={unit} asej={unit*729e-18} adej={unit*729e-18} psej={unit*54e-9} pdej={unit*54e-9} $ on while b0 is high, weight 1
-n7 stwin g0t vss vss nmos_slvt l=20n nfin={unit} asej={unit*729e-18} adej={unit*729e-18} psej={unit*54e-9} pdej={unit*54e-9} $ on while b0 is low, weight 1
-n8 spair g1p vss vss nmos_slvt l=20n nfin={2*unit} asej={2*unit*729e-18} adej={2*unit*729e-18} psej={2*unit*54e-9} pdej={2*unit*54e-9} $ on while b1 is high, weight 2
-n9 stwin g1t vss vss nmos_slvt l=20n nfin={2*unit} asej={2*unit*729e-18} adej={2*unit*729e-18} psej={2*unit*54e-9} pdej={2*unit*54e-9} $ on while b1 is low, weight 2
-n10 spair g2p vss vss nmos_slvt l=20n nfin={4*unit} asej={4*unit*729e-18} adej={4*unit*729e-18} psej={4*unit*54e-9} pdej={4*unit*54e-9} $ on while b2 is high, weight 4
-n11 stwin g2t vss vss nmos_slvt l=20n nfin={4*unit} asej={4*unit*729e-18} adej={4*unit*729e-18} psej={4*unit*54e-9} pdej={4*unit*54e-9} $ on while b2 is low, weight 4
+* half the tail stays on the pair, half is steered by the code
+* lsb, mid and msb set the three units' weights, 1, 2 and 4 by default. The other section's weights follow its zero,
+* which sits a node conductance further out than this one's at every code, as the pulse equalizer paper's two bias
+* factors do.
+n5 spair bias vss vss nmos_slvt l=20n nfin={(lsb+mid+msb)*unit} asej={(lsb+mid+msb)*unit*729e-18} adej={(lsb+mid+msb)*unit*729e-18} psej={(lsb+mid+msb)*unit*54e-9} pdej={(lsb+mid+msb)*unit*54e-9} $ fixed half of the tail
+n6 spair g0p vss vss nmos_slvt l=20n nfin={lsb*unit} asej={lsb*unit*729e-18} adej={lsb*unit*729e-18} psej={lsb*unit*54e-9} pdej={lsb*unit*54e-9} $ on while b0 is high, weight lsb
+n7 stwin g0t vss vss nmos_slvt l=20n nfin={lsb*unit} asej={lsb*unit*729e-18} adej={lsb*unit*729e-18} psej={lsb*unit*54e-9} pdej={lsb*unit*54e-9} $ on while b0 is low, weight lsb
+n8 spair g1p vss vss nmos_slvt l=20n nfin={mid*unit} asej={mid*unit*729e-18} adej={mid*unit*729e-18} psej={mid*unit*54e-9} pdej={mid*unit*54e-9} $ on while b1 is high, weight mid
+n9 stwin g1t vss vss nmos_slvt l=20n nfin={mid*unit} asej={mid*unit*729e-18} adej={mid*unit*729e-18} psej={mid*unit*54e-9} pdej={mid*unit*54e-9} $ on while b1 is low, weight mid
+n10 spair g2p vss vss nmos_slvt l=20n nfin={msb*unit} asej={msb*unit*729e-18} adej={msb*unit*729e-18} psej={msb*unit*54e-9} pdej={msb*unit*54e-9} $ on while b2 is high, weight msb
+n11 stwin g2t vss vss nmos_slvt l=20n nfin={msb*unit} asej={msb*unit*729e-18} adej={msb*unit*729e-18} psej={msb*unit*54e-9} pdej={msb*unit*54e-9} $ on while b2 is low, weight msb
 
 * tail gate steering
 n12 b0b b0 vss vss nmos_lvt l=20n nfin=1 asej={729e-18} adej={729e-18} psej={54e-9} pdej={54e-9} $ code inverter

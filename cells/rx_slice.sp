@@ -14,7 +14,7 @@
 + c11_0 c11_1 c11_2 c11_3 c11_4 c11_5 c11_6 c11_7 c11_8
 + d2g0 d2g1 d2g2 d2g3 d2g4 d2g5 d2g6 d2g7 d2g8 d2g9 d2g10 d2g11
 + d2g12 d2g13 d2g14 d2g15 d2g16 d2g17 d2g18 d2g19 d2g20 d2g21 d2g22 d2g23
-+ ck1g
++ ck1g trun tcal trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 tcmp
 + s0_dvt_in_p=0 s0_dvt_in_n=0 s0_dvt_th_p=0 s0_dvt_th_n=0 s0_dvt_ln_p=0 s0_dvt_ln_n=0 s0_dvt_lp_p=0 s0_dvt_lp_n=0
 + s1_dvt_in_p=0 s1_dvt_in_n=0 s1_dvt_th_p=0 s1_dvt_th_n=0 s1_dvt_ln_p=0 s1_dvt_ln_n=0 s1_dvt_lp_p=0 s1_dvt_lp_n=0
 + s2_dvt_in_p=0 s2_dvt_in_n=0 s2_dvt_th_p=0 s2_dvt_th_n=0 s2_dvt_ln_p=0 s2_dvt_ln_n=0 s2_dvt_lp_p=0 s2_dvt_lp_n=0
@@ -31,6 +31,8 @@
 + ctle_xa2_p=0 ctle_xa2_n=0 ctle_bst1_1=0 ctle_bst1_2=0 ctle_bst1_3=0 ctle_bst1_4=0 ctle_in2_p=0 ctle_in2_n=0
 + ctle_fb2_p=0 ctle_fb2_n=0 ctle_fw2_p=0 ctle_fw2_n=0 ctle_xb1_p=0 ctle_xb1_n=0 ctle_xb2_p=0 ctle_xb2_n=0
 + ctle_bst2_1=0 ctle_bst2_2=0 ctle_bst2_3=0 ctle_bst2_4=0 ctle_in3_p=0 ctle_in3_n=0
++ replica_dvt_ref_p=0 replica_dvt_ref_n=0 replica_dvt_pad_p=0 replica_dvt_pad_n=0 replica_dvt_x_p=0 replica_dvt_x_n=0
++ tune_dvt_a_p=0 tune_dvt_a_n=0 tune_dvt_k_p=0 tune_dvt_k_n=0
 
 * pad, termination and calibration switches
 Xterm padp padn inp inn cal calb vcm vdd vss rx_term
@@ -38,12 +40,31 @@ Ncal_n calb cal vss vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} 
 Ncal_p calb cal vdd vdd pmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*54e-9} pdej={2*54e-9}
 Cwcalb calb vss {0.15f*wire*cfac}
 
-* bias and ctle
+* bias, gm/g loop and ctle
 Xbias vtail vbst1 vbst2 vcm vdd vss bias
-Xctle inp inn outp outn b0 b1 b2 vtail vbst1 vbst2 vdd vss ctle
+Xtdac trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 tunep tunen vdd vss thr_dac
+Xreplica repp repn rip rin rmid tunep tunen vx vtail tcal vdd vss ctle_replica
++ dvt_ref_p={replica_dvt_ref_p} dvt_ref_n={replica_dvt_ref_n} dvt_pad_p={replica_dvt_pad_p} dvt_pad_n={replica_dvt_pad_n} dvt_x_p={replica_dvt_x_p} dvt_x_n={replica_dvt_x_n}
+Xtune repp repn rip rin rmid vx vtail trun tcal tcmp hold vdd vss ctle_tune
++ dvt_a_p={tune_dvt_a_p} dvt_a_n={tune_dvt_a_n} dvt_k_p={tune_dvt_k_p} dvt_k_n={tune_dvt_k_n}
+Xctle inp inn outp outn b0 b1 b2 vtail vbst1 vbst2 vx vdd vss ctle
 + in1_p={ctle_in1_p} in1_n={ctle_in1_n} fb1_p={ctle_fb1_p} fb1_n={ctle_fb1_n} fw1_p={ctle_fw1_p} fw1_n={ctle_fw1_n} xa1_p={ctle_xa1_p} xa1_n={ctle_xa1_n} xa2_p={ctle_xa2_p} xa2_n={ctle_xa2_n} bst1_1={ctle_bst1_1} bst1_2={ctle_bst1_2} bst1_3={ctle_bst1_3} bst1_4={ctle_bst1_4} in2_p={ctle_in2_p} in2_n={ctle_in2_n} fb2_p={ctle_fb2_p} fb2_n={ctle_fb2_n} fw2_p={ctle_fw2_p} fw2_n={ctle_fw2_n} xb1_p={ctle_xb1_p} xb1_n={ctle_xb1_n} xb2_p={ctle_xb2_p} xb2_n={ctle_xb2_n} bst2_1={ctle_bst2_1} bst2_2={ctle_bst2_2} bst2_3={ctle_bst2_3} bst2_4={ctle_bst2_4} in3_p={ctle_in3_p} in3_n={ctle_in3_n}
 Cbusp outp vss {6f*wire*cfac}
 Cbusn outn vss {6f*wire*cfac}
+
+* loop controls to and from the logic
+Cwtrun trun vss {0.15f*wire*cfac}
+Cwtcal tcal vss {0.15f*wire*cfac}
+Cwtcmp tcmp vss {0.15f*wire*cfac}
+Cwtrim0 trim0 vss {0.15f*wire*cfac}
+Cwtrim1 trim1 vss {0.15f*wire*cfac}
+Cwtrim2 trim2 vss {0.15f*wire*cfac}
+Cwtrim3 trim3 vss {0.15f*wire*cfac}
+Cwtrim4 trim4 vss {0.15f*wire*cfac}
+Cwtrim5 trim5 vss {0.15f*wire*cfac}
+Cwtrim6 trim6 vss {0.15f*wire*cfac}
+Cwtrim7 trim7 vss {0.15f*wire*cfac}
+Cwtrim8 trim8 vss {0.15f*wire*cfac}
 
 * clock phases, dividers and reset order
 Xbuf0 ck0 cko0 vdd vss clk_buf

@@ -5,13 +5,15 @@ Cpadp padp vss {150f*cfac}
 Cpadn padn vss {150f*cfac}
 
 * termination
-Rtermp padp tap {50*rfac}
-Rtermn padn tap {50*rfac}
+Rtermp padp midp {25.00*rfac} $ with Rtermp2 the pad still sees 50 ohm a side
+Rtermp2 midp tap {25.00*rfac} $ the CTLE reads its half of the pad swing, inside the input pair's range
+Rtermn padn midn {25.00*rfac} $ as Rtermp
+Rtermn2 midn tap {25.00*rfac} $ as Rtermp2
 Ctap tap vss {2p*cfac} $ common-mode return, 25 ohm with it cuts in near 3 GHz
 
 * coupling, inner plates biased to vcm
-Ccoupp padp platep {500f*cfac}
-Ccoupn padn platen {500f*cfac}
+Ccoupp midp platep {500f*cfac}
+Ccoupn midn platen {500f*cfac}
 Rbiasp platep vcm {2.56meg*rfac} $ four times the first plan's 640k, holds the coupling corner under 0.2 MHz at ff
 Rbiasn platen vcm {2.56meg*rfac}
 

@@ -31,7 +31,7 @@ Ports of rx_slice
 Port           Direction Function
 ============== ========= =================================================================
 vdd, vss       supply    0.7 V ±5 %
-padp, padn     in        differential pad, 150 fF and 50 Ω to a decoupled centre tap a side
+padp, padn     in        differential pad, 150 fF and 50 Ω to a decoupled centre tap a side, the CTLE coupled at its middle
 ck0 .. ck3     in        4 GHz clock phases, CMOS, phase p sampling symbols 4n + p
 rst            in        active high, asynchronous; released, the dividers start in order
 cal            in        high to open the series switches and short the CTLE input to vcm
@@ -39,6 +39,10 @@ b0 .. b2       in        CTLE boost code, b0 the LSB, static
 cS_0 .. cS_8   in        signed 9-bit threshold code of slicer S (0 to 11), cS_8 the sign
 d2g0 .. d2g23  out       d2g[S] the earlier and d2g[12 + S] the later decision of slicer S
 ck1g           out       1 GHz clock for the logic, from phase 2's divider
+trun           in        high runs the gm/g loop, low holds the cross-coupled bias off
+tcal           in        high while the loop's trim is searched, with the loop held
+trim0 .. trim8 in        signed 9-bit trim of the gm/g replica, trim8 the sign, static
+tcmp           out       trim comparator, high while the trim lies below the replica's null
 ============== ========= =================================================================
 
 Slicer S = 3p + j samples on phase p, with j = 0, 1 and 2 for the low, middle

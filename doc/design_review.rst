@@ -498,3 +498,161 @@ the same command for the model bench at tt on commit a4db872.
        prints the wall time and ``make check`` the CPU seconds of every bench
        and their sum halved, the estimate for two cores.
      - the pending row ``ci_time``; the CPU report at the end of every CI run
+
+Review of the tuning systems
+----------------------------
+
+The CTLE's failure record and a clean-clone CI run were read as at a design
+review, and the plan's section on the CTLE's tuning systems went to a reviewer
+with only the specification and the plan. The five findings were recomputed
+from the netlists and the failure record before the plan took their fixes.
+Rows 41 to 45 are findings 27 to 31 of the plan's review ("Design review of
+the pam4rx plan", section "Review of the tuning systems"), in that order.
+Rows 43 and 44 are not covered yet: row 43 by the CTLE's input range and the
+row model_superposition, which are still to be built, and row 44 by the
+logic's flow running inside CI, which still runs outside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - A gm/g replica read at one small DC input tunes its own offset: with
+       11.2 mV of offset on a 10-fin pair and 25 mV in, gm/g is 45 % off at one
+       sigma, and a seed whose offset exceeds the input inverts the replica,
+       which the loop then drives into latch.
+     - high
+     - The replica's offset is removed by a 9-bit trim on its padding pair
+       that training finds before the slicers' calibration, in four searches
+       with the loop held (the first with its bias at the low end), so the
+       loop stays a DC loop. The cross-coupled bias is clamped off until the
+       loop runs.
+     - ``ctle_tune_error`` ≤ 2 % over 20 seeds at tt, ss and ff, the ctle
+       bench's ``tune_latched``; the logic bench's cases tune_range,
+       tune_alternating and tune_timeout
+   * - 42
+     - One replica bias for nodes that cancel different shares of their loads
+       leaves each node's net conductance off by a different amount; at ss
+       with the passives at 0.8 an a1 replica leaves a2 0.20/R high and an a2
+       replica leaves a1 0.33/R low, past its latch point.
+     - high
+     - Every integrating node is a scaled copy of the replica: the same drop,
+       density, cancelled share and gate and tail voltage.
+     - the ctle bench's ``node_a1_ratio`` to ``node_out_ratio`` at tt, ss and
+       ff, and ``make crossed``
+   * - 43
+     - Holding every pair inside its 1 % gm range at the full swing divides
+       the inner swings by 4.5 to 8 and multiplies the output noise by that,
+       past what the energy row allows.
+     - high
+     - Linearity is judged where the model needs it, by the superposition
+       of pulse responses against the clocked transient; the 1 % range is a
+       guide. Not built yet.
+     - pending: the model bench's ``superposition_error_mv`` (23 mV at tt on
+       the CTLE with its loop)
+   * - 44
+     - The plan's CPU budgets summed to 13,511 CPU s with the model-row fault
+       and the flow, past what two cores give in 120 minutes.
+     - high
+     - Budgets per bench; the loop's trim search runs on operating points
+       (the hold capacitor's charge stands as a source), about 10 CPU s a
+       seed, not as a clocked transient.
+     - ``.ci/run`` prints every bench's CPU seconds, their sum and half of it
+   * - 45
+     - A time-constant trim that charges a node from the tail column holds
+       I·T/C, not gm/C, and lands the delay at ss at 1.33 times tt's.
+     - medium
+     - Input and comparison from one ladder, both signs averaged, the spare
+       comparator calibrated first. Not built: the trim needs more tail
+       current than the loads' drop leaves at ss (finding 47).
+     - ``lane_eye_width`` at ss, pending
+
+Review of the CTLE's loop and headroom
+--------------------------------------
+
+The CTLE's design note (doc/ctle.rst) went, with the specification and the
+plan and nothing else, to a reviewer who worked its cases in numbers at the
+worst corner and at the crossings, with the kit's devices in small decks of
+its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 46
+     - At 4.5 µA a fin a pair compresses 8.7 % at tt and 12.5 % at ff for
+       ±100 mV, 4 to 7 times a pair at 10 to 14 µA a fin, and the
+       cross-coupled pairs at 1.5 µA a fin read the node's own swing ahead
+       of every pole, so the net conductance rises 5 % at ±50 mV. The
+       superposition check cannot pass on this input range.
+     - high
+     - The input range is the next step; the reviewed fallback (a model that
+       carries each node's large-signal current) stands beside a divided
+       input.
+     - pending, the model bench's ``superposition_error_mv``
+   * - 47
+     - The loads drop their whole current, so no tail trim can raise the
+       current at ss: a ×1.4 trim leaves 0.067 V across a tail. With the
+       passives at 0.8 under ss a tail has 0.08 V.
+     - high
+     - No time-constant trim is built. The tails at ss keep 0.11 V or more;
+       the crossing is listed with its figure.
+     - the ctle bench's ``min_tail_mv``; ``make crossed``
+   * - 48
+     - The trim search, simulated as a clocked transient over 20 seeds and
+       three corners, would cost 3,700 to 6,400 CPU s, and a million with a
+       transistor copy of the DAC.
+     - high
+     - The benches run the search on operating points, each with the hold
+       capacitor's charge emulated, about 10 CPU s a seed.
+     - the ctle bench's ``cpu_s``
+   * - 49
+     - A time-constant replica of device capacitance needs a 6 mV input, where
+       its offset leaves 32 to 46 % after averaging, and a kit capacitor
+       moves by ×0.8 and ×1.2 apart from the devices.
+     - high
+     - No time-constant trim is built (finding 47).
+     - ``lane_eye_width`` at ss, pending
+   * - 50
+     - With vcm 80 mV above the nodes, the input and S1 boost pairs drain at
+       0.17 to 0.19 V where every other pair drains at 0.27 V, so their output
+       conductance is 1.7 to 2.8 times the replica's, and a1 sits 11 to 16 %
+       off at ss. The loop also holds a chord gain at 27 mV, not the
+       small-signal ratio.
+     - medium
+     - vcm is back at the nodes' common mode; the replica reads 18 mV. The
+       node ratios are printed.
+     - the ctle bench's ``node_*_ratio`` at tt, ss and ff
+   * - 51
+     - The circuit's own noise, 5.6 mV rms at tt, needs about 61 mW of CTLE
+       to reach the circuit-noise eye row, far past the energy row.
+     - medium
+     - ``model_inner_eye_circuit`` is recorded as out of reach by analysis.
+     - pending, the model bench's ``inner_eye_circuit_mv``
+   * - 52
+     - A search that ends at a range end is accepted: an offset of +27 mV at ss
+       pegs the code and leaves the gain 21 % low while training reports
+       success.
+     - medium
+     - TUNE_RANGE when the applied trim is within two codes of either end;
+       the range widened to ±34 mV, five sigma.
+     - the logic bench's tune_range case and its tests at 252.9, 253.2,
+       −252.5 and −253.5
+   * - 53
+     - The ceiling on the cross-coupled current leaves little margin at one
+       end: at twice the nominal current, ff with the passives at 1.2 is
+       close to its latch point.
+     - low
+     - The ceiling stands at twice the nominal current; the search at the
+       crossings shows no latch and the gain held.
+     - ``make crossed`` (the loop's figures at the four crossings)

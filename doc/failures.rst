@@ -293,6 +293,83 @@ CTLE therefore needs the node swings and the gm-to-conductance ratios held
 over the corners by tuning, not by sizing, together with more headroom in S2
 than the 0.24 V load drop leaves.
 
+The gm/g loop
+~~~~~~~~~~~~~
+
+The loop's figures below come from operating points of the replica, the
+error amplifier and the trim DAC at tt, ss and ff and at the crossings, over 8
+to 20 mismatch seeds, each seed searched as training searches (transistors,
+runs of the design as it stood, before each fix).
+
+The first error amplifier had three pairs on one mirror: the replica, the
+ladder's reference and the trim. Pairs at 1.1 µA a fin read 20 to 30 mV and
+steered 30 % of their tails, so the amplifier's gain fell to 3 to 6, and the
+replica's pair and the reference's pair sat 50 mV apart in common mode, so
+their gm differed and no trim could set the gain. The replica and the ladder
+now meet in a resistor network at a single pair, which stays balanced and
+linear, and a gain stage follows it.
+
+With the trim summed at the amplifier, each search nulled the replica's offset
+times its gain at the held bias. The next run moved the bias and with it that
+product, so the searches converged by only half a step each at offsets near
+the input (seeds at 1.38 to 1.42 against 1.5 after four searches). The trim
+now acts at the replica's input, on its padding pair, and the searches settle
+in two.
+
+The comparator first compared the held level with the amplifier's output
+directly. Above 0.5 V of input its output could not fall below its pair's
+source, so the search ran to the top code at tt and ff. A second stage that
+copies the load and its bias now makes the decision at any input common mode.
+Holding the amplifier's output ahead of the gain stage put the comparator's
+offset at the amplifier's input through a gain of 6 only, 2.4 % of gain at
+one seed; the hold follows the gain stage.
+
+A seed whose offset exceeded the replica's input inverted the replica at the
+first run, drove the loop to its ceiling, and the searches then alternated
+between two codes 54 apart (7 % of gain at ff). The first search now runs with
+the loop held at its low end, and the code applied is the mean of the last two
+searches. The worst seed of 20 then holds its gain within 1.8 % at tt and ss.
+
+A replica read at 30 mV held its gain at its input step while the filter needs
+its small-signal gm over conductance; the cross-coupled pair compresses at the
+replica's output, and the ratio of the two moved from 1.026 to 1.076 over the
+corners and crossings. The replica reads 18 mV.
+
+A ceiling of three times the nominal cross-coupled current let the replica
+latch at ff with the passives at 1.2; the ceiling is twice the nominal
+current, which still reaches the gain at ss with the passives at 0.8.
+
+With the loop in, the net conductance of a1 and b1 over their input OTA's gm
+still rose by 16 to 22 % from tt to ss, while a2, b2 and the replica moved
+3 to 4 %. The dummies that bring a1 and b1 to the capacitance of a2 and b2
+were the cause (device parameters at the operating point, tt and ss). Their
+slvt tails leaked 1.6 µA a device at 105 °C, and with the tail off, the
+pair's source floats to the node, where a slvt pair at zero gate and drain
+voltage still conducts 90 µS a device across the node, about a fifth of a1's
+net conductance. The CTLE before the loop carried the same dummies, so part
+of its loss of Q at ss came from them. The dummies are sram devices now; a
+dummy conducts 0.15 µS at 105 °C, and every node's ratio follows the replica.
+
+Sized with the loop on a scratch model that held the replica's gain ideally,
+the CTLE's group delay at ss spread 5.01 ps at code 7 on the ctle bench, which
+applies the trim that training finds, against at most 5 ps. The delay at
+0.5 GHz stood 5 ps above that at 8 GHz: a doublet of the two boost zeros,
+the right-half-plane one at S2 the lower. S1's weight-4 boost unit is 312
+tail fins in place of 292, which moves S1's zero down to meet S2's at the top
+codes and leaves codes 0 to 3 as they were; the spread at ss is 4.62 ps at
+code 7 (ctle bench at ss).
+
+With the loop in and every ctle row met at tt, ss and ff, the lane at ss made
+no error but its eye was 0.227 UI wide against at least 0.3 (59.3 mV high,
+boost code 4). The middle sub-eye was 0.52 UI wide and the outer two 0.24 and
+0.23 UI: the input pair, at 4.5 µA a fin, steers nearly its whole tail at the
+outer levels, ahead of every pole, and the compression squeezes the outer
+transitions (57 % at 250 mV, ctle bench at tt). Three divisions of the input
+were tried, each leg of rx_term tapped with S3 scaled to make up the gain
+(lane bench at ss, transistors): by 1.5, 0 errors, 56.4 mV, 0.281 UI; by 2,
+0 errors, 49.9 mV, 0.461 UI; by 3, 0 errors, 40.0 mV, 0.453 UI. The division
+by 2 is built.
+
 
 Lane
 ----

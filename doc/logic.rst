@@ -4,7 +4,8 @@ rx_logic
 rx_logic is the slice's SystemVerilog logic on ck1g at 1 GHz. It captures the
 24 d2g bits on both edges of ck1g, decodes the 16 thermometer-coded symbols of
 each cycle through Gray to 32 bits, checks them against PRBS7, and trains the
-slice: offset trims, boost code and outer thresholds. Software reaches it
+slice: the trim of the CTLE's gm/g loop, offset trims, boost code and outer
+thresholds. Software reaches it
 through APB registers on the same clock. rst_n is asserted asynchronously and
 released on ck1g through two flip-flops.
 
@@ -28,6 +29,15 @@ boost[2:0]     out       CTLE boost code
 cal            out       high to open the series switches and short the CTLE input
 codes[107:0]   out       slicer S's 9-bit two's complement DAC code in codes[9S+8:9S]
 phase[4:0]     out       signed phase code for the bench's clock sources, −8 to +8, UI/40 a step
+tune_run       out       high to let the CTLE's gm/g loop run, low to hold its cross-coupled
+                         bias at its low end
+tune_cal       out       high to hold the loop's integrator, zero the replica's and the
+                         reference's DC inputs and make tune_cmp valid
+tune_trim[8:0] out       two's complement trim of the loop's reference, the code of a copy of
+                         the slicers' 9-bit threshold DAC, 0 for no trim
+tune_cmp       in        the loop's comparator, an asynchronous level, high while tune_trim is
+                         below its null point, valid while tune_cal is high, with tune_run high
+                         or low, 32 cycles after a change of tune_trim
 ============== ========= =====================================================================
 
 The falling edge of ck1g captures the earlier eight symbols and the following
@@ -47,6 +57,8 @@ are registered once more at the port, and each code is registered after its
 sum, so the slice sees a change of the sequencer's code, trims or thresholds
 one cycle later than before. They change only at the steps of training, each
 followed by a settling time of at least 16 cycles before anything is counted.
+tune_run, tune_cal and tune_trim leave straight from the sequencer's own
+flip-flops. tune_cmp is asynchronous and is read through two flip-flops.
 
 Registers
 ---------
@@ -66,6 +78,9 @@ TRAIN_CYCLES     0x1C    R      0         19:0 ck1g cycles of the last training
 MARGIN[0..7]     0x20    R      0         8:0 margin of code n in LSB, 16 eligible, 17 locked
 THR[0..11]       0x40    R/W    0         8:0 trim of slicer S at the code in BOOST (read only),
                                           19:10 threshold (10-bit signed), 28:20 effective code (read only)
+TUNE             0x70    R/W    0         8:0 loop trim (two's complement), written only while not
+                                          training; 12 tune_run, 13 tune_cal, 14 tune_cmp after its
+                                          synchroniser (all three read only)
 ================ ======= ====== ========= ==========================================================
 
 A transfer is taken at the end of its setup phase, where address, direction and
@@ -73,7 +88,8 @@ write data are already valid. A write takes effect there, and the read data are
 registered there and driven through the access phase, with PREADY high and no
 wait state. A read therefore returns the state of the cycle before its access
 phase, and a read straight after a write sees the write, including the effective
-codes that follow from a BOOST or THR write. ERRCNT and SYMCNT take each cycle's
+codes that follow from a BOOST or THR write. A TUNE write drives its trim to
+tune_trim at once. ERRCNT and SYMCNT take each cycle's
 symbols a cycle after they are checked, so they always agree with each other.
 
 Any other address, or one whose two low bits are not zero, returns PSLVERR and
@@ -87,13 +103,17 @@ Training
 
 Training starts from CTRL at any time outside training, with or without a
 reset before it, and needs PRBS7 from the far end. Each step is bounded by
-TIMEOUT, which must stay above the 2001 cycles of the settling wait. A TIMEOUT
+TIMEOUT, which must stay above the 3758 cycles of the tune step. A TIMEOUT
 written during training can take a cycle longer to apply. A window takes one
 cycle more than its settling and counting cycles.
 
 ============== ==================================================================== ==============
 Step           Action                                                               Cycles
 ============== ==================================================================== ==============
+tune           tune_run low and 256 cycles, then four passes of tune_cal high,      3758
+               32 cycles, 9 trim bits of 32 settling and 32 counting cycles,
+               tune_cal low and 256 cycles, with tune_run high from the end of the
+               first pass and one cycle for the mean before the last wait
 calibrate      cal high; all twelve trims by successive approximation at once,      873 a code
                9 bits of 32 settling and 64 counting cycles, at each boost code
 settle         cal low; wait for the coupling network                               2001
@@ -108,6 +128,39 @@ apply          the eligible code of largest margin with its thresholds, or the  
                code of largest margin when none is eligible, the lower on a tie
 relock, verify checker restarted, then 4096 symbols that must be error-free         294
 ============== ==================================================================== ==============
+
+The tune step comes first because the CTLE gives no usable output until its
+gm/g loop runs. It drives tune_run low, which holds the loop's cross-coupled
+bias at its low end, and waits 256 cycles. A retraining therefore also starts
+from the low end. The first pass runs with the bias still held there, so that a
+replica whose offset exceeds its input cannot drive the loop to its rail before
+it has a trim. The comparator is valid in both states of tune_run. At the end of
+the first pass tune_cal falls and tune_run rises on the same edge, and tune_run
+then stays high until the next training or a reset. The second to fourth passes
+hold the loop with tune_cal where the previous run left it, and the trim
+converges over the passes. The CTLE's bias stays frozen while tune_cal holds the
+loop.
+
+Each pass searches the trim as calibration searches the slicer trims, by
+successive approximation in offset binary on the two's complement code, from
+the MSB down and starting from cleared bits. A bit on trial is kept when the
+synchronised tune_cmp is high on more than 16 of its 32 counted cycles. The
+cleared code is already the MSB's trial, so the 32-cycle wait that opens a pass
+also settles the comparator for it. The synchroniser delays the comparator by
+two cycles, so the first two samples can come from before it is valid, and the
+majority outvotes them. A pass ends on the largest trim below the null point.
+
+A replica with a large offset can alternate between two codes from pass to
+pass, with the loop's fixed point between them. The trim applied is therefore
+the mean of the codes of the third and fourth passes, rounded up, which is
+(code3 + code4 + 1) >>> 1 on the signed codes. A register keeps the third
+pass's code, and one adder forms the mean in a cycle of its own after the fourth
+pass ends. The loop runs on the fourth pass's code for that one cycle, and the
+256-cycle wait follows the mean. An applied trim within two codes of either end
+(253 to 255, or −254 to −256) means that the null lies at or near the end of the
+range, where the trim no longer holds the loop's gain, and stops training with
+TUNE_RANGE.
+STATUS gives the step as 14, and the whole step is bounded by TIMEOUT.
 
 The trims of every code are kept (864 flip-flops), and each code is searched
 and applied with its own. The level step ends with 6 cycles in which the eye
@@ -144,16 +197,17 @@ shows as NO_EDGE rather than as a false edge.
 A code whose checker does not lock within TIMEOUT gets a margin of zero and is
 passed over. Training fails with one of these causes:
 
-===== ========= =====================================================================================
-Cause Name      Condition
-===== ========= =====================================================================================
-1     CAL_RANGE a trim at either end of its range after calibration, or a trim that leaves less
-                headroom to full scale than the largest outer start at that code
-2     NO_LOCK   no code locked, or the applied code did not lock again before verify
-3     NO_EDGE   an edge search kept a trial whose effective code was at the DAC's end in that direction
-4     VERIFY    any symbol error in the 4096 symbols of verify
-5     TIMEOUT   a step other than a lock wait ran past TIMEOUT
-===== ========= =====================================================================================
+===== ========== =====================================================================================
+Cause Name       Condition
+===== ========== =====================================================================================
+1     CAL_RANGE  a trim at either end of its range after calibration, or a trim that leaves less
+                 headroom to full scale than the largest outer start at that code
+2     NO_LOCK    no code locked, or the applied code did not lock again before verify
+3     NO_EDGE    an edge search kept a trial whose effective code was at the DAC's end in that direction
+4     VERIFY     any symbol error in the 4096 symbols of verify
+5     TIMEOUT    a step other than a lock wait ran past TIMEOUT
+6     TUNE_RANGE the loop's trim within two codes of either end after the tune step
+===== ========== =====================================================================================
 
 The checker seeds itself from the last seven received bits of each cycle until
 four consecutive cycles are error-free, and then runs free. It never locks on
@@ -171,17 +225,36 @@ at the code in use, the phase code's row of cursors, one seeded Gaussian draw a
 symbol shared by the three slicers of that symbol, and each slicer's offset, DAC
 step and clamped range. With cal high the sample is the CTLE's offset and its
 own noise. Decisions reach d2g two half periods after the codes that made them.
+While tune_run is low or tune_cal is high every slicer decides 0, because a
+CTLE whose bias is not tuned gives no usable output, and a sequencer that
+calibrates or locks before its tune step ends fails.
+
+The table's global tune_null is the point, in two's complement code units of
+the 9-bit trim, at which the loop's comparator changes state. It is a real
+number (−37.4, for example). The model drives tune_cmp high while tune_cal is
+high, with tune_run high or low, and the signed tune_trim is below the null, and
+low otherwise. It keeps its old state until its inputs (tune_run, tune_cal and
+tune_trim) have been still for 32 cycles, so a sequencer that reads it sooner
+takes the previous trial's answer.
+
+The plusarg +tune_swing (in codes) makes the null alternate as a replica with a
+large offset does. The model counts a pass at each rise of tune_cal and moves
+the null up by the swing on odd passes and down by it on even ones.
+
 A table that is missing, short, out of order, of another shape or holds a
-non-finite value ends the simulation with a named error (TABLE_MISSING,
-TABLE_SHORT, TABLE_ORDER, TABLE_SHAPE, TABLE_VALUE).
+non-finite value, tune_null included, ends the simulation with a named error
+(TABLE_MISSING, TABLE_SHORT, TABLE_ORDER, TABLE_SHAPE, TABLE_VALUE). A table
+without tune_null ends with TABLE_ORDER, and one of format 1 with TABLE_SHAPE.
 
 Training runs on the model's typical table, tests/cases/frontend_tt.tab, which
 ``make tables`` writes from the model bench at tt. The cases that need a
 particular front end use tables that tests/cases/logic/generate.py derives from
 a synthetic base with eligible codes (a main cursor of 30 to 34 mV a level,
 about 1 mV of peak-summed crosstalk, slicer offsets of a few mV, 1.4 mV steps,
-±300 mV full scale, 1.2 to 1.8 mV of noise, 5 % compression at 250 mV). Each
-derived case can be made from any base.
+±300 mV full scale, 1.2 to 1.8 mV of noise, 5 % compression at 250 mV, a
+tune_null of −37.4). Each derived case can be made from any base.
+PAM4RX_FRONTEND_TABLE, or the bench's --table option, names another typical
+table for the normal and retrain cases, and the bench then says so in its log.
 
 Logic bench
 -----------
@@ -190,55 +263,78 @@ Logic bench
 simulation and the reset test in Icarus. A case that cannot run counts as a
 failure and the bench exits non-zero.
 
-=============== =====================================================================================
-Case            Passes when
-=============== =====================================================================================
-registers       every register reads its reset value, writable fields read back and drive their
-                outputs, read-only ones ignore writes, and every unmapped address gives PSLVERR
-normal          on the model's typical table, training is done and verified, the applied code is
-                the eligible one of largest margin (of all codes when none is eligible, which
-                STATUS then says), and the data match the symbols sent over 102,400 symbols, in
-                the bench's own compare and in ERRCNT
-retrain         on the same table, training again without a reset straight after done, after a
-                failure with inverted data (NO_LOCK at apply, as no code locks), and once more
-                with good data, each good training applying its code by the rule above
-cal_range       a slicer offset beyond the DAC's range stops calibration with CAL_RANGE
-cal_headroom    a trim near 200 codes under a large signal stops the level step with CAL_RANGE
-no_lock         inverted data ends with NO_LOCK
-no_edge         a DAC whose range ends inside the upper sub-eye ends the search with NO_EDGE
-timeout         a TIMEOUT of 100 cycles stops calibration with TIMEOUT
-narrow          the tallest code, whose eye closes 0.15 UI off centre, is not eligible and not applied,
-                and an eligible code is
-none_eligible   with every code narrow, the code of largest margin is applied and STATUS says none
-                was eligible
-skewed          with post-cursors whose patterns stretch each outer level's inner tail three times
-                further than the inner level's, every code still locks and has a margin
-table_*         a missing, short, out-of-order or non-finite table ends with its named error
-reset (Icarus)  no output bit is X or Z from the asynchronous assertion of rst_n to after its release
-=============== =====================================================================================
+================ =====================================================================================
+Case             Passes when
+================ =====================================================================================
+registers        every register reads its reset value (TUNE 0, with the loop stopped), writable
+                 fields read back and drive their outputs, read-only ones ignore writes, and
+                 every unmapped address (word 29 on) gives PSLVERR
+normal           on the model's typical table, the tune step makes four passes with tune_run low
+                 through the first, rising as its tune_cal falls and high through the others, and
+                 leaves tune_trim within one code of the rounded null before cal first rises,
+                 training is done and verified, the applied code is the eligible one of largest margin (of all codes
+                 when none is eligible, which STATUS then says), the loop runs unheld afterwards,
+                 and the data match the symbols sent over 102,400 symbols, in the bench's own
+                 compare and in ERRCNT
+retrain          on the same table, training again without a reset straight after done, after a
+                 failure with inverted data (NO_LOCK at apply, as no code locks), and once more
+                 with good data, each good training applying its code by the rule above and tuning
+                 with tune_run as in the normal case, and every training tuning the loop to the
+                 same trim
+cal_range        a slicer offset beyond the DAC's range stops calibration with CAL_RANGE
+cal_headroom     a trim near 200 codes under a large signal stops the level step with CAL_RANGE
+no_lock          inverted data ends with NO_LOCK
+no_edge          a DAC whose range ends inside the upper sub-eye ends the search with NO_EDGE
+timeout          a TIMEOUT of 100 cycles, written once STATUS reports calibrate, stops calibration
+                 with TIMEOUT
+tune_timeout     a TIMEOUT of 100 cycles from the start stops the tune step with TIMEOUT
+tune_range       a tune_null of 300 stops the tune step with TUNE_RANGE after four passes and the trim
+                 at 255, and cal never rises
+tune_alternating on the base table with a swing of 4.5 codes (nulls of −32.9 on the first and third
+                 passes and −41.9 on the second and fourth), each pass ends on the largest trim
+                 below its null (−33 and −42), the trim applied is the mean of the last two codes
+                 rounded up (−37), and training is done
+narrow           the tallest code, whose eye closes 0.15 UI off centre, is not eligible and not applied,
+                 and an eligible code is
+none_eligible    with every code narrow, the code of largest margin is applied and STATUS says none
+                 was eligible
+skewed           with post-cursors whose patterns stretch each outer level's inner tail three times
+                 further than the inner level's, every code still locks and has a margin
+table_*          a missing, short, out-of-order or non-finite table, or one whose tune_null is
+                 missing or not finite, ends with its named error
+reset (Icarus)   no output bit is X or Z from the asynchronous assertion of rst_n to after its release,
+                 and the sampled vector is checked at start to hold all 211 output bits
+================ =====================================================================================
 
 The figures below come from rx_logic in Verilator, trained in the normal case
-on the model's typical table (tests/cases/frontend_tt.tab), and from the reset
-test in Icarus, on the registered slice controls and pipelined training. They
-were given by ``signoff sim signoff/pam4rx.toml logic`` on commit 8523188. No code
-of that table is eligible, so training applies the code of largest margin and
-STATUS reports that none was eligible.
+on the model's typical table, and from the reset test in Icarus. They were
+given by ``signoff sim signoff/pam4rx.toml logic`` on commit 190ca0b, with
+PAM4RX_FRONTEND_TABLE naming a copy of tests/cases/frontend_tt.tab to which a
+tune_null of −37.4 was added, because the kept table is still in format 1,
+without the loop's null. No code of that table is eligible, so
+training applies the code of largest margin and STATUS reports that none was
+eligible.
 
 ========================================== ============
 Figure                                     Value
 ========================================== ============
-cases run, failures                        16, 0
-training time, reset release to done       25.48 µs
-TRAIN_CYCLES of the normal case            25,424
+cases run, failures                        21, 0
+training time, reset release to done       29.24 µs
+TRAIN_CYCLES of the normal case            29,182
+loop trim, for a null of −37.4             −38
+loop trim of the tune_alternating case     −37
 eligible codes                             0
-code applied, its margin                   6, 53 LSB
+code applied, its margin                   6, 50 LSB
 unknown output bits after reset (Icarus)   0
-CPU time of the bench                      8.2 s
+CPU time of the bench, on a shared machine 6.2 s
 ========================================== ============
 
-On both tables the trained codes, trims, thresholds and margins are the same as
-those of the earlier logic given the same added waits and the same write timing,
-so the changes for timing leave training's decisions as they were.
+The tune step takes 3758 cycles ahead of calibration, one more than in commit
+529569c for the mean, which moves the model's noise draws against every later
+window by a cycle. Against that commit on the same table and seed, the trims
+move by at most one code, the thresholds by at most one and the margins by up to
+3 LSB, and the same code is applied. The training time rises by 1 ns, which the
+figure above does not resolve.
 
 The training trace of the normal case is plotted in ``doc/img/training_tt.png``
 (``make training-plot``).
@@ -246,9 +342,15 @@ The training trace of the normal case is plotted in ``doc/img/training_tt.png``
 Size
 ----
 
-rx_logic holds 2676 flip-flops after synthesis in the kit's OpenROAD flow, of
-which 864 are the trims of the eight codes and 680 the pipeline of the eye
-extremes and threshold proposals, 14,848 cells in all with RVT cells.
+rx_logic holds 2700 flip-flops after synthesis in the kit's OpenROAD flow on
+commit 190ca0b, of which 864 are the trims of the eight codes and 680 the
+pipeline of the eye extremes and threshold proposals, 14,352 cells in all with
+RVT cells. The tune step accounts for 24 of the flip-flops (the trim, the third
+pass's code, tune_run, tune_cal, the pass count and the synchroniser) and one
+11-bit adder for the mean. The total cell count does not measure a change this
+small, because ABC restructures and buffers the whole design. It was 14,314 on
+commit 529569c without the mean, 15,071 on commit 9a74b36 with the 7-bit trim
+and two passes, and 14,848 before the tune step.
 
 The flow maps every adder, incrementer and magnitude compare to a ripple chain
 of half and full adders. The logic therefore keeps each chain in a cycle of its

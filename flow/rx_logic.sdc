@@ -43,6 +43,13 @@ set_input_delay -clock ck1g -max [expr {0.2 * $period}] $host_inputs
 # rst_n is asynchronous and reset_sync's two flops take its release, so it keeps a bound of one period and no hold check
 set_max_delay $period -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# tune_cmp is the loop comparator's asynchronous level. Its only load is the first flop of a two-flop
+# synchroniser, and no path from it is timed, so that flop's D pin is the one unconstrained endpoint. The input
+# delay is there only so that the port is not reported as forgotten.
+set_input_delay -clock ck1g 0 [get_ports tune_cmp]
+set_false_path -from [get_ports tune_cmp]
+
 set host_outputs [get_ports {data[*] symbol_errors[*] lock prdata[*] pready pslverr}]
 set_output_delay -clock ck1g -min 0 $host_outputs
 set_output_delay -clock ck1g -max [expr {0.2 * $period}] $host_outputs
@@ -53,3 +60,10 @@ set_output_delay -clock ck1g -max [expr {0.2 * $period}] $host_outputs
 set slice_controls [get_ports {boost[*] cal codes[*] phase[*]}]
 set_output_delay -clock ck1g -min 0 $slice_controls
 set_output_delay -clock ck1g -max [expr {0.5 * $period}] $slice_controls
+
+# tune_run, tune_cal and tune_trim are static in the slice. Training waits 256 cycles after the loop is
+# released and 32 after each trim or hold change before it reads the comparator, so half a period serves them
+# as it serves the other slice controls.
+set tune_controls [get_ports {tune_run tune_cal tune_trim[*]}]
+set_output_delay -clock ck1g -min 0 $tune_controls
+set_output_delay -clock ck1g -max [expr {0.5 * $period}] $tune_controls

@@ -92,8 +92,8 @@ def training(source, target, title):
     """Step of the training sequencer against time, and each boost code's margin once its width is checked."""
     import csv
 
-    steps = ("calibrate", "settle", "level", "place", "lock", "search", "centre", "width", "apply", "relock", "verify",
-             "done", "failed")
+    steps = ("tune", "calibrate", "settle", "level", "place", "lock", "search", "centre", "width", "apply", "relock",
+             "verify", "done", "failed")
     with open(source, newline="") as handle:
         rows = list(csv.DictReader(handle))
     if not rows or set(rows[0]) != {"time_us", "step", "code", "margin_lsb", "eligible"}:

@@ -16,7 +16,11 @@ module rx_logic (
   output logic [2:0]   boost,
   output logic         cal,
   output logic [107:0] codes,
-  output logic [4:0]   phase
+  output logic [4:0]   phase,
+  output logic         tune_run,
+  output logic         tune_cal,
+  output logic [8:0]   tune_trim,
+  input  logic         tune_cmp
 );
   logic        reset_n;
   logic [23:0] earlier;
@@ -26,6 +30,8 @@ module rx_logic (
   logic        restart;
   logic        start, clear, boost_write, phase_write;
   logic [11:0] threshold_write;
+  logic        tune_write;
+  logic        tune_meta, tune_compare;
   logic [15:0] timeout;
   logic        busy, done, fail, none_eligible;
   logic [2:0]  cause;
@@ -45,6 +51,11 @@ module rx_logic (
     .rst_n  (rst_n),
     .reset_n(reset_n)
   );
+
+  // the loop comparator's synchroniser
+  always_ff @(posedge ck1g or negedge reset_n)
+    if (!reset_n) {tune_compare, tune_meta} <= 2'b00;
+    else {tune_compare, tune_meta} <= {tune_meta, tune_cmp};
 
   // the falling edge holds the earlier eight symbols. The capture flops take no reset, because the falling edge
   // would have only half a period to meet its release.
@@ -81,16 +92,21 @@ module rx_logic (
     .boost_write    (boost_write),
     .phase_write    (phase_write),
     .threshold_write(threshold_write),
+    .tune_write     (tune_write),
     .write_data     (pwdata),
     .thermometer    (thermometer),
     .lock           (lock),
     .symbol_errors  (symbol_errors),
     .slicer_errors  (slicer_errors),
+    .tune_compare   (tune_compare),
     .restart        (restart),
     .boost          (sequencer_boost),
     .cal            (sequencer_cal),
     .phase          (sequencer_phase),
     .codes          (codes),
+    .tune_run       (tune_run),
+    .tune_cal       (tune_cal),
+    .tune_trim      (tune_trim),
     .trims          (trims),
     .thresholds     (thresholds),
     .busy           (busy),
@@ -133,6 +149,7 @@ module rx_logic (
     .boost_write    (boost_write),
     .phase_write    (phase_write),
     .threshold_write(threshold_write),
+    .tune_write     (tune_write),
     .timeout        (timeout),
     .busy           (busy),
     .done           (done),
@@ -149,6 +166,10 @@ module rx_logic (
     .margins        (margins),
     .trims          (trims),
     .thresholds     (thresholds),
-    .codes          (codes)
+    .codes          (codes),
+    .tune_run       (tune_run),
+    .tune_cal       (tune_cal),
+    .tune_trim      (tune_trim),
+    .tune_compare   (tune_compare)
   );
 endmodule

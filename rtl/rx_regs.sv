@@ -14,6 +14,7 @@ module rx_regs (
   output logic         boost_write,
   output logic         phase_write,
   output logic [11:0]  threshold_write,
+  output logic         tune_write,
   output logic [15:0]  timeout,
   input  logic         busy,
   input  logic         done,
@@ -30,7 +31,11 @@ module rx_regs (
   input  logic [87:0]  margins,
   input  logic [107:0] trims,
   input  logic [119:0] thresholds,
-  input  logic [107:0] codes
+  input  logic [107:0] codes,
+  input  logic         tune_run,
+  input  logic         tune_cal,
+  input  logic [8:0]   tune_trim,
+  input  logic         tune_compare
 );
   localparam logic [5:0] CTRL = 6'd0;
   localparam logic [5:0] STATUS = 6'd1;
@@ -42,7 +47,8 @@ module rx_regs (
   localparam logic [5:0] TRAIN_CYCLES = 6'd7;
   localparam logic [5:0] MARGIN = 6'd8;
   localparam logic [5:0] THR = 6'd16;
-  localparam logic [5:0] LAST = 6'd27;
+  localparam logic [5:0] TUNE = 6'd28;
+  localparam logic [5:0] LAST = 6'd28;
   localparam logic [15:0] TIMEOUT_RESET = 16'd4096;
 
   logic [5:0]  word;
@@ -64,6 +70,7 @@ module rx_regs (
   assign clear = write && word == CTRL && pwdata[1];
   assign boost_write = write && word == BOOST;
   assign phase_write = write && word == PHASE;
+  assign tune_write = write && word == TUNE;
   always_comb
     for (int slicer = 0; slicer < 12; slicer++) threshold_write[slicer] = write && word == THR + 6'(slicer);
 
@@ -82,6 +89,7 @@ module rx_regs (
         ERRCNT: read_data = {8'd0, error_count};
         SYMCNT: read_data = symbol_count;
         TRAIN_CYCLES: read_data = {12'd0, train_cycles};
+        TUNE: read_data = {17'd0, tune_compare, tune_cal, tune_run, 3'd0, tune_trim};
         default:
           for (int index = 0; index < 12; index++) begin
             if (word == THR + 6'(index))

@@ -7,16 +7,21 @@ module train_seq (
   input  logic         boost_write,
   input  logic         phase_write,
   input  logic [11:0]  threshold_write,
+  input  logic         tune_write,
   input  logic [31:0]  write_data,
   input  logic [47:0]  thermometer,
   input  logic         lock,
   input  logic [15:0]  symbol_errors,
   input  logic [11:0]  slicer_errors,
+  input  logic         tune_compare,
   output logic         restart,
   output logic [2:0]   boost,
   output logic         cal,
   output logic [4:0]   phase,
   output logic [107:0] codes,
+  output logic         tune_run,
+  output logic         tune_cal,
+  output logic [8:0]   tune_trim,
   output logic [107:0] trims,
   output logic [119:0] thresholds,
   output logic         busy,
@@ -40,6 +45,10 @@ module train_seq (
   localparam int SETTLE_COUPLING = 2000;
   localparam int WIDTH_STEPS = 6;
   localparam int DECISIONS = 4 * COUNT_CAL;
+  localparam int SETTLE_LOOP = 256;
+  localparam int SETTLE_TUNE = 32;
+  localparam int COUNT_TUNE = 32;
+  localparam logic [1:0] TUNE_LAST_PASS = 2'd3;
   localparam logic [11:0] PLACE_WAIT = 12'd5;
   localparam logic [11:0] CENTRE_WAIT = 12'd4;
 
@@ -49,6 +58,13 @@ module train_seq (
   localparam logic [2:0] CAUSE_NO_EDGE = 3'd3;
   localparam logic [2:0] CAUSE_VERIFY = 3'd4;
   localparam logic [2:0] CAUSE_TIMEOUT = 3'd5;
+  localparam logic [2:0] CAUSE_TUNE_RANGE = 3'd6;
+
+  // the tune step's waits and the mean, kept in bit_index above the trim bits
+  localparam logic [3:0] TUNE_MEAN = 4'd12;
+  localparam logic [3:0] TUNE_START = 4'd11;
+  localparam logic [3:0] TUNE_RELEASE = 4'd10;
+  localparam logic [3:0] TUNE_HOLD = 4'd9;
 
   typedef enum logic [3:0] {
     IDLE = 4'd0,
@@ -64,12 +80,14 @@ module train_seq (
     RELOCK = 4'd10,
     VERIFY = 4'd11,
     DONE = 4'd12,
-    FAILED = 4'd13
+    FAILED = 4'd13,
+    TUNE = 4'd14
   } state_t;
 
   state_t state;
   logic [3:0]  bit_index;
   logic        round;
+  logic [1:0]  pass;
   logic [11:0] tick;
   logic [15:0] step_time;
   logic [8:0]  ones [12];
@@ -141,6 +159,10 @@ module train_seq (
     case (state)
       CALIBRATE: {counting_next, window_end_next} = window_ahead(tick, SETTLE_CAL, COUNT_CAL);
       SETTLE: {counting_next, window_end_next} = window_ahead(tick, SETTLE_COUPLING, 0);
+      TUNE:
+        if (bit_index > TUNE_HOLD) {counting_next, window_end_next} = window_ahead(tick, SETTLE_LOOP, 0);
+        else if (bit_index == TUNE_HOLD) {counting_next, window_end_next} = window_ahead(tick, SETTLE_TUNE, 0);
+        else {counting_next, window_end_next} = window_ahead(tick, SETTLE_TUNE, COUNT_TUNE);
       LEVEL: {counting_next, window_end_next} = window_ahead(tick, SETTLE_STEP, COUNT_LEVEL);
       SEARCH: {counting_next, window_end_next} = window_ahead(tick, SETTLE_STEP, COUNT_SEARCH);
       WIDTH: {counting_next, window_end_next} = window_ahead(tick, SETTLE_STEP, COUNT_WIDTH);
@@ -211,6 +233,24 @@ module train_seq (
       if (final_trim == 9'h0FF || final_trim == 9'h100) railed = 1'b1;
     end
   end
+
+  // loop trim, searched as the slicer trims are. Slicer 0's count takes the comparator while tuning, and its first
+  // two samples, two cycles late through the synchroniser, can be from before the comparator is valid, which the
+  // majority outvotes.
+  logic [8:0] tune_trial;
+  logic [8:0] tune_previous;
+  logic [10:0] tune_sum;
+
+  always_comb
+    for (int index = 0; index < 9; index++) begin
+      tune_trial[index] = tune_trim[index];
+      if (bit_index == 4'(index) && ones[0] <= 9'(COUNT_TUNE / 2)) tune_trial[index] = ~tune_trim[index];
+      if (bit_index == 4'(index + 1)) tune_trial[index] = 1'b1;
+    end
+
+  // the mean of the last two codes, rounded up. A set LSB on both operands carries the rounding one in, so that
+  // one adder does.
+  assign tune_sum = {tune_previous[8], tune_previous, 1'b1} + {tune_trim[8], tune_trim, 1'b1};
 
   // level search and edge search on the eight outer thresholds, one adder each
   logic [7:0] reach_decided [2][8];
@@ -358,6 +398,7 @@ module train_seq (
       state <= IDLE;
       bit_index <= 4'd0;
       round <= 1'b0;
+      pass <= 2'd0;
       tick <= '0;
       counting <= 1'b0;
       window_end <= 1'b0;
@@ -372,6 +413,10 @@ module train_seq (
       boost <= 3'd0;
       cal <= 1'b0;
       phase <= 5'd0;
+      tune_run <= 1'b0;
+      tune_cal <= 1'b0;
+      tune_trim <= '0;
+      tune_previous <= '0;
       done <= 1'b0;
       fail <= 1'b0;
       none_eligible <= 1'b0;
@@ -433,8 +478,10 @@ module train_seq (
           ones[slicer] <= '0;
           seen[slicer] <= 1'b0;
         end else if (counting) begin
-          ones[slicer] <= ones[slicer] + 9'(thermometer[slicer]) + 9'(thermometer[12 + slicer])
-                          + 9'(thermometer[24 + slicer]) + 9'(thermometer[36 + slicer]);
+          if (slicer == 0 && state == TUNE) ones[slicer] <= ones[slicer] + 9'(tune_compare);
+          else
+            ones[slicer] <= ones[slicer] + 9'(thermometer[slicer]) + 9'(thermometer[12 + slicer])
+                            + 9'(thermometer[24 + slicer]) + 9'(thermometer[36 + slicer]);
           seen[slicer] <= seen[slicer] | slicer_errors[slicer];
         end
 
@@ -471,6 +518,7 @@ module train_seq (
         fail <= 1'b1;
         cause <= CAUSE_TIMEOUT;
         cal <= 1'b0;
+        tune_cal <= 1'b0;
       end else
         case (state)
           IDLE, DONE, FAILED: begin
@@ -480,12 +528,15 @@ module train_seq (
                      : $signed(write_data[4:0]) < -5'sd8 ? 5'h18 : write_data[4:0];
             for (int slicer = 0; slicer < 12; slicer++)
               if (threshold_write[slicer]) threshold[slicer] <= write_data[19:10];
+            if (tune_write) tune_trim <= write_data[8:0];
             if (start) begin
-              state <= CALIBRATE;
+              state <= TUNE;
               boost <= 3'd0;
-              cal <= 1'b1;
               phase <= 5'd0;
-              bit_index <= 4'd8;
+              tune_run <= 1'b0;
+              bit_index <= TUNE_START;
+              pass <= 2'd0;
+              round <= 1'b0;
               tick <= '0;
               step_restart = 1'b1;
               train_cycles <= '0;
@@ -506,6 +557,43 @@ module train_seq (
               for (int index = 0; index < 8; index++) margin[index] <= '0;
             end
           end
+
+          // the loop's trim in four passes, each from cleared bits with the loop held, the first with its bias still
+          // at the low end. Cleared bits are already the first trial, so the hold wait leaves the trim alone.
+          TUNE:
+            if (bit_index == TUNE_MEAN) begin
+              tick <= '0;
+              tune_trim <= tune_sum[10:2];
+              bit_index <= TUNE_RELEASE;
+            end else if (window_end) begin
+              tick <= '0;
+              if (bit_index == TUNE_RELEASE && pass == TUNE_LAST_PASS) begin
+                if ($signed(tune_trim) > 9'sd252 || $signed(tune_trim) < -9'sd253) begin
+                  state <= FAILED;
+                  fail <= 1'b1;
+                  cause <= CAUSE_TUNE_RANGE;
+                end else begin
+                  state <= CALIBRATE;
+                  cal <= 1'b1;
+                  bit_index <= 4'd8;
+                  step_restart = 1'b1;
+                end
+              end else if (bit_index > TUNE_HOLD) begin
+                if (bit_index == TUNE_RELEASE) pass <= pass + 2'd1;
+                tune_cal <= 1'b1;
+                tune_trim <= '0;
+                tune_previous <= tune_trim;
+                bit_index <= TUNE_HOLD;
+              end else if (bit_index == TUNE_HOLD) bit_index <= 4'd8;
+              else begin
+                tune_trim <= tune_trial;
+                if (last_bit) begin
+                  tune_cal <= 1'b0;
+                  tune_run <= 1'b1;
+                  bit_index <= pass == TUNE_LAST_PASS ? TUNE_MEAN : TUNE_RELEASE;
+                end else bit_index <= bit_index - 4'd1;
+              end
+            end
 
           // all twelve trims at once, nine bits at each boost code with the input shorted
           CALIBRATE:

@@ -9,6 +9,10 @@ module frontend #(
   input  logic [107:0] codes,
   input  logic [4:0]  phase,
   input  logic        invert,
+  input  logic        tune_run,
+  input  logic        tune_cal,
+  input  logic [8:0]  tune_trim,
+  output logic        tune_cmp,
   output logic [23:0] d2g,
   output logic [15:0] sent,
   output logic        loaded,
@@ -22,11 +26,12 @@ module frontend #(
   localparam int TAPS = 128;
   localparam int POINTS = 512;
   localparam int HISTORY = 256;
+  localparam int COMPARATOR_SETTLE = 32;
 
   string path;
   int fd;
   int pre, post;
-  real ui_ps, phase_step_ps, sampling_delay_ps;
+  real ui_ps, phase_step_ps, sampling_delay_ps, tune_null;
   string corner;
 
   real victim [CODES][ROWS][TAPS];
@@ -140,7 +145,7 @@ module frontend #(
     if (line.len() == 0 || line[0] != "#") fail("TABLE_ORDER", "the first line is not the generator's comment");
 
     keyed_int("pam4rx_frontend", version);
-    if (version != 1) fail("TABLE_SHAPE", $sformatf("format %0d, not 1", version));
+    if (version != 2) fail("TABLE_SHAPE", $sformatf("format %0d, not 2", version));
     expect_keyword("corner");
     next_token(corner, "corner");
     keyed_real("ui_ps", ui_ps);
@@ -158,6 +163,7 @@ module frontend #(
     keyed_int("slicers", value);
     if (value != SLICERS) fail("TABLE_SHAPE", $sformatf("%0d slicers, not %0d", value, SLICERS));
     keyed_real("sampling_delay_ps", sampling_delay_ps);
+    keyed_real("tune_null", tune_null);
 
     for (int code = 0; code < CODES; code++) begin
       index_record("code", code);
@@ -305,6 +311,8 @@ module frontend #(
   task automatic half_period();
     logic [23:0] word = '0;
     logic [15:0] truth = '0;
+    // a CTLE whose loop is off or held gives no usable output
+    bit silent = !tune_run || tune_cal;
     if (int'($signed(phase)) < PHASE_MIN || int'($signed(phase)) > PHASE_MAX) begin
       phase_faults++;
       $display("frontend error PHASE_RANGE: phase code %0d at %0t", $signed(phase), $time);
@@ -317,7 +325,7 @@ module frontend #(
       symbol = newest - pre;
       if (int'($signed(phase)) >= PHASE_MIN && int'($signed(phase)) <= PHASE_MAX) begin
         voltage = sample(symbol);
-        for (int j = 0; j < 3; j++) word[position + j] = decide(position % 12 + j, voltage);
+        for (int j = 0; j < 3; j++) word[position + j] = !silent && decide(position % 12 + j, voltage);
       end
       truth[15 - 2 * index -: 2] = symbol < 0 ? 2'b00 : gray_bits(levels_victim[symbol % HISTORY]);
     end
@@ -353,6 +361,33 @@ module frontend #(
       load(path);
       loaded = 1;
     end
+  end
+
+  // the loop's comparator keeps its old state until its inputs have been still for COMPARATOR_SETTLE cycles.
+  // +tune_swing moves the null up by that much on odd passes and down on even ones, as a replica with a large
+  // offset does.
+  logic [10:0] comparator_inputs = '0;
+  int quiet = 0;
+  logic held = 1'b0;
+  int tune_passes = 0;
+  real tune_swing = 0.0;
+  real null_now;
+
+  initial begin
+    tune_cmp = 1'b0;
+    void'($value$plusargs("tune_swing=%f", tune_swing));
+  end
+
+  always @(posedge ck1g) begin
+    #100;
+    if (tune_cal && !held) tune_passes++;
+    held = tune_cal;
+    if ({tune_run, tune_cal, tune_trim} !== comparator_inputs) begin
+      comparator_inputs = {tune_run, tune_cal, tune_trim};
+      quiet = 0;
+    end else if (quiet < COMPARATOR_SETTLE) quiet++;
+    null_now = tune_passes % 2 != 0 ? tune_null + tune_swing : tune_null - tune_swing;
+    if (quiet == COMPARATOR_SETTLE) tune_cmp = loaded && tune_cal && real'($signed(tune_trim)) < null_now;
   end
 
   // d2g changes 250 ps after each ck1g edge, in the middle of the capture window

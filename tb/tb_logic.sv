@@ -12,7 +12,8 @@ module tb_logic;
   localparam logic [7:0] TRAIN_CYCLES = 8'h1C;
   localparam logic [7:0] MARGIN = 8'h20;
   localparam logic [7:0] THR = 8'h40;
-  localparam int MAPPED = 28;
+  localparam logic [7:0] TUNE = 8'h70;
+  localparam int MAPPED = 29;
   localparam int LONG_RUN = 102400;
 
   logic ck1g = 1'b0;
@@ -42,6 +43,10 @@ module tb_logic;
   logic cal;
   logic [107:0] codes;
   logic [4:0] phase;
+  logic tune_run;
+  logic tune_cal;
+  logic [8:0] tune_trim;
+  logic tune_cmp;
 
   always #HALF ck1g = ~ck1g;
 
@@ -52,6 +57,10 @@ module tb_logic;
     .codes       (codes),
     .phase       (phase),
     .invert      (invert),
+    .tune_run    (tune_run),
+    .tune_cal    (tune_cal),
+    .tune_trim   (tune_trim),
+    .tune_cmp    (tune_cmp),
     .d2g         (d2g_model),
     .sent        (sent),
     .loaded      (loaded),
@@ -78,7 +87,11 @@ module tb_logic;
     .boost        (boost),
     .cal          (cal),
     .codes        (codes),
-    .phase        (phase)
+    .phase        (phase),
+    .tune_run     (tune_run),
+    .tune_cal     (tune_cal),
+    .tune_trim    (tune_trim),
+    .tune_cmp     (tune_cmp)
   );
 
   // a standalone generator for the comparison with the model's sequence
@@ -171,6 +184,7 @@ module tb_logic;
       3: return "NO_EDGE";
       4: return "VERIFY";
       5: return "TIMEOUT";
+      6: return "TUNE_RANGE";
       default: return "UNKNOWN";
     endcase
   endfunction
@@ -191,6 +205,7 @@ module tb_logic;
       11: return "verify";
       12: return "done";
       13: return "failed";
+      14: return "tune";
       default: return "unknown";
     endcase
   endfunction
@@ -210,22 +225,79 @@ module tb_logic;
       $fdisplay(trace, "%0.4f,%s,%0d,,", ($realtime - released_at) / 1e6, step_name(int'(traced_state)), traced_boost);
     end
 
-  task automatic train(output logic [31:0] status, output real train_us);
+  // the loop's tuning in each training: the passes, each pass's code, and the trim when the series switches first
+  // open. tune_run must be low through the first pass, rise as it ends and stay high through the others.
+  int tune_passes = 0;
+  int pass_codes [4];
+  int tuned_trim = -1;
+  bit calibrated = 1'b0;
+  int run_faults = 0;
+  logic tune_cal_before = 1'b0;
+  logic tune_run_before = 1'b0;
+
+  always @(negedge ck1g) begin
+    if (tune_cal && !tune_cal_before) tune_passes++;
+    if (!tune_cal && tune_cal_before && tune_passes >= 1 && tune_passes <= 4)
+      pass_codes[tune_passes - 1] = int'($signed(tune_trim));
+    if (tune_cal && tune_run != (tune_passes > 1)) run_faults++;
+    if (tune_run && !tune_run_before && !(tune_cal_before && !tune_cal && tune_passes == 1)) run_faults++;
+    if (!tune_run && tune_run_before && rst_n && tune_passes != 0) run_faults++;
+    if (cal && !calibrated) begin
+      calibrated = 1'b1;
+      tuned_trim = int'($signed(tune_trim));
+      check(tune_run && !tune_cal, "the loop runs and is not held when calibration starts");
+    end
+    tune_cal_before = tune_cal;
+    tune_run_before = tune_run;
+  end
+
+  // TIMEOUT is written once STATUS reports the step timeout_at, when that is given
+  task automatic train(output logic [31:0] status, output real train_us, input int timeout_at = -1,
+                       input int timeout = 0);
     real started;
     int polls = 0;
+    bit written = 1'b0;
+    tune_passes = 0;
+    pass_codes = '{default: 0};
+    tuned_trim = -1;
+    calibrated = 1'b0;
+    run_faults = 0;
     write_register(CTRL, 32'h1);
     started = $realtime;
     do begin
       repeat (64) @(posedge ck1g);
       read_register(STATUS, status);
       polls++;
+      if (!written && busy_of(status) && step_of(status) == timeout_at) begin
+        write_register(TIMEOUT, 32'(timeout));
+        written = 1'b1;
+      end
     end while (busy_of(status) && polls < 4000);
     check(!busy_of(status), "training ends within 256 us");
+    check(timeout_at < 0 || written, $sformatf("TIMEOUT written at the %s step", step_name(timeout_at)));
     train_us = ($realtime - started) / 1e6;
-    $display("train status %s cause %s step %s none_eligible %0d boost %0d at %0.2f us",
+    $display("train status %s cause %s step %s none_eligible %0d boost %0d tune %0d at %0.2f us",
              done_of(status) ? "done" : fail_of(status) ? "fail" : "busy", cause_name(cause_of(status)),
-             step_name(step_of(status)), none_eligible_of(status), boost, train_us);
+             step_name(step_of(status)), none_eligible_of(status), boost, $signed(tune_trim), train_us);
   endtask
+
+  // four passes, and the trim within a code of the comparator's null before calibration starts
+  task automatic expect_tuned();
+    int nearest = int'($floor(model.tune_null + 0.5));
+    $display("tune: %0d passes, trim %0d at the start of calibration, null %0.2f", tune_passes, tuned_trim,
+             model.tune_null);
+    check(tune_passes == 4, "four tuning passes");
+    check(calibrated, "calibration started");
+    check(tuned_trim >= nearest - 1 && tuned_trim <= nearest + 1, "the loop's trim at its null");
+    check(run_faults == 0, $sformatf("tune_run low in the first pass and high in the others (%0d faults)", run_faults));
+    check(tune_run && !tune_cal, "the loop keeps running after training and is not held");
+  endtask
+
+  // the largest trim below a null, as the search finds it
+  function automatic int trim_below(real null_point);
+    int trim = int'($ceil(null_point)) - 1;
+    return trim < -256 ? -256 : trim > 255 ? 255 : trim;
+  endfunction
 
   task automatic report_training(logic [31:0] status, real train_us);
     logic [31:0] value;
@@ -237,6 +309,7 @@ module tb_logic;
     $display("result none_eligible %0d", none_eligible_of(status));
     $display("result boost %0d", trained);
     $display("result phase %0d", $signed(phase));
+    $display("result tune %0d", $signed(tune_trim));
     line = "result codes";
     for (int slicer = 0; slicer < 12; slicer++) line = {line, $sformatf(" %0d", $signed(codes[9 * slicer +: 9]))};
     $display("%s", line);
@@ -362,6 +435,7 @@ module tb_logic;
     check(cause_of(status) == cause, $sformatf("cause %s, not %s", cause_name(cause), cause_name(cause_of(status))));
     check(step_of(status) == step, $sformatf("stopped at %s, not %s", step_name(step), step_name(step_of(status))));
     check(cal == 1'b0, "the series switches closed again");
+    check(tune_cal == 1'b0, "the loop no longer held");
   endtask
 
   // cases
@@ -399,6 +473,14 @@ module tb_logic;
     write_register(THR + 8'd44, {12'd0, 10'd300, 10'd0});
     read_register(THR + 8'd44, value);
     check(value[28:20] == 9'h0FF, "an effective code saturates");
+    check(tune_trim == 9'd0 && !tune_run && !tune_cal, "the loop's controls at their reset values");
+    write_register(TUNE, 32'h00007125);
+    read_register(TUNE, value);
+    check(value == 32'h125 && tune_trim == 9'h125, "TUNE trim written and driven, run, cal and comparator read-only");
+    write_register(TUNE, 32'hFFFFFFFF);
+    read_register(TUNE, value);
+    check(value == 32'h1FF && tune_trim == 9'h1FF && !tune_run && !tune_cal, "TUNE keeps 9 bits of trim");
+    write_register(TUNE, 32'h0);
 
     write_register(STATUS, 32'hFFFFFFFF);
     write_register(ERRCNT, 32'hFFFFFFFF);
@@ -431,6 +513,7 @@ module tb_logic;
 
   task automatic run_normal();
     logic [31:0] status;
+    logic [31:0] value;
     real train_us;
     int symbols;
     int eligible_count;
@@ -444,12 +527,16 @@ module tb_logic;
     train(status, train_us);
     if (trace != 0) $fclose(trace);
     trace = 0;
+    expect_tuned();
+    read_register(TUNE, value);
+    check(value == {17'd0, 3'b001, 3'd0, tune_trim}, "TUNE reads the trim in use with the loop running");
     expect_widest(status, eligible_count);
     report_training(status, train_us);
     run_long(symbols);
     $display("train_us = %0.3f", train_us);
     $display("eligible_codes = %0d", eligible_count);
     $display("applied_code = %0d", boost);
+    $display("tune_trim = %0d", tuned_trim);
     $display("long_symbols = %0d", symbols);
   endtask
 
@@ -462,16 +549,58 @@ module tb_logic;
     check(!busy_of(status), "training finished");
   endtask
 
+  // a TIMEOUT from the start, or written once training reaches the step timeout_at
   task automatic run_failure(int cause, int step);
     logic [31:0] status;
     real train_us;
     int timeout;
+    int timeout_at = -1;
+    reset();
     if ($value$plusargs("timeout=%d", timeout)) begin
-      reset();
-      write_register(TIMEOUT, 32'(timeout));
-    end else reset();
-    train(status, train_us);
+      if (!$value$plusargs("timeout_at=%d", timeout_at)) write_register(TIMEOUT, 32'(timeout));
+    end
+    train(status, train_us, timeout_at, timeout);
     expect_failure(status, cause, step);
+  endtask
+
+  // a null beyond the trim's range stops training in its first step
+  task automatic run_tune_range();
+    logic [31:0] status;
+    real train_us;
+    reset();
+    train(status, train_us);
+    expect_failure(status, 6, 14);
+    $display("tune_range: %0d passes, trim %0d, null %0.2f", tune_passes, $signed(tune_trim), model.tune_null);
+    check(tune_passes == 4, "four tuning passes");
+    check(tune_trim == 9'h0FF, "the trim at the end of its range");
+    check(!calibrated, "calibration never started");
+  endtask
+
+  // a null that alternates from pass to pass, around the table's by the model's swing: the trim applied is the
+  // mean of the last two passes' codes, rounded up
+  task automatic run_tune_alternating();
+    logic [31:0] status;
+    real train_us;
+    int odd;
+    int even;
+    int mean;
+    reset();
+    train(status, train_us);
+    odd = trim_below(model.tune_null + model.tune_swing);
+    even = trim_below(model.tune_null - model.tune_swing);
+    mean = (pass_codes[2] + pass_codes[3] + 1) >>> 1;
+    $display("tune_alternating: nulls %0.2f and %0.2f, codes %0d %0d %0d %0d, trim %0d at the start of calibration",
+             model.tune_null + model.tune_swing, model.tune_null - model.tune_swing, pass_codes[0], pass_codes[1],
+             pass_codes[2], pass_codes[3], tuned_trim);
+    check(model.tune_swing != 0.0, "the model's null swings");
+    check(done_of(status) && !fail_of(status), "training done");
+    check(tune_passes == 4, "four tuning passes");
+    check(run_faults == 0, "tune_run low in the first pass and high in the others");
+    for (int index = 0; index < 4; index++)
+      check(pass_codes[index] == (index % 2 == 0 ? odd : even),
+            $sformatf("pass %0d ends on the largest trim below its null", index + 1));
+    check(calibrated && tuned_trim == mean, "the rounded-up mean of the last two codes applied");
+    $display("tune_mean = %0d", tuned_trim);
   endtask
 
   task automatic run_narrow();
@@ -525,17 +654,25 @@ module tb_logic;
     real train_us;
     int symbols;
     int eligible_count;
+    int first_trim;
     reset();
     train(status, train_us);
+    expect_tuned();
     expect_widest(status, eligible_count);
+    first_trim = tuned_trim;
     train(status, train_us);
+    expect_tuned();
+    check(tuned_trim == first_trim, "the same trim on retraining");
     expect_widest(status, eligible_count);
     $display("retrain: inverted data next, so NO_LOCK at apply is expected");
     invert = 1'b1;
     train(status, train_us);
     expect_failure(status, 2, 9);
+    check(tune_passes == 4 && tuned_trim == first_trim, "the same trim on the failed training");
     invert = 1'b0;
     train(status, train_us);
+    expect_tuned();
+    check(tuned_trim == first_trim, "the same trim after a failure");
     expect_widest(status, eligible_count);
     run_long(symbols);
   endtask
@@ -634,6 +771,9 @@ module tb_logic;
       end
       "no_edge": run_failure(3, 7);
       "timeout": run_failure(5, 1);
+      "tune_timeout": run_failure(5, 14);
+      "tune_range": run_tune_range();
+      "tune_alternating": run_tune_alternating();
       "narrow": run_narrow();
       "none_eligible": run_none_eligible();
       "retrain": run_retrain();

@@ -19,8 +19,12 @@ module tb_reset;
   logic cal;
   logic [107:0] codes;
   logic [4:0] phase;
-  logic [199:0] outputs;
-  logic [199:0] unknown = '0;
+  logic tune_run;
+  logic tune_cal;
+  logic [8:0] tune_trim;
+  logic tune_cmp = 1'b1;
+  logic [210:0] outputs;
+  logic [210:0] unknown = '0;
   int samples = 0;
 
   always #500 ck1g = ~ck1g;
@@ -43,14 +47,20 @@ module tb_reset;
     .boost        (boost),
     .cal          (cal),
     .codes        (codes),
-    .phase        (phase)
+    .phase        (phase),
+    .tune_run     (tune_run),
+    .tune_cal     (tune_cal),
+    .tune_trim    (tune_trim),
+    .tune_cmp     (tune_cmp)
   );
 
-  assign outputs = {data, symbol_errors, lock, prdata, pready, pslverr, boost, cal, codes, phase};
+  assign outputs = {data, symbol_errors, lock, prdata, pready, pslverr, boost, cal, codes, phase, tune_run, tune_cal,
+                    tune_trim};
 
   initial
     if ($bits(outputs) != $bits(data) + $bits(symbol_errors) + $bits(lock) + $bits(prdata) + $bits(pready)
-        + $bits(pslverr) + $bits(boost) + $bits(cal) + $bits(codes) + $bits(phase)) begin
+        + $bits(pslverr) + $bits(boost) + $bits(cal) + $bits(codes) + $bits(phase) + $bits(tune_run)
+        + $bits(tune_cal) + $bits(tune_trim)) begin
       $display("the sampled vector does not hold every output bit");
       $finish;
     end
@@ -78,7 +88,7 @@ module tb_reset;
     end
 
     // every register read once, and an unmapped one
-    for (int word = 0; word <= 28; word++) begin
+    for (int word = 0; word <= 29; word++) begin
       @(negedge ck1g);
       psel = 1'b1;
       paddr = 8'(4 * word);

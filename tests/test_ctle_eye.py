@@ -88,13 +88,17 @@ def test_eye_deck_drives_the_channel_into_loaded_slicers(tmp_path, monkeypatch):
 
     monkeypatch.setattr(ctle, "run_steady", fake_run)
     site = Corner("tt", "tt", 0.7, 25, 1.0, 1.0, tmp_path / "h.sp", tmp_path / "c.sp", tmp_path)
-    height = ctle.eye_run(site, 7, 0.25, tmp_path / "channel6.sp")
+    height = ctle.eye_run(site, 7, 0.25, tmp_path / "channel6.sp", -3)
     assert height == pytest.approx(0.2, rel=1e-3)
     text = decks["ctle_eye7_25"]
     assert "xchannel t1 t2 t3 t4 t5 t6 r1 r2 padp padn r5 r6 channel6" in text.lower()
     assert sum(line.startswith("xslicer") for line in text.splitlines()) == ctle.SLICERS
     assert "vck ckd 0 0" in text
     assert "vsrcp" not in text
+    # the loop runs at its trim (-3 is 111111101 in two's complement) and the ctle's tails sit on its vx
+    assert "vtrun trund 0 {vdd*1}" in text and "vtcal tcald 0 {vdd*0}" in text
+    assert [f"vtc{bit} tcd{bit} 0 {{vdd*{level}}}" in text for bit, level in enumerate("101111111")] == [True] * 9
+    assert "xctle inp inn outp outn b0 b1 b2 vtail vbst1 vbst2 vx vdda 0 ctle" in text
     for bit in range(3):
         assert f"vb{bit} b{bit}d 0 {{vdd*1}}" in text
     # the far end's outer level at a quarter of its swing: 0.35 V plus 62.5 mV

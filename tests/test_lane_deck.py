@@ -2,8 +2,9 @@ import re
 
 import pytest
 
-from benches import lane
+from benches import ctle, lane
 from model import eye
+from model.spice import ROOT
 
 
 def edges(text):
@@ -30,11 +31,20 @@ def test_a_later_buffer_moves_the_sources_earlier():
 
 
 def test_codes_are_twos_complement_on_their_own_pins():
-    text = lane.static_inputs(5, [-1, 3] + [0] * 10)
+    text = lane.static_inputs(5, [-1, 3] + [0] * 10, -2)
     high = set(re.findall(r"^R(\S+) \S+ vdd 1k", text, re.M))
     assert {"b0", "b2"} <= high and "b1" not in high
     assert {f"c0_{bit}" for bit in range(9)} <= high
     assert {"c1_0", "c1_1"} <= high and "c1_2" not in high and "c1_8" not in high
+    # the loop runs, and its trim of -2 is 111111110
+    assert "trun" in high and "tcal" not in high
+    assert {f"trim{bit}" for bit in range(1, 9)} <= high and "trim0" not in high
+
+
+def test_instance_follows_the_slice_ports():
+    head = [line for line in ctle.cell_lines(ROOT / "cells" / "rx_slice.sp") if line.startswith(".subckt")][0]
+    assert lane.SLICE.split() == [token for token in head.split()[2:] if "=" not in token]
+    assert lane.SLICE.split()[-12:] == ["trun", "tcal"] + [f"trim{bit}" for bit in range(9)] + ["tcmp"]
 
 
 def walk(values, start=4):

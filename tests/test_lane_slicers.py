@@ -12,8 +12,9 @@ def trimmed(trim=0, offset_mv=0.0, lsb_mv=1.0):
 def test_slicers_are_characterised_at_the_ctle_common_mode(monkeypatch, tmp_path):
     taken = {}
 
-    def common_mode(corner, folder, codes=range(8)):
+    def common_mode(corner, folder, trim, codes=range(8)):
         taken["codes"] = list(codes)
+        taken["trim"] = trim
         return 0.4361
 
     def characterise(corner, folder, seeds, common_mode=offset.COMMON_MODE):
@@ -27,9 +28,9 @@ def test_slicers_are_characterised_at_the_ctle_common_mode(monkeypatch, tmp_path
     monkeypatch.setattr(offset, "ctle_common_mode", common_mode)
     monkeypatch.setattr(offset, "characterise", characterise)
     monkeypatch.setattr(lane, "sampling_delay", sampling_delay)
-    found, trims, codes, delay = lane.characterise_slicers(None, tmp_path, 5, [-40.0, 0.0, 40.0])
+    found, trims, codes, delay = lane.characterise_slicers(None, tmp_path, 5, [-40.0, 0.0, 40.0], -17)
     assert found == 0.4361
-    assert taken == {"codes": [5], "characterise": 0.4361, "sampling": 0.4361}
+    assert taken == {"codes": [5], "trim": -17, "characterise": 0.4361, "sampling": 0.4361}
     assert codes[:3] == [-20, 1, 22]
     assert delay == 21e-12
 

@@ -111,7 +111,7 @@ def test_reset_leaves_no_unknown_output(folder):
 
 
 def test_reset_test_counts_an_unreset_register(folder):
-    assert logic.reset_unknowns(folder / "unreset", [CASES / "rx_logic_unreset.sv"]) == 37
+    assert logic.reset_unknowns(folder / "unreset", [CASES / "rx_logic_unreset.sv"]) == 41
 
 
 def test_a_missing_tool_fails(folder, monkeypatch):

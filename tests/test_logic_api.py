@@ -1,3 +1,4 @@
+import re
 import sys
 
 import numpy as np
@@ -16,6 +17,7 @@ GOOD = "\n".join([
     "result none_eligible 0",
     "result boost 3",
     "result phase 0",
+    "result tune -38",
     "result codes -42 3 51 -41 4 45 -44 2 52 -38 8 51",
     "result thresholds -44 0 47 -43 0 44 -46 0 46 -46 0 45",
     *[f"result trims {code} 2 3 4 2 4 1 2 2 6 8 8 {6 - code}" for code in range(8)],
@@ -28,7 +30,7 @@ GOOD = "\n".join([
 
 def test_parses_a_known_result():
     found = logic.parse_training(GOOD)
-    assert found.done and found.cause == "NONE" and found.boost == 3 and found.phase == 0
+    assert found.done and found.cause == "NONE" and found.boost == 3 and found.phase == 0 and found.tune == -38
     assert found.codes[2] == 51 and found.codes[9] == -38
     assert found.thresholds[:3] == (-44, 0, 47)
     assert [row[11] for row in found.trims] == [6, 5, 4, 3, 2, 1, 0, -1]
@@ -53,11 +55,34 @@ def test_parses_a_known_result():
     ("result train_us 25.410", "result train_us nan"),
     ("result train_us 25.410", "result train_us -1"),
     ("result phase 0", "result phase 12"),
+    ("result tune -38", ""),
+    ("result tune -38", "result tune 256"),
+    ("result tune -38", "result tune -257"),
+    ("result tune -38", "result tune -37.5"),
 ])
 def test_garbled_results_fail(old, new):
     assert old in GOOD
     with pytest.raises(logic.LogicError):
         logic.parse_training(GOOD.replace(old, new, 1))
+
+
+def test_a_tune_range_failure_parses():
+    failed = GOOD.replace("result status done", "result status fail").replace("result cause NONE",
+                                                                              "result cause TUNE_RANGE")
+    found = logic.parse_training(failed.replace("result tune -38", "result tune 255"))
+    assert not found.done and found.cause == "TUNE_RANGE" and found.tune == 255
+    found = logic.parse_training(failed.replace("result tune -38", "result tune -256"))
+    assert found.tune == -256
+
+
+def test_the_typical_table_can_be_named(monkeypatch, tmp_path):
+    monkeypatch.delenv(logic.TABLE_VARIABLE, raising=False)
+    assert logic.model_table() == logic.MODEL_TABLE
+    monkeypatch.setenv(logic.TABLE_VARIABLE, str(tmp_path / "typical.tab"))
+    assert logic.model_table() == tmp_path / "typical.tab"
+    arguments = dict((name, plusargs) for name, plusargs, _ in logic.cases(tmp_path, logic.model_table()))
+    assert f"+table={tmp_path / 'typical.tab'}" in arguments["normal"]
+    assert f"+table={tmp_path / 'typical.tab'}" in arguments["retrain"]
 
 
 def test_pass_needs_its_own_line():
@@ -111,7 +136,32 @@ def test_training_on_the_base_table(trained):
     assert trained.margins[trained.boost] == max(m for m, ok in zip(trained.margins, trained.eligible) if ok)
     assert not trained.eligible[0] and not trained.eligible[7]
     assert trained.phase == 0
+    assert trained.tune == -38
     assert 15 < trained.train_us < 40
+
+
+@pytest.mark.parametrize("null, trim, cause", [(3.6, 3, "NONE"), (0.0, -1, "NONE"), (252.9, 252, "NONE"),
+                                               (253.2, 253, "TUNE_RANGE"), (-252.5, -253, "NONE"),
+                                               (-253.5, -254, "TUNE_RANGE"), (-255.5, -256, "TUNE_RANGE"),
+                                               (255.2, 255, "TUNE_RANGE")])
+def test_the_loop_trim_stops_below_the_null(tmp_path, null, trim, cause):
+    table = generate.read(CASES / "base.tbl")
+    table["tune_null"] = null
+    (tmp_path / "tuned.tbl").write_text(generate.text(table, "test base"))
+    found = logic.train(tmp_path / "tuned.tbl", tmp_path, seed=1)
+    assert found.tune == trim and found.cause == cause
+
+
+@pytest.mark.parametrize("null, swing, mean", [(-37.4, logic.TUNE_SWING, -37), (-37.4, 4.0, -38), (20.3, 3.5, 20),
+                                               (250.3, 2.0, 250)])
+def test_an_alternating_null_applies_the_rounded_up_mean(tmp_path, null, swing, mean):
+    table = generate.read(CASES / "base.tbl")
+    table["tune_null"] = null
+    (tmp_path / "tuned.tbl").write_text(generate.text(table, "test base"))
+    code, text = logic.simulate(["+case=tune_alternating", f"+table={tmp_path / 'tuned.tbl'}", "+seed=1",
+                                 f"+tune_swing={swing}"], tmp_path, "tune_alternating")
+    assert code == 0 and logic.passed(text, "tune_alternating")
+    assert re.findall(r"^tune_mean = (-?\d+)$", text, re.M) == [str(mean)]
 
 
 def test_trims_null_each_codes_offset(trained):

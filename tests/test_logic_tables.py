@@ -37,7 +37,8 @@ def test_base_loads(folder):
 
 
 @pytest.mark.parametrize("name, error", [("short", "TABLE_SHORT"), ("order", "TABLE_ORDER"),
-                                         ("nonfinite", "TABLE_VALUE")])
+                                         ("nonfinite", "TABLE_VALUE"), ("tune_null_missing", "TABLE_ORDER"),
+                                         ("tune_null_nonfinite", "TABLE_VALUE")])
 def test_committed_broken_tables(folder, name, error):
     assert load(folder, name, path=CASES / f"{name}.tbl") == error
 
@@ -66,13 +67,18 @@ def replace_first(pattern, replacement, text=BASE):
     ("phases", replace_first(r"^phase_max 8$", "phase_max 7"), "TABLE_SHAPE"),
     ("falling_transfer", replace_first(r"^(-575) ", "-700 "), "TABLE_ORDER"),
     ("missing_cursor", replace_first(r"^(phase 3 \S+) \S+", r"\1"), "TABLE_VALUE"),
+    ("format_1", replace_first(r"^pam4rx_frontend 2$", "pam4rx_frontend 1"), "TABLE_SHAPE"),
+    ("no_tune_null", replace_first(r"^tune_null \S+\n", ""), "TABLE_ORDER"),
+    ("tune_null_infinite", replace_first(r"^(tune_null )\S+", r"\g<1>inf"), "TABLE_VALUE"),
+    ("tune_null_garbled", replace_first(r"^(tune_null )\S+", r"\g<1>-37,4"), "TABLE_VALUE"),
+    ("ends_at_tune_null", BASE[:BASE.index("tune_null") + len("tune_null")], "TABLE_SHORT"),
 ])
 def test_broken_tables(folder, name, text, error):
     assert load(folder, name, text) == error
 
 
 def test_generator_reader_refuses_what_the_model_refuses(tmp_path):
-    for name in ("short", "order", "nonfinite"):
+    for name in ("short", "order", "nonfinite", "tune_null_missing", "tune_null_nonfinite"):
         with pytest.raises(generate.TableError):
             generate.read(CASES / f"{name}.tbl")
 
@@ -93,12 +99,13 @@ def test_cases_derive_from_another_base(folder, tmp_path):
         entry["noise_mv"] = 2.0 + 0.1 * code
         entry["offset_mv"] = 7 * (-1) ** code + 0.5 * code
         entry["victim"] = {phase: [0.8 * value for value in row] for phase, row in entry["victim"].items()}
+    table["tune_null"] = 70.8
     (tmp_path / "other.tbl").write_text(generate.text(table, "test base"))
     generate.main(["--base", str(tmp_path / "other.tbl"), "--out", str(tmp_path)])
     narrow = (tmp_path / "narrow.code").read_text().splitlines()[1]
     for name, table_name, extra in [("cal_range", "cal_range", []), ("cal_headroom", "cal_headroom", []),
                                     ("no_edge", "no_edge", []), ("narrow", "narrow", [f"+narrow={narrow}"]),
-                                    ("none_eligible", "none_eligible", [])]:
+                                    ("none_eligible", "none_eligible", []), ("tune_range", "tune_range", [])]:
         code, output = logic.simulate([f"+case={name}", f"+table={tmp_path / table_name}.tbl", "+seed=1", *extra],
                                       tmp_path, name)
         assert code == 0 and logic.passed(output, name), name

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from benches import logic
 from model import tables
 from model.tables import TableError
 
@@ -19,7 +20,7 @@ def made(seed=1):
                                  aggressor_b=rng.normal(0, 0.3, ROWS)))
     slicers = tuple(tables.Slicer(rng.normal(0, 8), 1.33 + 0.01 * index, -390.0 + index, 300.0 - index)
                     for index in range(tables.SLICERS))
-    return tables.Tables("tt", 21.7, tuple(codes), slicers)
+    return tables.Tables("tt", 21.7, tuple(codes), slicers, -37.4)
 
 
 def test_round_trip(tmp_path):
@@ -31,6 +32,7 @@ def test_round_trip(tmp_path):
     found = tables.read(tmp_path / "frontend.tab")
     assert found.corner == "tt"
     assert found.sampling_delay_ps == pytest.approx(21.7)
+    assert found.tune_null == pytest.approx(-37.4)
     for mine, theirs in zip(written.codes, found.codes):
         for name in ("centre_ps", "dc_gain", "offset_mv", "noise_mv", "wander_mv"):
             assert getattr(theirs, name) == pytest.approx(getattr(mine, name), rel=1e-5)
@@ -44,7 +46,8 @@ def test_round_trip(tmp_path):
 def test_layout_follows_the_keywords(tmp_path):
     tables.write(tmp_path / "frontend.tab", made(), "tests")
     lines = (tmp_path / "frontend.tab").read_text().splitlines()
-    assert lines[1:4] == ["pam4rx_frontend 1", "corner tt", "ui_ps 62.5"]
+    assert lines[1:4] == ["pam4rx_frontend 2", "corner tt", "ui_ps 62.5"]
+    assert lines[11:13] == ["sampling_delay_ps 21.7", "tune_null -37.4"]
     first = lines.index("code 0")
     assert lines[first + 6] == "transfer 13"
     victim = lines.index("victim")
@@ -76,6 +79,12 @@ def damaged(tmp_path, change):
     lambda text: text.replace("phase_step_ps 1.5625", "phase_step_ps 3.125"),
     lambda text: text.replace("transfer 13", "transfer 14", 1),
     lambda text: text.replace("slicer 5 offset_mv", "slicer 5 step_mv", 1),
+    lambda text: text.replace("pam4rx_frontend 2", "pam4rx_frontend 1"),
+    lambda text: text.replace("tune_null -37.4\n", ""),
+    lambda text: text.replace("tune_null -37.4", "tune_null nan"),
+    lambda text: text.replace("tune_null -37.4", "tune_null inf"),
+    lambda text: text.replace("tune_null -37.4", "tune_null -37.4.1"),
+    lambda text: text[:text.index("tune_null -37.4") + len("tune_null")],
 ])
 def test_garbled_file_fails(tmp_path, change):
     with pytest.raises(TableError):
@@ -92,22 +101,26 @@ def test_writer_refuses_what_the_reader_would(tmp_path):
     codes = list(good.codes)
     codes[2] = tables.Code(**{**codes[2].__dict__, "noise_mv": np.nan})
     with pytest.raises(TableError):
-        tables.write(tmp_path / "a.tab", tables.Tables("tt", 20.0, tuple(codes), good.slicers), "tests")
+        tables.write(tmp_path / "a.tab", tables.Tables("tt", 20.0, tuple(codes), good.slicers, -37.4), "tests")
     codes = list(good.codes)
     codes[0] = tables.Code(**{**codes[0].__dict__, "victim": codes[0].victim[:, :-1]})
     with pytest.raises(TableError):
-        tables.write(tmp_path / "a.tab", tables.Tables("tt", 20.0, tuple(codes), good.slicers), "tests")
+        tables.write(tmp_path / "a.tab", tables.Tables("tt", 20.0, tuple(codes), good.slicers, -37.4), "tests")
     with pytest.raises(TableError):
-        tables.write(tmp_path / "a.tab", tables.Tables("tt", 20.0, good.codes[:7], good.slicers), "tests")
+        tables.write(tmp_path / "a.tab", tables.Tables("tt", 20.0, good.codes[:7], good.slicers, -37.4), "tests")
     with pytest.raises(TableError):
-        tables.write(tmp_path / "a.tab", tables.Tables("t t", 20.0, good.codes, good.slicers), "tests")
+        tables.write(tmp_path / "a.tab", tables.Tables("t t", 20.0, good.codes, good.slicers, -37.4), "tests")
     with pytest.raises(TableError):
         tables.write(tmp_path / "a.tab", good, "two\nlines")
+    for null in (np.nan, np.inf, None, "-37.4x"):
+        with pytest.raises(TableError):
+            tables.write(tmp_path / "a.tab", tables.Tables("tt", 20.0, good.codes, good.slicers, null), "tests")
 
 
 def test_kept_typical_tables_read():
-    found = tables.read(tables.Path(__file__).parent / "cases" / "frontend_tt.tab")
+    found = tables.read(logic.model_table())
     assert found.corner == "tt"
+    assert -256 <= found.tune_null <= 255
     main = tables.PRE
     centre = list(tables.phases()).index(0)
     for code in found.codes:

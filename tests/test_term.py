@@ -95,29 +95,20 @@ write rc.raw v(out)
     assert high == pytest.approx(1 / (2 * np.pi * 1e-12), rel=5e-3)
 
 
-BIAS = ".subckt bias vcm tail boost_a boost_b vdd vss\n"
-CTLE = "* ctle\n.subckt ctle inp inn outp outn b0 b1 b2 tail boost_a boost_b vdd vss\n"
-
-
-SLICER = ".subckt slicer inp inn thp thn ck q qb vdd vss dvt_in_p=0\n"
-
-
-@pytest.mark.parametrize("cells, ctle", [("", CTLE), (BIAS, ""), (SLICER, CTLE), (BIAS, CTLE)])
-def test_load_refuses_a_missing_block(cells, ctle):
-    with pytest.raises(ValueError):
-        term.load("cal", cells, ctle)
-
-
-def test_load_wires_ctle_to_its_bias():
-    text = term.load("cal", BIAS + SLICER, CTLE)
-    assert "Xbiascal vcmcal tailcal boost_acal boost_bcal vdd 0 bias" in text
-    assert "Xctlecal inpcal inncal outpcal outncal codecal codecal codecal tailcal boost_acal boost_bcal vdd 0 ctle" in text
+def test_load_puts_each_copy_on_its_own_bias_and_loop():
+    text = term.load("cal", 5)
+    assert "xbiascal vtailcal vbst1cal vbst2cal vcmcal vdd 0 bias" in text
+    assert "xctlecal inpcal inncal outpcal outncal codecal codecal codecal vtailcal vbst1cal vbst2cal vxcal vdd 0 ctle" in text
+    assert "xtunecal repp" in text and " vxcal vtailcal truncal tcalcal tcmpcal holdcal vdd 0 ctle_tune" in text
     assert text.count(" slicer\n") == 12
+    # trim 5 is 000000101, the loop running
+    assert "vtc0cal tcd0cal 0 {vdd*1}" in text and "vtc1cal tcd1cal 0 {vdd*0}" in text
+    assert "vtruncal trundcal 0 {vdd*1}" in text
 
 
-@pytest.mark.parametrize("cells, ctle", [(BIAS, CTLE.replace("boost_b vdd", "boost_c vdd")),
-                                         (BIAS.replace("vcm ", ""), CTLE),
-                                         (BIAS, CTLE.replace("b0 b1 b2", "b2 b1 b0"))])
-def test_load_refuses_mismatched_ports(cells, ctle):
-    with pytest.raises(ValueError):
-        term.load("", cells + SLICER, ctle)
+def test_both_copies_in_one_deck_keep_their_names_apart(tmp_path):
+    corner = spice.Corner("tt", "tt", 0.7, 25, 1.0, 1.0, tmp_path / "h.sp", tmp_path / "c.sp", tmp_path)
+    names = [line.split()[0].lower() for line in term.deck(corner, -40).splitlines()
+             if line.strip() and line[0].isalpha()]
+    assert len(names) == len(set(names))
+    assert {"xtune", "xtunecal", "xctle", "xctlecal"} <= set(names)

@@ -1,5 +1,5 @@
-// deliberate test stub: rx_logic's ports with data and phase, its first and last outputs, left without reset,
-// so the reset test must count their 37 bits
+// deliberate test stub: rx_logic's ports with data and tune_trim, its first and last outputs, left without reset,
+// so the reset test must count their 41 bits
 module rx_logic (
   input  logic         ck1g,
   input  logic         rst_n,
@@ -18,15 +18,19 @@ module rx_logic (
   output logic [2:0]   boost,
   output logic         cal,
   output logic [107:0] codes,
-  output logic [4:0]   phase
+  output logic [4:0]   phase,
+  output logic         tune_run,
+  output logic         tune_cal,
+  output logic [8:0]   tune_trim,
+  input  logic         tune_cmp
 );
   logic [31:0] held;
-  logic [4:0] step;
+  logic [8:0] trim;
 
   always_ff @(posedge ck1g)
     if (psel && pwrite) begin
       held <= pwdata;
-      step <= pwdata[4:0];
+      trim <= pwdata[8:0];
     end
 
   assign data = held;
@@ -38,5 +42,8 @@ module rx_logic (
   assign boost = '0;
   assign cal = 1'b0;
   assign codes = '0;
-  assign phase = step;
+  assign phase = '0;
+  assign tune_run = 1'b0;
+  assign tune_cal = 1'b0;
+  assign tune_trim = trim;
 endmodule
