@@ -38,7 +38,7 @@ rb2p vdd b2p {124.8*rfac}
 rb2n vdd b2n {124.8*rfac}
 
 * S3 single pole, drives the slicer bus
-xin3 b2p b2n outp outn vtail vdd vss ctle_ota fins=200 tails=800 dvt_p={in3_p} dvt_n={in3_n} $ output OTA, twice the gain of an undivided input's to make up rx_term's division by 2
+xin3 b2p b2n outp outn vtail vdd vss ctle_ota fins=200 tails=800 dvt_p={in3_p} dvt_n={in3_n} $ output OTA; its gain is the copy's (drop and density), and 200 fins give the current that drives the bus and twelve slicers
 xxo outp outn outp outn vx vdd vss ctle_ota fins=78 tails=102 dvt_p={xo_p} dvt_n={xo_n} $ cross-coupled on the output, so S3 keeps its gain and pole
 routp vdd outp {237.4*rfac}
 routn vdd outn {237.4*rfac}

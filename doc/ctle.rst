@@ -47,9 +47,10 @@ of one node:
   resistor is 0.24 V over the node's current;
 * every signal OTA runs at 4 tail fins a pair fin, 4.5 µA a device fin at tt;
 * its cross-coupled OTA has 0.39 of the node's signal fins at 1.3 tail fins a
-  pair fin, on vx.
+  pair fin, on vx; on a2 and b2 it has 0.87 of that share, which sets both
+  biquads' Q for a group delay that stays flat to 8 GHz.
 
-The cross-coupled OTA then cancels the same share of every node's conductance,
+The cross-coupled OTA then cancels a fixed share of every node's conductance,
 the drains on every node carry the same current per unit of conductance, so
 their output conductance is the same share too, and every pair reading a node
 sits at the same gate and tail voltage. When the loop moves vx to hold the
@@ -65,18 +66,26 @@ The earlier CTLE ran its pairs at 10 to 14 µA a device fin, so its pairs needed
 0.39 to 0.42 V, and the tails had 0.05 to 0.09 V. Here the pairs run at
 4.5 µA a fin, where the gate-source voltage at ss is 0.28 V. The input and S1's
 boost OTA read vcm, which the bias block now sets 0.16 V below vdd, 80 mV above
-the integrating nodes. The figures below are the first sizing's operating points
-(ngspice .op, transistors, boost code 4).
+the integrating nodes. The figures below are the built sizing's operating
+points over the eight boost codes (ctle bench, ``signoff sim signoff/pam4rx.toml
+ctle --corner C`` on commit 3d81e9e, transistors; the lowest tail is the
+lowest drain-to-source voltage of any pair's tail device at any code).
 
-============================== ========== ========== ==========
-Figure                         tt         ss         ff
-============================== ========== ========== ==========
-integrating nodes, common mode 0.47 V     0.40 V     0.50 V
-smallest signal pair tail      0.18 V     0.12 V     0.21 V
-boost pair tails               0.17 V     0.10 V     0.20 V
-device current, signal pairs   4.5 µA/fin 4.2 µA/fin 5.8 µA/fin
-vx                             0.20 V     0.21 V     0.20 V
-============================== ========== ========== ==========
+============================== ============ ============ ============
+Figure                         tt           ss           ff
+============================== ============ ============ ============
+integrating nodes, common mode 464–471 mV   389–405 mV   497–504 mV
+lowest pair tail               185 mV, xin1 113 mV, xfb1 215 mV, xin1
+vx                             201 mV       209 mV       197 mV
+net conductance over gm, a1    0.554        0.554        0.553
+net conductance over gm, a2    0.487        0.512        0.481
+net conductance over gm, b1    0.556        0.560        0.554
+net conductance over gm, b2    0.382        0.397        0.378
+net conductance over gm, out   0.224        0.226        0.223
+============================== ============ ============ ============
+
+The first sizing's operating points at boost code 4 (ngspice .op) put the
+signal pairs at 4.5, 4.2 and 5.8 µA a device fin at tt, ss and ff.
 
 A pair at this density keeps its gm within 1 % to ±21 mV of differential
 input at tt (±27 mV at ss), and a cross-coupled pair at its own density to
@@ -116,15 +125,24 @@ the mean of the last two. A search with the loop held measures the replica's
 offset together with the amplifier's, at the cross-coupled bias of the run, so
 the loop holds the replica's gain to its input step, not to its offset.
 
-=================================== ===================================
-Loop figure                         First sizing
-=================================== ===================================
-gain over the input step, 20 seeds  within 1.5 % of 1.5 at tt, ss and ff
-DC loop gain                        8 to 46 (tt, ss, ff and crossings)
-unity-gain frequency                7 to 35 MHz
-phase margin                        60 to 95 degrees
-power (replica, amplifier, DAC)     2.3 mW at tt
-=================================== ===================================
+The loop's figures of the built sizing come from the same ctle bench runs
+(transistors); the worst seed is the worst of the offset bench's 20 seeds,
+each with its own trim search, and the settling time runs from the supply's
+ramp, with trun released at 20 ns, until vx stays within its final band.
+
+====================================== ========= ========= =========
+Loop figure                            tt        ss        ff
+====================================== ========= ========= =========
+trim code found at seed 25             45        45        43
+gain error, worst of 20 seeds (%)      1.63      1.79      1.34
+replica latched, seeds                 0         0         0
+phase margin (degrees)                 68.5      85.1      58.0
+unity-gain frequency (MHz)             15.3      6.9       26.0
+settling time from power-up (ns)       79.5      69.3      78.7
+====================================== ========= ========= =========
+
+The loop, with the replica, amplifier and DAC, took 2.3 mW at tt in the first
+sizing.
 
 Input range
 -----------
@@ -133,20 +151,33 @@ The input pair reads ±200 mV at the full far-end swing, where its gm holds
 within 1 % only to ±21 mV, and the compression ahead of the biquads' memory is
 what the model cannot carry. The input is divided: each 50 Ω leg of rx_term is
 split into 25 + 25 Ω with the coupling on the tap, so that the pad still sees
-100 Ω and the CTLE reads half the swing, and S3 has twice its fins, tails and
-cross-coupled fins on half its load to make up the division. The divided input
-doubles the termination's noise referred to the pad. With it the lane at ss
-made no error with an eye of 49.9 mV and 0.461 UI, against 59.3 mV and
-0.227 UI on the undivided input, whose outer sub-eyes the input pair's
-compression squeezed to 0.24 and 0.23 UI while the middle one stood at
-0.52 UI (lane bench at ss, transistors). Its other rows and corners are
-still to be run.
+100 Ω and the CTLE reads half the swing. S3 has twice its fins, tails and
+cross-coupled fins on half its load, which gives it the current for the bus
+and the slicers but not more gain, because each section's gain is set by its
+load's drop and its pairs' density (1.461 at code 4 either way, DC sweep at
+tt, transistors). The division halves the signal at the CTLE's input, so the
+CTLE's own noise referred to the pad doubles: 2.04 mV rms at the CTLE's input
+at code 0 to 8 GHz is 4.07 mV rms at the pad at tt (ctle bench).
+
+With the division the model's superposed pulse responses follow the clocked
+transient within 5.7 mV at tt, against 49.6 mV on the undivided input (model
+bench at tt, commit 3d81e9e, transistor pulse responses). The lane made no
+error at any corner: 38.46 mV and 0.484 UI at tt, 45.75 mV and 0.297 UI at
+ss, 31.57 mV and 0.516 UI at ff (lane bench at each corner, commit 3d81e9e,
+transistors), against 59.3 mV and 0.227 UI at ss on the undivided input,
+whose outer sub-eyes the input pair's compression squeezed to 0.24 and
+0.23 UI. The width at ss and the height at ff miss their rows
+(doc/failures.rst, CTLE, The gm/g loop). The cross-coupled pairs on b2
+and on the output read their node's whole swing, and with the 26.5 mV offset
+of the seeded mismatch at the output the positive side keeps 0.63 of its
+small-signal value at 125 mV in (DC sweep at code 4, tt).
 
 Noise and power
 ---------------
 
-The output noise from 10 MHz to 40 GHz at code 4 is 5.6 mV rms at tt and
-6.3 mV at ss (first sizing, ngspice .noise, transistors). Half of it is b1's,
-where S2's input and feedback OTAs and b1's large load meet; b2 has 17 %, a1
-14 %, a2 11 % and the output 5 %. The CTLE with its bias and loop takes 9.0 mW at
-tt, of which the loop takes 2.3 mW, and 12 mW at ff.
+The output noise from 10 MHz to 40 GHz at code 4 is 4.58, 5.13 and 4.46 mV
+rms at tt, ss and ff (ctle bench, commit 3d81e9e, ngspice .noise,
+transistors). In the first sizing half of it was b1's, where S2's input and
+feedback OTAs and b1's large load meet; b2 had 17 %, a1 14 %, a2 11 % and the
+output 5 %. The CTLE with its bias and loop takes 10.1, 9.2 and 13.4 mW at tt,
+ss and ff (same runs).

@@ -365,10 +365,52 @@ boost code 4). The middle sub-eye was 0.52 UI wide and the outer two 0.24 and
 0.23 UI: the input pair, at 4.5 µA a fin, steers nearly its whole tail at the
 outer levels, ahead of every pole, and the compression squeezes the outer
 transitions (57 % at 250 mV, ctle bench at tt). Three divisions of the input
-were tried, each leg of rx_term tapped with S3 scaled to make up the gain
+were tried, each leg of rx_term tapped and S3 scaled by the division
 (lane bench at ss, transistors): by 1.5, 0 errors, 56.4 mV, 0.281 UI; by 2,
 0 errors, 49.9 mV, 0.461 UI; by 3, 0 errors, 40.0 mV, 0.453 UI. The division
-by 2 is built.
+by 2 is built. Scaling S3 did not make up the division, as it was meant to:
+each section's gain is set by its load's drop and its pairs' density, so S3
+at twice its fins, tails and cross-coupled fins on half its load has the
+same gain, 1.461 at code 4 either way (DC sweep at tt, transistors), and the
+divided input halves the small-signal swing at the slicers. Its larger
+current drives the bus and the twelve slicers.
+
+On the divided input the ctle bench missed ``ctle_gd_spread`` at tt and ss:
+6.13 ps at code 3 at tt and 7.36 ps at code 3 at ss, against at most 5 ps
+(signoff sim of the ctle bench at each corner, transistors, commit
+a90ad65). At code 0, where neither boost unit injects, the delay rose
+3 ps from 0.5 to 8 GHz, so both biquads' Q stood above the flat-delay value,
+and codes 1 to 6 added a left-half-plane lead of up to 6.5 ps at 0.5 GHz, the
+two zeros apart at the middle codes. A search over the six boost weights of
+S1 and S2 at tt (47 sizings, each the bench's own .ac decks of all eight
+codes) came no lower than 4.98 ps, because a weight change moves the fixed
+half of its unit's tail and with it every other code. Lowering the
+cross-coupled share of a2 and b2 to 0.87 of the copy's share lowers both
+biquads' Q and flattens code 0's delay: 4.46, 4.49 and 3.12 ps at tt, ss and
+ff (ctle bench at each corner, transistors, commit 3d81e9e), every other ctle row and both
+loop rows still met. Shares of 0.90 and 0.85 gave 4.81 and 5.12 ps at their
+worst corners in the same .ac decks.
+
+With that sizing the lane made no error at tt, ss and ff (lane bench at each
+corner, transistors, commit 3d81e9e): 38.46 mV and 0.484 UI at tt, 45.75 mV and 0.297 UI at
+ss, and 31.57 mV and 0.516 UI at ff, where ``lane_eye_height`` asks 35 mV.
+The division by 2 on the earlier sizing had given 32.27 mV and 0.555 UI at ff.
+At ff code 4 keeps 3.1 dB of boost and its eye stands 32.8 mV high, while
+code 5's is 35.3 mV high and 0.156 UI wide, so the search keeps code 4. The
+outer sub-eye on the positive side is the smallest: the thresholds sit at
+-43.5, 27.6 and 85.8 mV, 71 and 58 mV apart. In a DC sweep at code 4 (tt,
+transistors, the CTLE's input driven directly) the output carries 26.5 mV of
+offset from the seeded mismatch, and at ±125 mV in it keeps 0.75 and 0.63 of
+its small-signal value on the two sides, while b2 keeps 0.88 and 0.83: the
+cross-coupled pairs on b2 and on the output read their node's whole swing,
+which lies far outside their ±11 mV linear range. Two changes were tried in
+the same DC sweep and .ac decks, not in the lane: half the output's
+cross-coupled share, with its load raised to keep the drop, takes the gain
+from 1.46 to 1.24 and the positive side's share at 125 mV only from 0.63 to
+0.73, so the outer swing does not grow; S1's and S2's input OTAs at 1.2 times
+their fins raise the DC gain and take the top boost at ff to 6.5 dB, below
+its row. ``lane_eye_height`` at ff and ``lane_eye_width`` at ss stay pending
+with these figures.
 
 
 Lane
