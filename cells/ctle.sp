@@ -5,7 +5,7 @@
 
 * Every integrating node is a scaled copy of the gm/g loop's replica: its load drops 0.24 V at its own current, its
 * OTAs run at 4 tail fins a pair fin, and its cross-coupled OTA has 0.39 of the node's signal fins on the loop's vx
-* (a2 and b2 have 0.87 of that share, which sets the biquads' Q for a flat group delay).
+* (a2 and b2 have 0.9 of that share, which sets the biquads' Q for a flat group delay).
 * S2 repeats S1 device for device, so the two zeros and the two sections' Q move together over the corners.
 
 * S1 biquad with the left-half-plane boost zero
@@ -13,7 +13,7 @@ xin1 inp inn a1p a1n vtail vdd vss ctle_ota fins=15 tails=60 dvt_p={in1_p} dvt_n
 xfb1 a2n a2p a1p a1n vtail vdd vss ctle_ota fins=23 tails=92 dvt_p={fb1_p} dvt_n={fb1_n} $ feedback from a2, with fw1 sets the pole frequency and Q
 xfw1 a1p a1n a2p a2n vtail vdd vss ctle_ota fins=239 tails=956 dvt_p={fw1_p} dvt_n={fw1_n} $ forward, ten times fb1 so that a1 barely moves the boost zero
 xxa1 a1p a1n a1p a1n vx vdd vss ctle_ota fins=15 tails=20 dvt_p={xa1_p} dvt_n={xa1_n} $ cross-coupled on a1
-xxa2 a2p a2n a2p a2n vx vdd vss ctle_ota fins=165 tails=215 dvt_p={xa2_p} dvt_n={xa2_n} $ cross-coupled on a2, 0.87 of the copy's share: S1's Q a little lower, so the group delay stays flat to 8 GHz
+xxa2 a2p a2n a2p a2n vx vdd vss ctle_ota fins=170 tails=221 dvt_p={xa2_p} dvt_n={xa2_n} $ cross-coupled on a2, 0.9 of the copy's share: S1's Q a little lower, so the group delay stays flat to 8 GHz
 xbst1 inp inn a2p a2n b0 b1 b2 vbst1 vdd vss ctle_boost fins=225 unit=1 lsb=73 mid=123 msb=312 dvt_1={bst1_1} dvt_2={bst1_2} dvt_3={bst1_3} dvt_4={bst1_4} $ boost current in phase with the main path, 5 uA a fin at the top code
 xda1 a1p a1n a1p a1n vss vdd vss ctle_dummy fins=531 tails=531 $ brings a1 to a2's capacitance
 ra1p vdd a1p {1244.0*rfac}
@@ -26,7 +26,7 @@ xin2 a2p a2n b1p b1n vtail vdd vss ctle_ota fins=15 tails=60 dvt_p={in2_p} dvt_n
 xfb2 b2n b2p b1p b1n vtail vdd vss ctle_ota fins=23 tails=92 dvt_p={fb2_p} dvt_n={fb2_n} $ as fb1
 xfw2 b1p b1n b2p b2n vtail vdd vss ctle_ota fins=239 tails=956 dvt_p={fw2_p} dvt_n={fw2_n} $ as fw1
 xxb1 b1p b1n b1p b1n vx vdd vss ctle_ota fins=15 tails=20 dvt_p={xb1_p} dvt_n={xb1_n} $ cross-coupled on b1
-xxb2 b2p b2n b2p b2n vx vdd vss ctle_ota fins=130 tails=169 dvt_p={xb2_p} dvt_n={xb2_n} $ cross-coupled on b2, 0.87 of the copy's share as xxa2
+xxb2 b2p b2n b2p b2n vx vdd vss ctle_ota fins=134 tails=175 dvt_p={xb2_p} dvt_n={xb2_n} $ cross-coupled on b2, 0.9 of the copy's share as xxa2
 * The right-half-plane zero sits a node conductance nearer than the left one at every code, so S2's boost has its own
 * current and unit weights, at S1's current density.
 xbst2 a2p a2n b2n b2p b0 b1 b2 vbst2 vdd vss ctle_boost fins=132 unit=1 lsb=38 mid=58 msb=191 dvt_1={bst2_1} dvt_2={bst2_2} dvt_3={bst2_3} dvt_4={bst2_4} $ outputs crossed, boost current against the main path
