@@ -47,7 +47,7 @@ of one node:
   resistor is 0.24 V over the node's current;
 * every signal OTA runs at 4 tail fins a pair fin, 4.5 µA a device fin at tt;
 * its cross-coupled OTA has 0.39 of the node's signal fins at 1.3 tail fins a
-  pair fin, on vx; on a2 and b2 it has 0.87 of that share, which sets both
+  pair fin, on vx; on a2 and b2 it has 0.9 of that share, which sets both
   biquads' Q for a group delay that stays flat to 8 GHz.
 
 The cross-coupled OTA then cancels a fixed share of every node's conductance,

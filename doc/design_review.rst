@@ -508,9 +508,10 @@ with only the specification and the plan. The five findings were recomputed
 from the netlists and the failure record before the plan took their fixes.
 Rows 41 to 45 are findings 27 to 31 of the plan's review ("Design review of
 the pam4rx plan", section "Review of the tuning systems"), in that order.
-Rows 43 and 44 are not covered yet: row 43 by the CTLE's input range and the
-row model_superposition, which are still to be built, and row 44 by the
-logic's flow running inside CI, which still runs outside it.
+Rows 43 and 44 are not covered in full yet: row 43 by the row
+model_superposition, still to be built on the divided input that is built,
+and row 44 by the logic's flow running inside CI, which still runs outside
+it.
 
 .. list-table::
    :header-rows: 1
@@ -552,9 +553,11 @@ logic's flow running inside CI, which still runs outside it.
      - high
      - Linearity is judged where the model needs it, by the superposition
        of pulse responses against the clocked transient; the 1 % range is a
-       guide. Not built yet.
-     - pending: the model bench's ``superposition_error_mv`` (23 mV at tt on
-       the CTLE with its loop)
+       guide. The input is divided by 2 at rx_term's tap.
+     - the model bench's ``superposition_error_mv``: 5.7 mV at tt on the
+       divided input against 49.6 mV on the undivided one (model bench at
+       tt, transistor pulse responses); the row model_superposition that
+       judges it at every corner is not built yet
    * - 44
      - The plan's CPU budgets summed to 13,511 CPU s with the model-row fault
        and the flow, past what two cores give in 120 minutes.
@@ -596,10 +599,11 @@ its own.
        of every pole, so the net conductance rises 5 % at ±50 mV. The
        superposition check cannot pass on this input range.
      - high
-     - The input range is the next step; the reviewed fallback (a model that
-       carries each node's large-signal current) stands beside a divided
-       input.
-     - pending, the model bench's ``superposition_error_mv``
+     - The input is divided by 2 at rx_term's tap, so the input pair reads
+       half the pad's swing; the reviewed fallback (a model that carries each
+       node's large-signal current) is not built.
+     - the model bench's ``superposition_error_mv``, 5.7 mV at tt on the
+       divided input (model bench at tt); not yet a row
    * - 47
      - The loads drop their whole current, so no tail trim can raise the
        current at ss: a ×1.4 trim leaves 0.067 V across a tail. With the

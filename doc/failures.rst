@@ -387,29 +387,32 @@ codes) came no lower than 4.98 ps, because a weight change moves the fixed
 half of its unit's tail and with it every other code. Lowering the
 cross-coupled share of a2 and b2 to 0.87 of the copy's share lowers both
 biquads' Q and flattens code 0's delay: 4.46, 4.49 and 3.12 ps at tt, ss and
-ff (ctle bench at each corner, transistors, commit 3d81e9e), every other ctle row and both
-loop rows still met. Shares of 0.90 and 0.85 gave 4.81 and 5.12 ps at their
-worst corners in the same .ac decks.
+ff at 0.87 (ctle bench at each corner, transistors, commit 3d81e9e), every
+other ctle row and both loop rows still met, and 4.81, 4.73 and 3.30 ps at
+0.9, and 5.12 ps at ss at 0.85 (the bench's own .ac decks of all eight codes).
 
-With that sizing the lane made no error at tt, ss and ff (lane bench at each
-corner, transistors, commit 3d81e9e): 38.46 mV and 0.484 UI at tt, 45.75 mV and 0.297 UI at
-ss, and 31.57 mV and 0.516 UI at ff, where ``lane_eye_height`` asks 35 mV.
-The division by 2 on the earlier sizing had given 32.27 mV and 0.555 UI at ff.
-At ff code 4 keeps 3.1 dB of boost and its eye stands 32.8 mV high, while
-code 5's is 35.3 mV high and 0.156 UI wide, so the search keeps code 4. The
-outer sub-eye on the positive side is the smallest: the thresholds sit at
--43.5, 27.6 and 85.8 mV, 71 and 58 mV apart. In a DC sweep at code 4 (tt,
-transistors, the CTLE's input driven directly) the output carries 26.5 mV of
-offset from the seeded mismatch, and at ±125 mV in it keeps 0.75 and 0.63 of
-its small-signal value on the two sides, while b2 keeps 0.88 and 0.83: the
-cross-coupled pairs on b2 and on the output read their node's whole swing,
-which lies far outside their ±11 mV linear range. Two changes were tried in
-the same DC sweep and .ac decks, not in the lane: half the output's
-cross-coupled share, with its load raised to keep the drop, takes the gain
-from 1.46 to 1.24 and the positive side's share at 125 mV only from 0.63 to
-0.73, so the outer swing does not grow; S1's and S2's input OTAs at 1.2 times
-their fins raise the DC gain and take the top boost at ff to 6.5 dB, below
-its row. ``lane_eye_height`` at ff and ``lane_eye_width`` at ss stay pending
+At 0.87 the lane made no error at tt, ss and ff (lane bench at each corner,
+transistors, commit 3d81e9e): 38.46 mV and 0.484 UI at tt, 45.75 mV and
+0.297 UI at ss, and 31.57 mV and 0.516 UI at ff. A lower Q narrows the eye at
+ss, so the share is 0.9, the highest of the shares tried (1, 0.95, 0.9, 0.87
+and 0.85) that keeps the group delay within its row at tt, ss and ff: 46.62 mV and 0.3125 UI at ss, and 31.73 mV and 0.523 UI at ff (lane
+bench, transistors, the netlists of commit eab60a0). ``lane_eye_height`` asks
+35 mV at ff. The division by 2 on the earlier sizing had given 32.27 mV and
+0.555 UI there. At ff code 4 keeps 3.1 dB of boost and its eye stands
+32.8 mV high, while code 5's is 35.3 mV high and 0.156 UI wide, so the search
+keeps code 4 (at 0.87). The outer sub-eye on the positive side is the
+smallest: the thresholds sit at -43.5, 27.6 and 85.8 mV, 71 and 58 mV apart.
+In a DC sweep at code 4 (tt, transistors, the CTLE's input driven directly)
+the output carries 26.5 mV of offset from the seeded mismatch, and at
+±125 mV in it keeps 0.75 and 0.63 of its small-signal value on the two sides,
+while b2 keeps 0.88 and 0.83: the cross-coupled pairs on b2 and on the output
+read their node's whole swing, which lies far outside their ±11 mV linear
+range. Two changes were tried in the same DC sweep and .ac decks, not in the
+lane: half the output's cross-coupled share, with its load raised to keep the
+drop, takes the gain from 1.46 to 1.24 and the positive side's share at
+125 mV only from 0.63 to 0.73, so the outer swing does not grow; S1's and
+S2's input OTAs at 1.2 times their fins raise the DC gain and take the top
+boost at ff to 6.5 dB, below its row. ``lane_eye_height`` at ff stays pending
 with these figures.
 
 
