@@ -68,7 +68,7 @@ The earlier CTLE ran its pairs at 10 to 14 µA a device fin, so its pairs needed
 boost OTA read vcm, which the bias block now sets 0.16 V below vdd, 80 mV above
 the integrating nodes. The figures below are the built sizing's operating
 points over the eight boost codes (ctle bench, ``signoff sim signoff/pam4rx.toml
-ctle --corner C`` on commit 3d81e9e, transistors; the lowest tail is the
+ctle --corner C`` on commit eab60a0, transistors; the lowest tail is the
 lowest drain-to-source voltage of any pair's tail device at any code).
 
 ============================== ============ ============ ============
@@ -78,9 +78,9 @@ integrating nodes, common mode 464–471 mV   389–405 mV   497–504 mV
 lowest pair tail               185 mV, xin1 113 mV, xfb1 215 mV, xin1
 vx                             201 mV       209 mV       197 mV
 net conductance over gm, a1    0.554        0.554        0.553
-net conductance over gm, a2    0.487        0.512        0.481
-net conductance over gm, b1    0.556        0.560        0.554
-net conductance over gm, b2    0.382        0.397        0.378
+net conductance over gm, a2    0.481        0.505        0.476
+net conductance over gm, b1    0.556        0.559        0.554
+net conductance over gm, b2    0.376        0.389        0.373
 net conductance over gm, out   0.224        0.226        0.223
 ============================== ============ ============ ============
 
@@ -156,17 +156,17 @@ cross-coupled fins on half its load, which gives it the current for the bus
 and the slicers but not more gain, because each section's gain is set by its
 load's drop and its pairs' density (1.461 at code 4 either way, DC sweep at
 tt, transistors). The division halves the signal at the CTLE's input, so the
-CTLE's own noise referred to the pad doubles: 2.04 mV rms at the CTLE's input
-at code 0 to 8 GHz is 4.07 mV rms at the pad at tt (ctle bench).
+CTLE's own noise referred to the pad doubles: 2.03 mV rms at the CTLE's input
+at code 0 to 8 GHz is 4.06 mV rms at the pad at tt (ctle bench).
 
 With the division the model's superposed pulse responses follow the clocked
-transient within 5.7 mV at tt, against 49.6 mV on the undivided input (model
-bench at tt, commit 3d81e9e, transistor pulse responses). The lane made no
-error at any corner: 38.46 mV and 0.484 UI at tt, 45.75 mV and 0.297 UI at
-ss, 31.57 mV and 0.516 UI at ff (lane bench at each corner, commit 3d81e9e,
-transistors), against 59.3 mV and 0.227 UI at ss on the undivided input,
-whose outer sub-eyes the input pair's compression squeezed to 0.24 and
-0.23 UI. The width at ss and the height at ff miss their rows
+transient within 6.1 mV at tt, against 49.6 mV on the undivided input (model
+bench at tt, commit eab60a0, transistor pulse responses). The lane made no
+error at any corner: 38.71 mV and 0.500 UI at tt, 46.62 mV and 0.3125 UI at
+ss, 31.73 mV and 0.523 UI at ff (lane bench at each corner on the netlists of
+commit eab60a0, transistors), against 59.3 mV and 0.227 UI at ss on the
+undivided input, whose outer sub-eyes the input pair's compression squeezed
+to 0.24 and 0.23 UI. The height at ff misses its row of 35 mV
 (doc/failures.rst, CTLE, The gm/g loop). The cross-coupled pairs on b2
 and on the output read their node's whole swing, and with the 26.5 mV offset
 of the seeded mismatch at the output the positive side keeps 0.63 of its
@@ -175,8 +175,8 @@ small-signal value at 125 mV in (DC sweep at code 4, tt).
 Noise and power
 ---------------
 
-The output noise from 10 MHz to 40 GHz at code 4 is 4.58, 5.13 and 4.46 mV
-rms at tt, ss and ff (ctle bench, commit 3d81e9e, ngspice .noise,
+The output noise from 10 MHz to 40 GHz at code 4 is 4.62, 5.19 and 4.49 mV
+rms at tt, ss and ff (ctle bench, commit eab60a0, ngspice .noise,
 transistors). In the first sizing half of it was b1's, where S2's input and
 feedback OTAs and b1's large load meet; b2 had 17 %, a1 14 %, a2 11 % and the
 output 5 %. The CTLE with its bias and loop takes 10.1, 9.2 and 13.4 mW at tt,

@@ -309,14 +309,15 @@ Corners
 
 The three corners of the operating conditions are run by every bench in CI.
 The crossings that the specification's ranges allow were run once outside
-CI by ``make crossed`` (slow process at 0 °C, fast process at 105 °C and
-0.665 V, and the passives at 0.8 under ss and 1.2 under ff), and
-``doc/crossed_corners.rst`` holds every row of the term, ctle, offset and
-clocking benches there. The CTLE misses its group-delay row with the passives
-moved against the devices (33.7 ps at ss with 0.8, 14.3 ps at ff with 1.2) and
-its bottom-code row at ff with 1.2 (+0.82 dB), because its Q and the match of
-its zeros follow the resistors apart from the devices' gm. Every other row
-holds at every crossing.
+CI by ``make crossed`` on commit eab60a0, with the CTLE's gm/g loop in (slow
+process at 0 °C, fast process at 105 °C and 0.665 V, and the passives at 0.8
+under ss and 1.2 under ff), and ``doc/crossed_corners.rst`` holds every row
+of the term, ctle, offset and clocking benches there, all from transistors.
+The CTLE misses its group-delay row at ss at 0 °C (6.35 ps, code 3) and with
+the passives at 1.2 under ff (5.49 ps, code 3), and its loop's gain error at
+ss at 0 °C (2.23 % at the worst of 20 seeds). With the passives at 0.8 under
+ss the group delay spreads 4.26 ps, where the CTLE before the loop spread
+33.7 ps. Every other row holds at every crossing.
 
 Doubled wire loads
 ------------------
