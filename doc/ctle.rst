@@ -166,8 +166,8 @@ error at any corner: 38.71 mV and 0.500 UI at tt, 46.62 mV and 0.3125 UI at
 ss, 31.73 mV and 0.523 UI at ff (lane bench at each corner on the netlists of
 commit eab60a0, transistors), against 59.3 mV and 0.227 UI at ss on the
 undivided input, whose outer sub-eyes the input pair's compression squeezed
-to 0.24 and 0.23 UI. The height at ff misses its row of 35 mV
-(doc/failures.rst, CTLE, The gm/g loop). The cross-coupled pairs on b2
+to 0.24 and 0.23 UI. The height at ff is below the 35 mV that the
+specification states at ss (doc/failures.rst, CTLE, The gm/g loop). The cross-coupled pairs on b2
 and on the output read their node's whole swing, and with the 26.5 mV offset
 of the seeded mismatch at the output the positive side keeps 0.63 of its
 small-signal value at 125 mV in (DC sweep at code 4, tt).

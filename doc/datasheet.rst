@@ -16,13 +16,12 @@ end. The statistical model predicts the slice's eye from transistor runs of
 its blocks, and its tables are the front end that the logic is trained on in
 simulation.
 
-The figures come from run C, which is ``.ci/run`` on a clean clone of commit
-7f9169d, with ``signoff run signoff/pam4rx.toml`` at every corner. Each table
-says whether its figures come from ngspice runs of the transistor netlists on
-the ASAP7 models (with estimated wire loads and no extracted layout), from the
-statistical model built on them, or from the logic's RTL. The reset chain in
-rst_sync changed after run C, and its figures are those of the section on
-doubled wire loads.
+The figures come from run D, which is ``.ci/run`` on a clean clone of commit
+4f38ce0 on 8 cores with nothing else running, with ``signoff run
+signoff/pam4rx.toml`` at every corner. Each table says whether its figures
+come from ngspice runs of the transistor netlists on the ASAP7 models (with
+estimated wire loads and no extracted layout), from the statistical model
+built on them, or from the logic's RTL.
 
 Ports of rx_slice
 -----------------
@@ -31,7 +30,7 @@ Ports of rx_slice
 Port           Direction Function
 ============== ========= =================================================================
 vdd, vss       supply    0.7 V ±5 %
-padp, padn     in        differential pad, 150 fF and 50 Ω to a decoupled centre tap a side, the CTLE coupled at its middle
+padp, padn     in        differential pad, 150 fF and 25 + 25 Ω to a decoupled centre tap a side, the CTLE coupled at the tap between
 ck0 .. ck3     in        4 GHz clock phases, CMOS, phase p sampling symbols 4n + p
 rst            in        active high, asynchronous; released, the dividers start in order
 cal            in        high to open the series switches and short the CTLE input to vcm
@@ -64,72 +63,79 @@ ff     0.735 V 0 °C    ×0.8
 Blocks
 ------
 
-Figures from run C, all from transistors.
+Figures from run D, all from transistors. The CTLE's figures are those of its
+divided input and gm/g loop (doc/ctle.rst); its gain, noise and compression
+are from the CTLE's input at the rx_term tap, which carries half the pad's
+swing.
 
 ================================================= ========== ========== ========== =====
 Figure                                            tt         ss         ff         Limit
 ================================================= ========== ========== ========== =====
-coupling corner (MHz)                             0.120      0.084      0.185      ≤ 0.2
-return loss, 50 MHz to 8 GHz (dB)                 13.8       11.3       14.5       ≥ 10
-leak through the open series switch (%)           6.5e−06    0.00032    6.5e−07    ≤ 2
-CTLE boost at 8 GHz, top code (dB)                11.15      12.55      9.35       ≥ 8
-CTLE boost at 8 GHz, bottom code (dB)             −0.89      −3.24      −0.29      ≤ 0
+coupling corner (MHz)                             0.119      0.084      0.182      ≤ 0.2
+return loss, 50 MHz to 8 GHz (dB)                 14.3       11.7       15.0       ≥ 10
+leak through the open series switch (%)           2.9e−06    0.00014    3.0e−07    ≤ 2
+CTLE boost at 8 GHz, top code (dB)                10.35      11.81      8.50       ≥ 8
+CTLE boost at 8 GHz, bottom code (dB)             −1.69      −3.49      −0.90      ≤ 0
 CTLE codes in rising order                        7          7          7          ≥ 5
-CTLE group-delay spread, worst code (ps)          1.96       3.79       1.86       ≤ 5
-CTLE DC gain, code 0 (dB)                         −0.45      −2.37      0.19
-CTLE power with its bias (mW)                     7.35       6.29       9.88
-CTLE input noise, code 0, to 8 GHz (µV rms)       2079       3114       1734
-CTLE output noise, worst code, to 40 GHz (µV rms) 4223       3796       4471
-CTLE compression, 250 mV in, code 0 (%)           7.6        7.0        9.1
-CTLE top-code eye, full swing (mV)                70.1       52.1       71.9
-slicer offset after trim, 20 seeds (mV)           1.38       1.12       1.38       ≤ 8
-DAC step (mV)                                     1.51       1.42       1.56
-DAC full scale (mV)                               269.5      254.5      281.5
-slicer aperture (ps)                              6.6        8.8        5.0
-slicer kickback on the bus (mV)                   3.2        2.4        5.1
-demux setup margin (ps)                           99.7       89.5       107.5      ≥ 40
-demux hold margin (ps)                            134.6      140.8      131.2      ≥ 40
-ck1g margin in the common d2g window (ps)         154.2      140.6      149.4      ≥ 80
+CTLE group-delay spread, worst code (ps)          4.81       4.73       3.30       ≤ 5
+CTLE DC gain from its input, code 0 (dB)          2.75       2.73       2.78
+CTLE power with its bias and loop (mW)            10.15      9.24       13.44
+CTLE input noise, code 0, to 8 GHz (µV rms)       2030       2824       1713
+CTLE output noise, worst code, to 40 GHz (µV rms) 5126       5744       4987
+CTLE compression, 250 mV in, code 0 (%)           56.3       49.2       56.9
+CTLE top-code eye, full swing (mV)                43.6       45.4       39.3
+gm/g loop gain error, worst of 20 seeds (%)       1.63       1.79       1.34       ≤ 2
+gm/g loop phase margin (degrees)                  68.5       85.1       58.0       ≥ 45
+gm/g loop settling from power-up (ns)             79.5       69.3       78.7
+slicer offset after trim, 20 seeds (mV)           1.38       1.63       1.13       ≤ 8
+DAC step (mV)                                     1.43       1.70       1.43
+DAC full scale (mV)                               254.5      310.5      257.5
+slicer aperture (ps)                              6.3        9.5        5.2
+slicer kickback on the bus (mV)                   3.4        2.1        5.5
+demux setup margin (ps)                           99.9       89.5       107.6      ≥ 40
+demux hold margin (ps)                            134.6      140.6      129.8      ≥ 40
+ck1g margin in the common d2g window (ps)         154.1      140.6      149.4      ≥ 80
 wrong orders over eight rst releases              0          0          0          0
-CPU time of the term bench (s)                    18         6          5
-CPU time of the ctle bench (s)                    275        227        252
-CPU time of the offset bench (s)                  317        272        393
-CPU time of the clocking bench (s)                1049       839        906
+CPU time of the term bench (s)                    12         8          14
+CPU time of the ctle bench (s)                    322        217        438
+CPU time of the offset bench (s)                  159        121        181
+CPU time of the clocking bench (s)                448        374        445
 ================================================= ========== ========== ========== =====
 
 The CTLE's top-code eye is the smallest sub-eye at its output with the full
-channel signal, and it is 52.1 mV at ss against 60.0 mV from a quarter of
-the swing scaled up. Compression at code 0 is above the plan's 5 % first-cut
-target, because the OTAs are sized for the large-signal eye of the top codes.
-The CTLE is not linear at the full pad swing. A linear fit of a 300-symbol
-front-end transient at tt and code 6 leaves 21 % of the signal at the first
-integrating node and 14 % at the output, while a tenth of the swing leaves
-the small-signal response within 2 mV rms (doc/failures.rst, Lane).
-The gain and group delay of every code are plotted in ``doc/img/ctle_tt.png``
-and ``doc/img/ctle_ss.png`` (``make ctle-plots``).
+channel signal, and it is 45.4 mV at ss against 70.9 mV from a quarter of the
+swing scaled up. Compression at code 0 is far above the plan's 5 % first-cut
+target: the cross-coupled pairs that set each node's Q read their node's whole
+swing (doc/failures.rst, CTLE, The gm/g loop). The model's superposed pulse
+responses, passed through the CTLE's DC transfer, still follow the clocked
+transient within 6.1, 4.7 and 3.6 mV at tt, ss and ff (model bench, run D).
+The loop is released at 20 ns in every bench that runs the CTLE, on the trim
+that the bench's search finds as training would. The gain and group delay
+of every code in ``doc/img/ctle_tt.png`` and ``doc/img/ctle_ss.png`` (``make
+ctle-plots``) were drawn before the loop and the divided input and have not
+been redrawn.
 
 Lane
 ----
 
-Figures from transistors, in ``signoff sim signoff/pam4rx.toml lane --corner C``
-on commit a4db872 at tt and ss and on commit d37faeb at ff, with the slicers
-characterised at the CTLE's output common mode and the eye taken at the common
-sampling instant of each phase around the thresholds in use. The heights at each
-sub-eye's own best instant are given for comparison with run C.
+Figures from run D, from transistors, with the slicers characterised at the
+CTLE's output common mode and the eye taken at the common sampling instant of
+each phase around the thresholds in use. The heights at each sub-eye's own
+best instant are given for comparison.
 
 ========================================== ========== ========== ========== ===========
 Figure                                     tt         ss         ff         Limit
 ========================================== ========== ========== ========== ===========
 PRBS7 symbol errors in 127 compared        0          0          0          0
-smallest sub-eye height (mV)               56.7       39.8       48.9       ≥ 35 at ss
-smallest sub-eye width (UI)                0.35       0.24       0.64       ≥ 0.3 at ss
-height at each sub-eye's best instant (mV) 58.9       40.5       57.0
-threshold placement (% of sub-eye)         3.4        3.5        3.8        ≤ 15
-CTLE output common mode (mV)               458.0      436.4      484.2
-energy of the analog lane (pJ/b)           0.241      0.206      0.321      ≤ 0.6 at tt
-power of the analog lane (mW)              7.70       6.60       10.28
-boost code chosen                          4          4          5
-CPU time of the lane bench (s)             1305       1253       1274
+smallest sub-eye height (mV)               38.71      46.62      31.73      ≥ 35 at ss
+smallest sub-eye width (UI)                0.500      0.3125     0.523      ≥ 0.3 at ss
+height at each sub-eye's best instant (mV) 38.71      46.62      31.73
+threshold placement (% of sub-eye)         8.75       8.10       8.75       ≤ 15
+CTLE output common mode (mV)               468.7      399.2      501.7
+energy of the analog lane (pJ/b)           0.328      0.297      0.432      ≤ 0.6 at tt
+power of the analog lane (mW)              10.48      9.51       13.83
+boost code chosen                          4          4          4
+CPU time of the lane bench (s)             582        516        612
 ========================================== ========== ========== ========== ===========
 
 The lane bench runs the far end (victim PRBS7, aggressors PRBS9 and PRBS11),
@@ -146,42 +152,37 @@ characterisation of the same twelve slicers. Symbol errors are counted over
 nothing about a low error rate. The eye at the slicer inputs at tt is plotted
 in ``doc/img/lane_eye_tt.png``.
 
-The sub-eye width at ss misses its row: over the whole PRBS7 period the lowest
-sub-eye at ss is at most 0.25 UI wide at codes 3, 4 and 5, and 0.24 UI at the
-common instant around the thresholds in use.
+The sub-eye rows judge ss, where the specification states them. At ff the
+smallest sub-eye is 31.73 mV: the divided input halves the swing at the
+slicers, and at ff code 4 keeps about 3 dB of boost while code 5's eye is
+0.156 UI wide (doc/failures.rst, CTLE, The gm/g loop).
 
 The lane on the codes that rx_logic trains on the model is built but does not
-yet replace this choice. On the present CTLE it made 26 errors in 127 symbols
-at tt and none at ss and ff, because the CTLE is not linear at the full pad
-swing and the model, built from small-signal pulse responses, puts the sampling
-instant 36 ps before the transistor eye's centre at tt (doc/failures.rst,
-Lane).
+yet replace this choice: rx_logic trained on the model's typical table finds no
+eligible code and its long run makes errors (Logic, below).
 
 The stretch row ``lane_8db`` takes the same bench over the 8 dB channel at tt
-(bench lane8db). It was run once with ``signoff sim signoff/pam4rx.toml lane8db
---corner tt`` on commit a58b5de, and its figures below come from transistors.
-The boost code, thresholds and sampling instant are those of the lane's own
-front-end search, as on the 6 dB channel, and not codes trained by rx_logic.
-The row gates nothing, and a count of zero in 127 symbols proves no error rate.
-signoff runs the bench at tt alone, the one corner that its row judges.
+(bench lane8db), in run D. The boost code, thresholds and sampling instant
+are those of the lane's own front-end search, as on the 6 dB channel, and not
+codes trained by rx_logic. The row gates nothing, and a count of zero in 127
+symbols proves no error rate. signoff runs the bench at tt alone, the one
+corner that its row judges.
 
 =================================== ========== ===========
 Figure, 8 dB channel                tt         Limit
 =================================== ========== ===========
 PRBS7 symbol errors in 127 compared 0          0, stretch
-smallest sub-eye height (mV)        35.5
-smallest sub-eye width (UI)         0.24
-energy of the analog lane (pJ/b)    0.241
-power of the analog lane (mW)       7.70
+smallest sub-eye height (mV)        25.97
+smallest sub-eye width (UI)         0.227
+energy of the analog lane (pJ/b)    0.328
+power of the analog lane (mW)       10.48
 boost code chosen                   4
-CPU time of the lane8db bench (s)   1152
+CPU time of the lane8db bench (s)   611
 =================================== ========== ===========
 
 The search tried codes 3, 4 and 5, whose eyes at the slicer inputs were
-15.3 mV by 0.148 UI, 33.9 mV by 0.242 UI and 44.8 mV by 0.180 UI, and kept
-code 4. Its eye is narrower than the specification's sub-eye of 0.3 UI. The
-sub-eye rows judge the 6 dB lane at ss, and no row judges the eye of the 8 dB
-lane.
+3.5 mV by 0.109 UI, 26.9 mV by 0.281 UI and 31.9 mV by 0.156 UI, and kept
+code 4. No row judges the eye of the 8 dB lane.
 
 Statistical model
 -----------------
@@ -205,36 +206,42 @@ coupling network's wander beyond the cursors, and Gaussian noise. The
 specification's row takes 1.2 mV rms at the input times the DC gain, and the
 project's row ``model_inner_eye_circuit`` takes the CTLE's own output noise.
 The code in use is the tallest code that stays open 0.15 UI either side of its
-centre, or the widest when none does. Figures from run C, from the model built
+centre, or the widest when none does. Figures from run D, from the model built
 on transistor runs.
 
 ================================================ ========== ========== ========== =====
 Figure                                           tt         ss         ff         Limit
 ================================================ ========== ========== ========== =====
-boost code in use                                6          5          6
-inner eye at 1e-12, 1.2 mV input noise (mV)      15.4       −0.8       19.3       ≥ 20
-inner eye at 1e-12, the circuit's noise (mV)     −7.3       −18.3      −7.3       ≥ 20
-noise at the slicers, 1.2 mV input (mV rms)      0.85       0.72       0.88
-noise at the slicers, the circuit's own (mV rms) 3.88       3.34       4.06
-width open at 1e-12 (UI)                         0.075      0.000      0.250
-common instant after the symbol edge (ps)        140.6      183.8      131.2
-peak-summed crosstalk (mV)                       1.42       3.96       1.14
-wander beyond the cursors (mV rms)               0.68       0.55       0.75
-PRBS7 pattern eye (mV)                           63.6       49.0       60.4
-CTLE output common mode (mV)                     458.0      436.4      484.2
-slicer kickback at the instants (mV)             2.42       0.96       3.10
-superposition against the clocked transient (mV) 90.1       27.3       53.9
-CPU time of the model bench (s)                  653        547        691
+boost code in use                                4          4          6
+inner eye at 1e-12, 1.2 mV input noise (mV)      −0.12      6.82       3.45       ≥ 20
+inner eye at 1e-12, the circuit's noise (mV)     −37.8      −37.0      −37.1      ≥ 20
+noise at the slicers, 1.2 mV input (mV rms)      0.84       0.84       0.85
+noise at the slicers, the circuit's own (mV rms) 4.62       5.19       4.73
+width open at 1e-12 (UI)                         0.000      0.075      0.075
+common instant after the symbol edge (ps)        176.3      187.5      142.5
+peak-summed crosstalk (mV)                       3.25       3.37       1.16
+wander beyond the cursors (mV rms)               0.67       0.64       0.71
+PRBS7 pattern eye (mV)                           36.0       44.9       33.6
+CTLE output common mode (mV)                     468.8      399.4      501.7
+slicer kickback at the instants (mV)             1.61       0.94       2.77
+superposition against the clocked transient (mV) 6.07       4.66       3.63
+CPU time of the model bench (s)                  344        251        377
 ================================================ ========== ========== ========== =====
 
 No code stays open 0.15 UI either side at 1e-12 at any corner, and the inner
 eye misses 20 mV at every corner with either noise. The skin-loss channel
-leaves a long post-cursor tail, and the boost peak near 14 GHz is the worst
-band for it (doc/failures.rst, The model's inner eye). The superposition error
-against the clocked transient is the CTLE's full-swing compression, which the
-model's single static transfer does not follow. The margin scans of every code
-at tt and ss are plotted in ``doc/img/model_margin_tt.png`` and
-``doc/img/model_margin_ss.png`` (``make model-plots``).
+leaves a long post-cursor tail (doc/failures.rst, The model's inner eye), and
+the divided input halves the swing at the slicers while the CTLE's own noise
+stays. The inner eye at tt falls from −0.12 mV at 0.84 mV rms to −37.8 mV at
+4.62 mV rms, about 10 mV per mV of noise, so with no noise at all it would
+stand near 8 mV. ``model_inner_eye_circuit`` is therefore out of reach by the
+CTLE's power alone (its noise power falls as one over the power at a fixed
+swing): no power meets it while the cursors' own spread leaves 8 mV. The superposition error against the
+clocked transient is within 6.1 mV at every corner on the divided input,
+against 90.1, 27.3 and 53.9 mV before it (run C of commit 7f9169d). The margin
+scans in ``doc/img/model_margin_tt.png`` and ``doc/img/model_margin_ss.png``
+(``make model-plots``) were drawn before the loop and the divided input and
+have not been redrawn.
 
 Logic
 -----
@@ -248,18 +255,26 @@ the widest eligible code (the widest of all when none is, which STATUS says),
 and verifies 4096 symbols. Each step has a cycle time-out and stops with a
 named cause: CAL_RANGE, NO_LOCK, NO_EDGE, VERIFY or TIMEOUT.
 
-Figures from run C, from the logic bench (Verilator, on the model's typical
-table at tt).
+Figures from run D, from the logic bench (Verilator, on the model's typical
+table at tt, tests/cases/frontend_tt.tab from the model bench of commit
+eab60a0).
 
 =========================================== ==========
 Figure                                      Value
 =========================================== ==========
-training time from start to done (µs)       25.41
+training time from start to done (µs)       29.30
 codes eligible on the typical table         0
-code applied                                6
-bench cases, failures                       16, 0
+code applied                                5, 22 LSB of margin
+bench cases, failures                       21, 2
 output bits X or Z after reset (Icarus)     0
 =========================================== ==========
+
+The normal and retrain cases fail: training completes and its verify passes,
+but the bench's long run of 102,400 symbols then makes 2 and 1 errors, because
+the front-end model carries the CTLE's own noise, 4.7 mV rms at code 5, where
+the model's inner eye with that noise is −37.8 mV at 1e-12. The training time
+is that of the normal case's log; the bench prints it only when the case
+passes, so the stretch row ``train_time`` was not measured in run D.
 
 Logic layout
 ------------
@@ -327,7 +342,8 @@ No analog block is drawn on this kit, so every bench that simulates the slice
 with every wire load doubled, in place of a layout. ``make wires`` runs them
 outside CI at both loads on one commit and writes ``doc/wire_loads.rst``, which
 holds every figure that the benches print. The table below is its part on the
-rows, from the netlists of commit 60aaf29. A margin is the distance from the
+rows, from the netlists of commit 60aaf29, which predate the CTLE's gm/g loop
+and divided input; the study has not been run on the present netlists. A margin is the distance from the
 limit, positive while the row is met. Every figure comes from transistors,
 except the model rows, which are the model's estimates on transistor pulse
 responses. At both loads the lane chooses its boost code, thresholds and
@@ -426,8 +442,9 @@ Not yet met
 -----------
 
 ``signoff/pending`` lists every row that is not met or not built, with its
-reason: the lane's sub-eye width at ss, the model's inner eye with either
-noise, the model's agreement with the transistors (the lane on trained codes),
+reason: the model's inner eye with either noise, the model's agreement with
+the transistors (the lane on trained codes), the logic bench on the typical
+table of the divided input and the planted fault that it can no longer catch,
 the flow rows, which are met outside CI but not judged in it, the CTLE at the
-crossed passives, a planted fault that the ctle bench misses at ff, the planted
-fault of the model, and CI's wall time on 8 cores.
+crossings, a planted fault that the ctle bench misses at ff, the planted fault
+of the model, the CTLE's compression, and CI's wall time on 8 cores.

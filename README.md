@@ -25,15 +25,11 @@ and threshold, feed a transistor 1:2 demux.
 Every row of the specification and the project at every corner. The run
 column names the run that printed the row's figures:
 
-- C: `.ci/run` on a clean clone of commit 7f9169d on 8 cores (`make check`,
-  with `signoff run signoff/pam4rx.toml` at every corner, 2258 s).
-- L: `signoff sim signoff/pam4rx.toml lane --corner C` at tt and ss on commit
-  a4db872 and at ff on commit d37faeb, with the slicers characterised at the
-  CTLE's output common mode and the eye taken at each phase's common sampling
-  instant around the thresholds in use.
-- G: `signoff sim signoff/pam4rx.toml logic` on commit 61cce21, the logic
-  pipelined for 1 GHz.
-- E: `signoff sim signoff/pam4rx.toml lane8db --corner tt` on commit a58b5de.
+- D: `.ci/run` on a clean clone of commit 4f38ce0 on 8 cores with nothing
+  else running (`make check`, with `signoff run signoff/pam4rx.toml` at every
+  corner, 1820 s). Its one failure was a row of the pending list under which
+  nothing failed (`lane_eye_height`, which judges ss alone), and the row was
+  then removed; the netlists and benches did not change after it.
 - F: the flow bench (`signoff sim flow/signoff.toml flow`, as `make flow`
   runs it) outside CI, on commit 898fd7d with the flow configuration of commit
   76649b3, its final report rerun with that commit's `flow/report.tcl`
@@ -48,38 +44,38 @@ corner that the bench does not run at.
 
 | Row | tt | ss | ff | Limit | Bench | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| `lane_prbs_tt` | 0 | (0) | (0) | ≤ 0 symbols | lane | transistors | L | met |
-| `lane_prbs` | 0 | 0 | 0 | ≤ 0 symbols | lane | transistors | L | met |
-| `lane_symbols` | 127 | 127 | 127 | ≥ 127 symbols | lane | transistors | L | met |
-| `lane_eye_height` | (56.7) | 39.82 | (48.92) | ≥ 35 mV | lane | transistors | L | met |
-| `lane_eye_width` | (0.3516) | 0.2422 | (0.6406) | ≥ 0.3 UI | lane | transistors | L | not met, pending |
-| `lane_energy` | 0.2407 | (0.2062) | (0.3212) | ≤ 0.6 pJ/b | lane | transistors | L | met |
-| `lane_threshold_placement` | 3.368 | 3.505 | 3.797 | ≤ 15 % | lane | transistors | L | met |
-| `model_agreement` | no figure | no figure | no figure | ≤ 20 % | lane | model against transistors | L | not met, pending |
-| `ctle_boost_top` | 11.15 | 12.55 | 9.348 | ≥ 8 dB | ctle | transistors | C | met |
-| `ctle_boost_bottom` | −0.8944 | −3.236 | −0.2915 | ≤ 0 dB | ctle | transistors | C | met |
-| `ctle_boost_codes` | 7 | 7 | 7 | ≥ 5 codes | ctle | transistors | C | met |
-| `ctle_gd_spread` | 1.964 | 3.79 | 1.86 | ≤ 5 ps | ctle | transistors | C | met |
-| `slicer_offset` | 1.375 | 1.125 | 1.375 | ≤ 8 mV | offset | transistors | C | met |
-| `slicer_offset_seeds` | 20 | 20 | 20 | ≥ 20 seeds | offset | transistors | C | met |
-| `model_inner_eye` | 15.38 | −0.8284 | 19.31 | ≥ 20 mV | model | model | C | not met, pending |
-| `model_inner_eye_circuit` | −7.305 | −18.26 | −7.274 | ≥ 20 mV | model | model | C | not met, pending |
-| `logic_bench` | 0 |  |  | ≤ 0 failures | logic | RTL | G | met |
-| `logic_cases` | 16 |  |  | ≥ 4 cases | logic | RTL | G | met |
-| `logic_reset` | 0 |  |  | ≤ 0 bits | logic | RTL | G | met |
+| `lane_prbs_tt` | 0 | (0) | (0) | ≤ 0 symbols | lane | transistors | D | met |
+| `lane_prbs` | 0 | 0 | 0 | ≤ 0 symbols | lane | transistors | D | met |
+| `lane_symbols` | 127 | 127 | 127 | ≥ 127 symbols | lane | transistors | D | met |
+| `lane_eye_height` | (38.71) | 46.62 | (31.73) | ≥ 35 mV | lane | transistors | D | met |
+| `lane_eye_width` | (0.5) | 0.3125 | (0.5234) | ≥ 0.3 UI | lane | transistors | D | met |
+| `lane_energy` | 0.3276 | (0.2972) | (0.4322) | ≤ 0.6 pJ/b | lane | transistors | D | met |
+| `lane_threshold_placement` | 8.75 | 8.099 | 8.75 | ≤ 15 % | lane | transistors | D | met |
+| `model_agreement` | no figure | no figure | no figure | ≤ 20 % | lane | model against transistors | D | not met, pending |
+| `ctle_boost_top` | 10.35 | 11.81 | 8.504 | ≥ 8 dB | ctle | transistors | D | met |
+| `ctle_boost_bottom` | −1.693 | −3.495 | −0.9048 | ≤ 0 dB | ctle | transistors | D | met |
+| `ctle_boost_codes` | 7 | 7 | 7 | ≥ 5 codes | ctle | transistors | D | met |
+| `ctle_gd_spread` | 4.808 | 4.729 | 3.297 | ≤ 5 ps | ctle | transistors | D | met |
+| `slicer_offset` | 1.375 | 1.625 | 1.125 | ≤ 8 mV | offset | transistors | D | met |
+| `slicer_offset_seeds` | 20 | 20 | 20 | ≥ 20 seeds | offset | transistors | D | met |
+| `model_inner_eye` | −0.1192 | 6.825 | 3.452 | ≥ 20 mV | model | model | D | not met, pending |
+| `model_inner_eye_circuit` | −37.84 | −36.97 | −37.11 | ≥ 20 mV | model | model | D | not met, pending |
+| `logic_bench` | 2 |  |  | ≤ 0 failures | logic | RTL | D | not met, pending |
+| `logic_cases` | 21 |  |  | ≥ 4 cases | logic | RTL | D | met |
+| `logic_reset` | 0 |  |  | ≤ 0 bits | logic | RTL | D | met |
 | `flow_setup` | 1.216 |  |  | ≥ 0 ps | flow | OpenROAD flow | F | met, outside CI, pending |
 | `flow_hold` | 12.12 |  |  | ≥ 0 ps | flow | OpenROAD flow | F | met, outside CI, pending |
 | `flow_derate` | 5 |  |  | ≥ 5 % | flow | OpenROAD flow | F | met, outside CI, pending |
 | `flow_route` | 0 |  |  | ≤ 0 violations | flow | OpenROAD flow | F | met, outside CI, pending |
-| `train_time` (stretch) | 25.48 |  |  | ≤ 100 us | logic | RTL | G | met |
-| `lane_8db` (stretch) | 0 |  |  | ≤ 0 symbols | lane8db | transistors | E | met |
-| `clock_order` | 0 | 0 | 0 | ≤ 0 releases | clocking | transistors | C | met |
-| `demux_setup` | 99.72 | 89.46 | 107.5 | ≥ 40 ps | clocking | transistors | C | met |
-| `demux_hold` | 134.6 | 140.8 | 131.2 | ≥ 40 ps | clocking | transistors | C | met |
-| `ck1g_margin` | 154.2 | 140.6 | 149.4 | ≥ 80 ps | clocking | transistors | C | met |
-| `term_corner` | 0.1203 | 0.08446 | 0.1855 | ≤ 0.2 MHz | term | transistors | C | met |
-| `term_return_loss` | 13.8 | 11.33 | 14.49 | ≥ 10 dB | term | transistors | C | met |
-| `term_leak` | 6.472e−06 | 0.0003191 | 6.517e−07 | ≤ 2 % | term | transistors | C | met |
+| `train_time` (stretch) | not printed |  |  | ≤ 100 us | logic | RTL | D | not measured, stretch |
+| `lane_8db` (stretch) | 0 |  |  | ≤ 0 symbols | lane8db | transistors | D | met |
+| `clock_order` | 0 | 0 | 0 | ≤ 0 releases | clocking | transistors | D | met |
+| `demux_setup` | 99.91 | 89.49 | 107.6 | ≥ 40 ps | clocking | transistors | D | met |
+| `demux_hold` | 134.6 | 140.6 | 129.8 | ≥ 40 ps | clocking | transistors | D | met |
+| `ck1g_margin` | 154.1 | 140.6 | 149.4 | ≥ 80 ps | clocking | transistors | D | met |
+| `term_corner` | 0.1186 | 0.08353 | 0.1818 | ≤ 0.2 MHz | term | transistors | D | met |
+| `term_return_loss` | 14.35 | 11.69 | 14.98 | ≥ 10 dB | term | transistors | D | met |
+| `term_leak` | 2.933e−06 | 0.0001394 | 3.041e−07 | ≤ 2 % | term | transistors | D | met |
 
 The flow rows are judged by `make flow`, outside CI. On the one thread that
 signoff gives a bench, the kit's stock flow of rx_logic takes near an hour of
@@ -90,21 +86,23 @@ slow and fast corners with a 5 % derate, on the routed layout with its
 extracted parasitics, and the layout is plotted in
 `doc/img/rx_logic_layout.png`.
 
-The lane still chooses its boost code, thresholds and sampling instant from
-its own transistor transients. The lane on the codes that rx_logic trains on
-the model is built, but the CTLE is not linear at the full pad swing and the
-model misses it, so that lane made 26 errors at tt (doc/failures.rst, Lane).
-The lane over the 8 dB channel (bench lane8db, stretch row `lane_8db`) uses
-codes from the same search and runs at tt alone. Every row that is not met or
-not run in CI is listed with its reason in `signoff/pending`, so the sign-off
-ends in `SIGNOFF OPEN`. The figures of every block, the model, the logic and
-its layout are in `doc/datasheet.rst`, and the crossed corners in
+The input of the CTLE is divided by 2 at rx_term's tap, and a gm/g loop holds
+every integrating node's conductance against its gm (doc/ctle.rst). The lane
+still chooses its boost code, thresholds and sampling instant from its own
+transistor transients. The model now follows the CTLE's clocked transient
+within 6.1, 4.7 and 3.6 mV at tt, ss and ff (run D), but rx_logic trained on
+the model's typical table finds no eligible code and its long run makes
+errors, so the lane on trained codes does not replace that choice yet
+(`signoff/pending`). The lane over the 8 dB channel (bench lane8db, stretch
+row `lane_8db`) uses codes from the same search and runs at tt alone. Every
+row that is not met or not run in CI is listed with its reason in
+`signoff/pending`, so the sign-off ends in `SIGNOFF OPEN`. The figures of
+every block, the model, the logic and its layout are in `doc/datasheet.rst`, and the crossed corners in
 `doc/crossed_corners.rst`. Every row at every corner with the wire loads
 doubled, beside its value at the estimated loads, is in `doc/wire_loads.rst`
-(transistors, and the model on them, netlists of commit 60aaf29), and every
-row that is met here is met there. The reset chain in rst_sync changed after
-run C (doc/failures.rst, Clocking), and the clocking rows of that table are of
-the changed chain.
+(transistors, and the model on them, netlists of commit 60aaf29). That study
+was made before the CTLE's loop and divided input and has not been run on the
+present netlists.
 
 A lane run compares 127 symbols, one PRBS7 period, after 33 of settling, at
 each corner. It shows that the slice decides every symbol of that period
@@ -113,12 +111,13 @@ the slicer inputs. It proves no error rate: ngspice's devices are silent in a
 transient, so the rate at 1e-12 is the statistical model's estimate, with the
 noise and jitter that it assumes.
 
-The benches of run C took 10,953 CPU seconds in all, as `make check` prints at
-its end (the lane 1,299 to 1,395 s a corner, clocking 839 to 1,049 s, the model
-547 to 691 s), which is about 91 minutes on a machine of two cores. In the CI
-run of commit f6015bb, with the 8 dB lane added, the benches took 13,129 CPU
-seconds (about 109 minutes on two cores) and CI 2680 s on 8 cores, above the 30
-minutes that the specification aims at, which `signoff/pending` records.
+The benches of run D took 7,762 CPU seconds in all, as `make check` prints at
+its end (the lane 516 to 612 s a corner, the 8 dB lane 611 s, clocking 374 to
+448 s, the ctle 217 to 438 s, the model 251 to 377 s, the faults group
+1,725 s, with the faulted ctle run at ff, which stops with an error, not
+counted), which is 3,881 s, about 65 minutes, on a machine of two cores. CI
+took 1820 s on 8 cores, 20 s above the 30 minutes that the specification aims
+at, which `signoff/pending` records.
 
 ## Commands
 
