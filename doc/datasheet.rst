@@ -109,8 +109,10 @@ target: the cross-coupled pairs that set each node's Q read their node's whole
 swing (doc/failures.rst, CTLE, The gm/g loop). The model's superposed pulse
 responses, passed through the CTLE's DC transfer, still follow the clocked
 transient within 6.1, 4.7 and 3.6 mV at tt, ss and ff (model bench, run D).
-The loop is released at 20 ns in every bench that runs the CTLE, on the trim
-that the bench's search finds as training would. The gain and group delay
+The settling time runs from a supply ramp of 1 ns with trun released at 20 ns
+(ctle bench). The other benches start the CTLE from its operating point with
+the loop running, the state that it has settled to, on the trim that the
+bench's search finds as training would. The gain and group delay
 of every code in ``doc/img/ctle_tt.png`` and ``doc/img/ctle_ss.png`` (``make
 ctle-plots``) were drawn before the loop and the divided input and have not
 been redrawn.

@@ -117,7 +117,10 @@ its end (the lane 516 to 612 s a corner, the 8 dB lane 611 s, clocking 374 to
 1,725 s, with the faulted ctle run at ff, which stops with an error, not
 counted), which is 3,881 s, about 65 minutes, on a machine of two cores. CI
 took 1820 s on 8 cores, 20 s above the 30 minutes that the specification aims
-at, which `signoff/pending` records.
+at, which `signoff/pending` records. Run E, `.ci/run` on a clean clone of
+commit 31bf3f6 with the same netlists and benches and nothing else running,
+ended in `SIGNOFF OPEN` and took 2007 s and 9,070 CPU s, every bench 15 to
+30 % slower than in run D on the same machine.
 
 ## Commands
 
