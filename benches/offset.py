@@ -83,17 +83,10 @@ class SeedTrim:
 
 def matched_devices(cell=spice.ROOT / "cells" / "slicer.sp"):
     """(parameter, fins) of every slicer device that takes a threshold offset, in the order of the cell."""
-    found = []
-    for line in Path(cell).read_text().splitlines():
-        match = re.search(r"delvtrand=\{(dvt_\w+)\}", line)
-        if match and not line.lstrip().startswith("*"):
-            fins = re.search(r"\bnfin=(\d+)", line)
-            if not fins:
-                raise OffsetError(f"{Path(cell).name}: {match[1]} has no fin count")
-            found.append((match[1], int(fins[1])))
-    if not found:
-        raise OffsetError(f"{Path(cell).name} has no device with a threshold offset")
-    return found
+    try:
+        return spice.offset_devices(cell)
+    except spice.SimulationError as error:
+        raise OffsetError(str(error)) from None
 
 
 def mismatch(seed, devices=None):

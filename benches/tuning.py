@@ -28,18 +28,7 @@ SETTLE_BAND = 0.5e-3
 
 def matched_devices(cell):
     """(parameter, fins) of every device of a leaf cell that takes a threshold offset, in the order of the cell."""
-    path = ROOT / "cells" / f"{cell}.sp"
-    found = []
-    for line in path.read_text().splitlines():
-        match = re.search(r"delvtrand=\{(dvt_\w+)\}", line)
-        if match and not line.lstrip().startswith("*"):
-            fins = re.search(r"\bnfin=(\d+)", line)
-            if not fins:
-                raise SimulationError(f"{path.name}: {match[1]} has no fin count")
-            found.append((match[1], int(fins[1])))
-    if not found:
-        raise SimulationError(f"{path.name} has no device with a threshold offset")
-    return found
+    return spice.offset_devices(ROOT / "cells" / f"{cell}.sp")
 
 
 def mismatch(seed=SEED):

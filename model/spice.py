@@ -33,6 +33,22 @@ class Corner:
     folder: Path
 
 
+def offset_devices(path):
+    """(parameter, fins) of every device of a leaf cell that takes a threshold offset, in the order of the cell."""
+    path = Path(path)
+    found = []
+    for line in path.read_text().splitlines():
+        match = re.search(r"delvtrand=\{(dvt_\w+)\}", line)
+        if match and not line.lstrip().startswith("*"):
+            fins = re.search(r"\bnfin=(\d+)", line)
+            if not fins:
+                raise SimulationError(f"{path.name}: {match[1]} has no fin count")
+            found.append((match[1], int(fins[1])))
+    if not found:
+        raise SimulationError(f"{path.name} has no device with a threshold offset")
+    return found
+
+
 def cpu_seconds():
     """CPU time of this process and of every child it has waited for, ngspice runs included."""
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
