@@ -120,7 +120,9 @@ took 1820 s on 8 cores, 20 s above the 30 minutes that the specification aims
 at, which `signoff/pending` records. Run E, `.ci/run` on a clean clone of
 commit 31bf3f6 with the same netlists and benches and nothing else running,
 ended in `SIGNOFF OPEN` and took 2007 s and 9,070 CPU s, every bench 15 to
-30 % slower than in run D on the same machine.
+30 % slower than in run D on the same machine. Run F, on commit 3bc7cdb,
+which shares one parser between two benches, ended in `SIGNOFF OPEN` in
+1743 s and 7,554 CPU s.
 
 ## Commands
 
