@@ -1,6 +1,5 @@
 """Slicer offset before and after trim with its threshold DAC, over seeded threshold mismatch, and slicer timing."""
 
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path

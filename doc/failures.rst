@@ -646,6 +646,12 @@ logic rows stayed after those rows were met, and the new project row
 ``model_inner_eye_circuit`` had no pending row. The list now holds only rows
 under which something fails, each with its figure.
 
+The clean-clone CI run of commit 4f38ce0 (run D) failed on a pending row
+``pam4rx:spec:lane_eye_height`` that had been written for the lane's ff eye of
+31.73 mV. That row judges ss alone, where the specification states the
+sub-eye, and it was met there, so nothing failed under the pending row. The
+row was removed; the ff eye is recorded under CTLE, The gm/g loop.
+
 Model
 -----
 
@@ -701,6 +707,17 @@ from the saturation of the output code, which gives 15,060 cells.
 The headroom case first set a trim of 200 codes, which the typical DAC cannot
 reach, since its output clamps near 179 codes. The trim is now placed at 90 %
 of that slicer's own range.
+
+On the typical table of the divided input (the model bench at tt on commit
+eab60a0, written into tests/cases/frontend_tt.tab by ``make tables``) the
+normal and retrain cases fail (logic bench at tt). Training finds no eligible
+code, applies code 5 with 22 LSB of margin and its verify passes, but the
+bench's long run of 102,400 symbols then makes 2 and 1 errors. The cause is
+the front end, not the logic: the table carries the CTLE's own noise, 4.7 mV
+rms at code 5, where the model's inner eye with that noise is −37.8 mV at
+1e-12. The table was not replaced by an older one; ``logic_bench`` stays
+pending, and the planted capture-order fault, which that row used to catch,
+with it.
 
 Logic timing
 ------------
