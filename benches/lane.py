@@ -33,6 +33,8 @@ PHASES = 4
 SLICERS = 12
 BITS = 9
 FIRST_CODE = 4
+PRBS_PERIOD = 127
+PREAMBLE = 24
 
 # the specification's smallest sub-eye at the slicer inputs
 EYE_HEIGHT = 35e-3
@@ -262,6 +264,53 @@ def eye_at(time, wave, levels, sample_at, thresholds=None):
     return eye.measure(time, wave, levels, first, UI, sample_at - UI / 2, thresholds=thresholds, instant=0.0)
 
 
+def trim_spread(trims):
+    """Widest range of one slicer's trim code across the boost codes, in trim LSB."""
+    trims = np.asarray(trims)
+    if trims.ndim != 2 or trims.shape[1] != SLICERS or trims.shape[0] < 2 or trims.dtype.kind not in "iu":
+        raise TrainingError(f"trims must be integer rows of {SLICERS} slicers for two or more codes")
+    return int(np.max(trims.max(axis=0) - trims.min(axis=0)))
+
+
+def words_of_bits(words, vdd):
+    """Captured d2g voltages as 24-bit words, bit S high where d2g[S] is above vdd/2."""
+    words = np.asarray(words, dtype=float)
+    if words.ndim != 2 or words.shape[1] != 2 * SLICERS or not np.all(np.isfinite(words)):
+        raise capture.CaptureError("captured words must be rows of 24 voltages")
+    return [int(sum(1 << bit for bit in range(2 * SLICERS) if row[bit] > vdd / 2)) for row in words]
+
+
+def replayed_errors(words, vdd, sent, compared, folder, first=SETTLE, count=COMPARED):
+    """Errors that rx_logic's decoder and prbs7_chk find in the symbols that capture.compare counted.
+
+    The checker locks only after 64 to 112 symbols, which would leave most of the window unchecked, so it is first
+    given PREAMBLE words of the sent pattern leading into the captured ones, as a link that has run for a while
+    would have given it. The pattern repeats every 127 symbols, which gives the symbols before the first one sent.
+    """
+    sent = list(sent)
+    if len(sent) <= PRBS_PERIOD or any(sent[index] != sent[index + PRBS_PERIOD]
+                                        for index in range(len(sent) - PRBS_PERIOD)):
+        raise capture.CaptureError(f"the sent stream does not repeat every {PRBS_PERIOD} symbols")
+    captured = words_of_bits(words, vdd)
+    lead = []
+    for start in range(-8 * PREAMBLE, 0, 8):
+        word = 0
+        for index in range(8):
+            half, phase = divmod(index, PHASES)
+            level = sent[(start + index - compared.offset) % PRBS_PERIOD]
+            high = (level + 3) // 2
+            for threshold in range(3):
+                word |= int(high > threshold) << (SLICERS * half + 3 * phase + threshold)
+        lead.append(word)
+    result = logic.replay(lead + captured, folder)
+    window = range(8 * PREAMBLE + first + compared.offset, 8 * PREAMBLE + first + compared.offset + count)
+    if window.start < 8 * PREAMBLE or window.stop > len(result.errors):
+        raise capture.CaptureError("the compared window lies outside the replayed words")
+    if not all(result.locked[index] for index in window):
+        raise capture.CaptureError("rx_logic's checker was not locked over the compared window")
+    return sum(result.errors[index] for index in window)
+
+
 def model_error(model_mv, transistor_mv):
     """|model - transistor| / |transistor| in %; a shut transistor eye keeps its sign in the difference."""
     if not (np.isfinite(model_mv) and np.isfinite(transistor_mv)):
@@ -296,6 +345,7 @@ def train_on_model(corner, folder, trim):
 
     sample_at = trained_instant(table, training.boost, training.phase)
     figures["model_code"] = result.code
+    figures["trim_spread_lsb"] = trim_spread(training.trims)
     figures["code_common_mode_mv"] = frontend.common_mode(corner, folder / "common_mode", trim,
                                                              codes=[training.boost]) * 1e3
     return result, Setting(training.boost, sample_at, result.sampling_delay, training.codes,
@@ -394,6 +444,7 @@ def main(arguments=None):
     words = capture.capture(time, [waves[f"v(d2g{bit})"] for bit in range(2 * SLICERS)], waves["v(ck1g)"], corner.vdd,
                             settle=RELEASE + 1e-9)
     compared = capture.compare(capture.decode(words, corner.vdd), sent["victim"], SETTLE, COMPARED)
+    replayed = replayed_errors(words, corner.vdd, sent["victim"], compared, folder / "replay")
 
     # eyes at the instant that the clocks use
     differential = waves["v(xdut.outp)"] - waves["v(xdut.outn)"]
@@ -425,6 +476,8 @@ def main(arguments=None):
 
     print(f"errors = {compared.errors}")
     print(f"symbols = {compared.symbols}")
+    print(f"replay_errors = {replayed}")
+    print(f"replay_mismatch = {abs(replayed - compared.errors)}")
     print(f"eye_height_mv = {found.common_height * 1e3:.4g}")
     print(f"eye_width_ui = {found.common_width_ui:.4g}")
     if placement is not None:
