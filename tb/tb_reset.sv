@@ -27,7 +27,9 @@ module tb_reset;
   logic [210:0] unknown = '0;
   int samples = 0;
 
-  always #500 ck1g = ~ck1g;
+  // the slice's dividers hold ck1g still while rst is high, so the clock starts only inside the reset
+  logic running = 1'b0;
+  always #500 if (running) ck1g = ~ck1g;
 
   rx_logic dut (
     .ck1g         (ck1g),
@@ -73,11 +75,14 @@ module tb_reset;
   endtask
 
   initial begin
-    // reset asserted before any clock edge, then released on the clock
+    // reset asserted before any clock edge and held with the clock stopped, then clocked, then released
     #100;
     rst_n = 1'b0;
     #100;
     sample();
+    #2000;
+    sample();
+    running = 1'b1;
     repeat (3) @(posedge ck1g);
     #100;
     sample();

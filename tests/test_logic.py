@@ -120,3 +120,12 @@ def test_a_missing_tool_fails(folder, monkeypatch):
         logic.build()
     with pytest.raises(logic.LogicError, match="not installed"):
         logic.reset_unknowns(folder / "no_tools")
+
+
+def test_a_reset_taken_on_the_clock_is_counted_while_the_clock_is_stopped(folder):
+    assert logic.reset_unknowns(folder / "clocked", [CASES / "rx_logic_clocked.sv"]) == 9
+
+
+def test_the_reset_test_fails_without_the_design(folder):
+    with pytest.raises(logic.LogicError):
+        logic.reset_unknowns(folder / "missing", [CASES / "no_such_design.sv"])
