@@ -330,15 +330,16 @@ Corners
 
 The three corners of the operating conditions are run by every bench in CI.
 The crossings that the specification's ranges allow were run once outside
-CI by ``make crossed`` on commit eab60a0, with the CTLE's gm/g loop in (slow
-process at 0 °C, fast process at 105 °C and 0.665 V, and the passives at 0.8
-under ss and 1.2 under ff), and ``doc/crossed_corners.rst`` holds every row
-of the term, ctle, offset and clocking benches there, all from transistors.
-The CTLE misses its group-delay row at ss at 0 °C (6.35 ps, code 3) and with
-the passives at 1.2 under ff (5.49 ps, code 3), and its loop's gain error at
-ss at 0 °C (2.23 % at the worst of 20 seeds). With the passives at 0.8 under
-ss the group delay spreads 4.26 ps, where the CTLE before the loop spread
-33.7 ps. Every other row holds at every crossing.
+CI by ``make crossed`` on commit 6423c1d, whose CTLE has the gm/g loop and
+its output pair at half the copy's share (slow process at 0 °C, fast process
+at 105 °C and 0.665 V, and the passives at 0.8 under ss and 1.2 under ff),
+and ``doc/crossed_corners.rst`` holds every row of the term, ctle, offset and
+clocking benches there, all from transistors. The CTLE misses its
+group-delay row at ss at 0 °C (6.15 ps, code 3) and with the passives at 1.2
+under ff (5.02 ps, code 3), and its loop's gain error at ss at 0 °C (2.23 %
+at the worst of 20 seeds). With the passives at 0.8 under ss the group delay
+spreads 4.16 ps, where the CTLE before the loop spread 33.7 ps. Every other
+row holds at every crossing.
 
 Doubled wire loads
 ------------------
