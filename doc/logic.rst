@@ -7,7 +7,12 @@ each cycle through Gray to 32 bits, checks them against PRBS7, and trains the
 slice: the trim of the CTLE's gm/g loop, offset trims, boost code and outer
 thresholds. Software reaches it
 through APB registers on the same clock. rst_n is asserted asynchronously and
-released on ck1g through two flip-flops.
+released on ck1g through two flip-flops. The flip-flops that drive the outputs
+are cleared at once, and every other register with a reset value is reset on
+ck1g while the synchronised reset is low, which it stays for at least two edges
+after rst_n rises. The kit's only flip-flop with a reset also has a set pin,
+which the flow ties high with a cell of its own, so rx_logic keeps it for the
+outputs alone.
 
 Ports
 -----
@@ -52,13 +57,13 @@ Every d2g bit goes straight into a capture flip-flop, 24 on the falling edge and
 no logic in between. The capture flip-flops have no reset, because the falling
 edge would have only half a period to meet a release from the synchroniser.
 
-boost, cal, codes and phase each leave from a flip-flop. boost, cal and phase
-are registered once more at the port, and each code is registered after its
-sum, so the slice sees a change of the sequencer's code, trims or thresholds
-one cycle later than before. They change only at the steps of training, each
-followed by a settling time of at least 16 cycles before anything is counted.
-tune_run, tune_cal and tune_trim leave straight from the sequencer's own
-flip-flops. tune_cmp is asynchronous and is read through two flip-flops.
+Every slice control leaves from a flip-flop. boost, cal, phase, tune_run,
+tune_cal and tune_trim are registered once more at the port, and each code is
+registered after its sum, so the slice sees a change of the sequencer's code,
+trims, thresholds or loop controls one cycle after the sequencer makes it. They
+change only at the steps of training, each followed by a settling time of at
+least 16 cycles before anything is counted. tune_cmp is asynchronous and is read
+through two flip-flops, which have no reset.
 
 Registers
 ---------
@@ -77,7 +82,7 @@ SYMCNT           0x18    R      0         31:0 symbols counted with ERRCNT
 TRAIN_CYCLES     0x1C    R      0         19:0 ck1g cycles of the last training
 MARGIN[0..7]     0x20    R      0         8:0 margin of code n in LSB, 16 eligible, 17 locked,
                                           28:24 width of code n in phase steps
-THR[0..11]       0x40    R/W    0         8:0 trim of slicer S at the code in BOOST (read only),
+THR[0..11]       0x40    R/W    0         8:0 trim of slicer S from the last calibration (read only),
                                           19:10 threshold (10-bit signed), 28:20 effective code (read only)
 TUNE             0x70    R/W    0         8:0 loop trim (two's complement), written only while not
                                           training; 12 tune_run, 13 tune_cal, 14 tune_cmp after its
@@ -89,15 +94,19 @@ write data are already valid. A write takes effect there, and the read data are
 registered there and driven through the access phase, with PREADY high and no
 wait state. A read therefore returns the state of the cycle before its access
 phase, and a read straight after a write sees the write, including the effective
-codes that follow from a BOOST or THR write. A TUNE write drives its trim to
-tune_trim at once. ERRCNT and SYMCNT take each cycle's
+codes that follow from a THR write. A write to BOOST, PHASE or TUNE is held for a
+cycle and takes effect at the end of the access phase, which keeps the bus's
+decode off the sequencer's own paths, and a read straight after still sees it.
+tune_trim follows a TUNE write two cycles after the transfer is taken, because of
+its flip-flop at the port. ERRCNT and SYMCNT take each cycle's
 symbols a cycle after they are checked, so they always agree with each other.
 
 Any other address, or one whose two low bits are not zero, returns PSLVERR and
 changes nothing. Writes to read-only registers and fields are ignored. The
 effective code is the trim plus the threshold, saturated to −256 and +255, and
-is what drives the slicer's DAC. Reading the trims of another code means
-writing its number to BOOST, which also drives it to the CTLE.
+is what drives the slicer's DAC. Only the trims of the last calibration are
+kept, which after training are those of the applied code, and a BOOST write
+leaves them as they are.
 
 Training
 --------
@@ -106,7 +115,10 @@ Training starts from CTRL at any time outside training, with or without a
 reset before it, and needs PRBS7 from the far end. Each step is bounded by
 TIMEOUT, which must stay above the 3758 cycles of the tune step. A TIMEOUT
 written during training can take a cycle longer to apply. A window takes one
-cycle more than its settling and counting cycles.
+cycle more than its settling and counting cycles. The steps from calibrate to
+width run for each boost code in turn, from code 0 to code 7, so that every code
+is calibrated just before its eye search. Apply then calibrates the chosen code
+once more and waits for the coupling network again before relock.
 
 ============== ==================================================================== ==============
 Step           Action                                                               Cycles
@@ -115,9 +127,9 @@ tune           tune_run low and 256 cycles, then four passes of tune_cal high,  
                32 cycles, 9 trim bits of 32 settling and 32 counting cycles,
                tune_cal low and 256 cycles, with tune_run high from the end of the
                first pass and one cycle for the mean before the last wait
-calibrate      cal high; all twelve trims by successive approximation at once,      873 a code
-               9 bits of 32 settling and 64 counting cycles, at each boost code
-settle         cal low; wait for the coupling network                               2001
+calibrate      cal high, thresholds at 0; all twelve trims by successive                873 a code
+               approximation at once, 9 bits of 32 settling and 64 counting cycles
+settle         cal low; wait for the coupling network                               2001 a code
 level          a start inside each outer sub-eye, found by counting (below)         1302 a code
 lock           PRBS7 checker restarted; locks after 64 error-free symbols           21 to 24 a code
 search         each outer threshold out to its upper error edge, then its lower     2320 a code
@@ -126,9 +138,9 @@ centre         each outer threshold set midway between its edges                
 width          phase code 0, then +1 up to +8 and −1 down to −8, 1024 symbols a     82 to 1378
                step, each side to its first error; the clean steps are the code's   a code
                width, and a code clean to +6 and −6 (0.15 UI) is eligible
-apply          the eligible code of largest margin with its thresholds, or, when    1
-               none is eligible, the widest code and among those the largest
-               margin, the lower on a tie
+apply          the eligible code of largest margin, or, when none is eligible, the  2875
+               widest code and among those the largest margin, the lower on a
+               tie; calibrate and settle at that code, then its thresholds
 relock, verify checker restarted, then 4096 symbols that must be error-free         294
 ============== ==================================================================== ==============
 
@@ -165,8 +177,11 @@ range, where the trim no longer holds the loop's gain, and stops training with
 TUNE_RANGE.
 STATUS gives the step as 14, and the whole step is bounded by TIMEOUT.
 
-The trims of every code are kept (864 flip-flops), and each code is searched
-and applied with its own. The level step ends with 6 cycles in which the eye
+Only one set of trims is kept (108 flip-flops), so each code is searched with
+the trims of its own calibration, and the applied code gets its trims back from a
+second calibration rather than from storage. The second set can differ from the
+first by a code or two of noise. STATUS reports calibrate and settle during it.
+The level step ends with 6 cycles in which the eye
 openings, their largest and smallest, and the headroom check are registered in
 turn, and the centre step takes 5 cycles for the smallest opening in the same
 way. Both waits hold the reach registers still, and together they add 72
@@ -394,10 +409,19 @@ small, because ABC restructures and buffers the whole design. It was 14,314 on
 commit 529569c without the mean, 15,071 on commit 9a74b36 with the 7-bit trim
 and two passes, and 14,848 before the tune step.
 
+With one set of trims and the asynchronous reset kept for the output flip-flops
+alone, rx_logic holds 1,918 flip-flops after the flow's synthesis, 211 of them
+with a reset, and 11,273 cells before the floorplan removes ABC's 916 buffers.
+The routed block has 12,136 cells and 1,736 µm², against 17,065 cells and
+2,374 µm² before (signoff sim of the flow bench on this change over commit e04f242,
+on one thread).
+
 The flow maps every adder, incrementer and magnitude compare to a ripple chain
 of half and full adders. The logic therefore keeps each chain in a cycle of its
 own. The step, training and symbol counters step their upper half on a
-registered flag that says the lower half is full. The effective code's sum
+registered flag that says the lower half is full, the error count's top byte
+steps on such a flag for its middle byte, and both counts saturate on a
+registered compare. The effective code's sum
 selects its upper half on the lower half's carry. The time-out is found as an
 equality with TIMEOUT or a registered compare of the cycle before. The errors of
 a cycle are counted in one cycle and added in the next.

@@ -38,24 +38,28 @@ module prbs7_chk (
                                 | (thermometer[36 + slicer] ^ expected_thermometer[36 + slicer]);
   end
 
-  // lock after four clean words, 64 symbols
+  // lock after four clean words, 64 symbols; an all-zero seed is the register's lock-up state, which a stuck
+  // input would otherwise match
+  logic clean;
+  assign clean = wrong == 16'd0 && expected != 32'd0;
+
   always_ff @(posedge ck or negedge rst_n)
     if (!rst_n) begin
       lock <= 1'b0;
-      clean_words <= 2'd0;
       symbol_errors <= '0;
-      slicer_errors <= '0;
     end else begin
       symbol_errors <= wrong;
+      if (restart) lock <= 1'b0;
+      else if (!lock && clean && clean_words == 2'd3) lock <= 1'b1;
+    end
+
+  always_ff @(posedge ck)
+    if (!rst_n) begin
+      clean_words <= 2'd0;
+      slicer_errors <= '0;
+    end else begin
       slicer_errors <= wrong_slicer;
-      if (restart) begin
-        lock <= 1'b0;
-        clean_words <= 2'd0;
-      end else if (!lock) begin
-        // an all-zero seed is the register's lock-up state, which a stuck input would otherwise match
-        if (wrong != 16'd0 || expected == 32'd0) clean_words <= 2'd0;
-        else if (clean_words == 2'd3) lock <= 1'b1;
-        else clean_words <= clean_words + 2'd1;
-      end
+      if (restart || (!lock && !clean)) clean_words <= 2'd0;
+      else if (!lock && clean_words != 2'd3) clean_words <= clean_words + 2'd1;
     end
 endmodule

@@ -19,7 +19,7 @@ module prbs7_gen (
   assign stream = run(state);
   assign bits = stream[31:0];
 
-  always_ff @(posedge ck or negedge rst_n)
+  always_ff @(posedge ck)
     if (!rst_n) state <= 7'h7F;
     else state <= load ? seed : stream[6:0];
 endmodule

@@ -22,7 +22,10 @@ module rx_logic (
   output logic [8:0]   tune_trim,
   input  logic         tune_cmp
 );
+  // reset_n clears the output flops at once and the others on the clock
+  /* verilator lint_off SYNCASYNCNET */
   logic        reset_n;
+  /* verilator lint_on SYNCASYNCNET */
   logic [23:0] earlier;
   logic [47:0] thermometer;
   logic [31:0] gray;
@@ -46,6 +49,9 @@ module rx_logic (
   logic [2:0]  sequencer_boost;
   logic        sequencer_cal;
   logic [4:0]  sequencer_phase;
+  logic        sequencer_tune_run;
+  logic        sequencer_tune_cal;
+  logic [8:0]  sequencer_tune_trim;
 
   reset_sync synchroniser (
     .ck     (ck1g),
@@ -54,9 +60,7 @@ module rx_logic (
   );
 
   // the loop comparator's synchroniser
-  always_ff @(posedge ck1g or negedge reset_n)
-    if (!reset_n) {tune_compare, tune_meta} <= 2'b00;
-    else {tune_compare, tune_meta} <= {tune_meta, tune_cmp};
+  always_ff @(posedge ck1g) {tune_compare, tune_meta} <= {tune_meta, tune_cmp};
 
   // the falling edge holds the earlier eight symbols. The capture flops take no reset, because the falling edge
   // would have only half a period to meet its release.
@@ -105,9 +109,9 @@ module rx_logic (
     .cal            (sequencer_cal),
     .phase          (sequencer_phase),
     .codes          (codes),
-    .tune_run       (tune_run),
-    .tune_cal       (tune_cal),
-    .tune_trim      (tune_trim),
+    .tune_run       (sequencer_tune_run),
+    .tune_cal       (sequencer_tune_cal),
+    .tune_trim      (sequencer_tune_trim),
     .trims          (trims),
     .thresholds     (thresholds),
     .busy           (busy),
@@ -129,10 +133,16 @@ module rx_logic (
       boost <= '0;
       cal <= 1'b0;
       phase <= '0;
+      tune_run <= 1'b0;
+      tune_cal <= 1'b0;
+      tune_trim <= '0;
     end else begin
       boost <= sequencer_boost;
       cal <= sequencer_cal;
       phase <= sequencer_phase;
+      tune_run <= sequencer_tune_run;
+      tune_cal <= sequencer_tune_cal;
+      tune_trim <= sequencer_tune_trim;
     end
 
   rx_regs registers (
@@ -170,9 +180,9 @@ module rx_logic (
     .trims          (trims),
     .thresholds     (thresholds),
     .codes          (codes),
-    .tune_run       (tune_run),
-    .tune_cal       (tune_cal),
-    .tune_trim      (tune_trim),
+    .tune_run       (sequencer_tune_run),
+    .tune_cal       (sequencer_tune_cal),
+    .tune_trim      (sequencer_tune_trim),
     .tune_compare   (tune_compare)
   );
 endmodule

@@ -75,7 +75,7 @@ module rx_regs (
   always_comb
     for (int slicer = 0; slicer < 12; slicer++) threshold_write[slicer] = write && word == THR + 6'(slicer);
 
-  always_ff @(posedge ck or negedge rst_n)
+  always_ff @(posedge ck)
     if (!rst_n) timeout <= TIMEOUT_RESET;
     else if (write && word == TIMEOUT) timeout <= pwdata[15:0];
 

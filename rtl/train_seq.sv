@@ -96,7 +96,7 @@ module train_seq (
   logic [8:0]  ones [12];
   logic [11:0] seen;
   logic [2:0]  edge_errors [8];
-  logic [8:0]  trim [8][12];
+  logic [8:0]  trim [12];
   logic signed [9:0] threshold [12];
   logic [7:0]  reach_up [8];
   logic [7:0]  reach_down [8];
@@ -107,6 +107,7 @@ module train_seq (
   logic        best_eligible;
   logic [4:0]  best_width;
   logic        best_valid;
+  logic        restoring;
   logic [4:0]  steps;
   logic [4:0]  width [8];
   logic        right_reached;
@@ -121,6 +122,9 @@ module train_seq (
   logic        step_low_full;
   logic        cycles_low_full;
   logic        symbols_low_full;
+  logic        symbols_full;
+  logic        errors_middle_full;
+  logic        errors_full;
 
   function automatic logic [8:0] saturate(input logic signed [10:0] sum);
     if (sum > 11'sd255) return 9'h0FF;
@@ -190,35 +194,32 @@ module train_seq (
   logic timed_out;
   assign timed_out = step_time == timeout || (passed && step_time != 16'd0);
 
-  // trims of the code in use, which is the code being trained while busy. They follow a change of code a cycle
-  // later, except on a BOOST write, where they change with it so that a read of THR straight after sees the
-  // new code's trims and effective codes.
-  logic [8:0] applied [12];
-  logic [2:0] pick;
-  logic [8:0] picked [12];
+  // host writes of the code, the phase and the loop trim take effect a cycle after the transfer, which keeps the
+  // bus's decode and its hold buffers off the sequencer's own logic
+  logic       boost_written;
+  logic       phase_written;
+  logic       tune_written;
+  logic [8:0] written;
 
-  assign pick = boost_write && !busy ? write_data[2:0] : boost;
+  always_ff @(posedge ck) begin
+    boost_written <= boost_write;
+    phase_written <= phase_write;
+    tune_written <= tune_write;
+    written <= write_data[8:0];
+  end
 
+  // one set of trims, those of the last calibration; the winning code is calibrated again before it is applied
   always_comb
     for (int slicer = 0; slicer < 12; slicer++) begin
-      picked[slicer] = '0;
-      for (int code = 0; code < 8; code++)
-        if (pick == 3'(code)) picked[slicer] = picked[slicer] | trim[code][slicer];
-      trims[9 * slicer +: 9] = applied[slicer];
+      trims[9 * slicer +: 9] = trim[slicer];
       thresholds[10 * slicer +: 10] = threshold[slicer];
     end
 
   always_ff @(posedge ck or negedge rst_n)
     if (!rst_n)
-      for (int slicer = 0; slicer < 12; slicer++) begin
-        applied[slicer] <= '0;
-        codes[9 * slicer +: 9] <= '0;
-      end
+      for (int slicer = 0; slicer < 12; slicer++) codes[9 * slicer +: 9] <= '0;
     else
-      for (int slicer = 0; slicer < 12; slicer++) begin
-        applied[slicer] <= picked[slicer];
-        codes[9 * slicer +: 9] <= effective(applied[slicer], threshold[slicer]);
-      end
+      for (int slicer = 0; slicer < 12; slicer++) codes[9 * slicer +: 9] <= effective(trim[slicer], threshold[slicer]);
 
   always_comb
     for (int index = 0; index < 8; index++) begin
@@ -236,11 +237,11 @@ module train_seq (
     for (int slicer = 0; slicer < 12; slicer++) begin
       logic [8:0] decided;
       logic [8:0] final_trim;
-      decided = applied[slicer];
+      decided = trim[slicer];
       if (ones[slicer] <= 9'(DECISIONS / 2)) decided[bit_index] = ~decided[bit_index];
       calibrate_trial[slicer] = decided;
       if (!last_bit) calibrate_trial[slicer][bit_index - 4'd1] = 1'b1;
-      final_trim = applied[slicer];
+      final_trim = trim[slicer];
       if (ones[slicer] <= 9'(DECISIONS / 2)) final_trim[0] = ~final_trim[0];
       if (final_trim == 9'h0FF || final_trim == 9'h100) railed = 1'b1;
     end
@@ -333,8 +334,8 @@ module train_seq (
 
     short_headroom <= 1'b0;
     for (int slicer = 0; slicer < 12; slicer++)
-      if (10'($signed(applied[slicer])) > $signed(10'sd255 - 10'(largest))
-          || 10'($signed(applied[slicer])) < $signed(10'(largest) - 10'sd256)) short_headroom <= 1'b1;
+      if (10'($signed(trim[slicer])) > $signed(10'sd255 - 10'(largest))
+          || 10'($signed(trim[slicer])) < $signed(10'(largest) - 10'sd256)) short_headroom <= 1'b1;
 
     wider <= margin[boost] > best_margin;
 
@@ -411,7 +412,10 @@ module train_seq (
   assign better = !best_valid || (reached && !best_eligible)
                   || (reached == best_eligible && (reached ? wider : broader));
 
-  always_ff @(posedge ck or negedge rst_n)
+  // the sequencer's own registers take reset on the clock, because the kit's only flip-flop with a reset also has
+  // a set pin, which the flow ties high with a cell of its own. rst_n stays low for two edges after the port's
+  // reset rises.
+  always_ff @(posedge ck)
     if (!rst_n) begin
       state <= IDLE;
       bit_index <= 4'd0;
@@ -425,6 +429,9 @@ module train_seq (
       step_low_full <= 1'b0;
       cycles_low_full <= 1'b0;
       symbols_low_full <= 1'b0;
+      symbols_full <= 1'b0;
+      errors_middle_full <= 1'b0;
+      errors_full <= 1'b0;
       fresh_count <= 1'b0;
       fresh_errors <= '0;
       seen <= '0;
@@ -448,6 +455,7 @@ module train_seq (
       best_eligible <= 1'b0;
       best_width <= '0;
       best_valid <= 1'b0;
+      restoring <= 1'b0;
       steps <= '0;
       right_reached <= 1'b0;
       left_reached <= 1'b0;
@@ -458,9 +466,8 @@ module train_seq (
       for (int slicer = 0; slicer < 12; slicer++) begin
         ones[slicer] <= '0;
         threshold[slicer] <= '0;
+        trim[slicer] <= '0;
       end
-      for (int code = 0; code < 8; code++)
-        for (int slicer = 0; slicer < 12; slicer++) trim[code][slicer] <= '0;
       for (int index = 0; index < 8; index++) begin
         reach_up[index] <= '0;
         reach_down[index] <= '0;
@@ -515,29 +522,39 @@ module train_seq (
         else if (counting && slicer_errors[outer(index)] && edge_errors[index] != 3'(EDGE_ERRORS))
           edge_errors[index] <= edge_errors[index] + 3'd1;
 
-      // symbol errors while verifying and once trained, added to the counts a cycle after they are taken
+      // symbol errors while verifying and once trained, added to the counts a cycle after they are taken. A
+      // count grows by at most 16 a cycle, so its saturation and its middle byte's carry are registered flags.
       fresh_count <= 1'b0;
       fresh_errors <= '0;
       if (clear || (state == VERIFY && tick == 12'd0)) begin
         error_count <= '0;
         symbol_count <= '0;
         symbols_low_full <= 1'b0;
+        symbols_full <= 1'b0;
+        errors_middle_full <= 1'b0;
+        errors_full <= 1'b0;
       end else begin
+        symbols_full <= symbol_count >= 32'hFFFFFFE0;
+        errors_middle_full <= error_count[15:8] == 8'hFF;
+        errors_full <= error_count >= 24'hFFFFE0;
         if (lock && ((state == VERIFY && counting) || state == DONE)) begin
           fresh_count <= 1'b1;
           fresh_errors <= 5'($countones(symbol_errors));
         end
         if (fresh_count) begin
-          if (symbol_count <= 32'hFFFFFFEF) begin
+          if (!symbols_full) begin
             symbol_count[17:4] <= symbol_count[17:4] + 14'd1;
             symbols_low_full <= symbol_count[17:4] == 14'h3FFE;
             if (symbols_low_full) symbol_count[31:18] <= symbol_count[31:18] + 14'd1;
           end
-          if (error_count <= 24'hFFFFEF) begin
+          if (!errors_full) begin
             logic [8:0] lower;
             lower = {1'b0, error_count[7:0]} + 9'(fresh_errors);
             error_count[7:0] <= lower[7:0];
-            if (lower[8]) error_count[23:8] <= error_count[23:8] + 16'd1;
+            if (lower[8]) begin
+              error_count[15:8] <= error_count[15:8] + 8'd1;
+              if (errors_middle_full) error_count[23:16] <= error_count[23:16] + 8'd1;
+            end
           end
         end
       end
@@ -552,13 +569,12 @@ module train_seq (
       end else
         case (state)
           IDLE, DONE, FAILED: begin
-            if (boost_write) boost <= write_data[2:0];
-            if (phase_write)
-              phase <= $signed(write_data[4:0]) > 5'sd8 ? 5'd8
-                     : $signed(write_data[4:0]) < -5'sd8 ? 5'h18 : write_data[4:0];
+            if (boost_written) boost <= written[2:0];
+            if (phase_written)
+              phase <= $signed(written[4:0]) > 5'sd8 ? 5'd8 : $signed(written[4:0]) < -5'sd8 ? 5'h18 : written[4:0];
             for (int slicer = 0; slicer < 12; slicer++)
               if (threshold_write[slicer]) threshold[slicer] <= write_data[19:10];
-            if (tune_write) tune_trim <= write_data[8:0];
+            if (tune_written) tune_trim <= written;
             if (start) begin
               state <= TUNE;
               boost <= 3'd0;
@@ -576,6 +592,7 @@ module train_seq (
               none_eligible <= 1'b0;
               cause <= CAUSE_NONE;
               best_valid <= 1'b0;
+              restoring <= 1'b0;
               best_eligible <= 1'b0;
               best_margin <= '0;
               best_width <= '0;
@@ -584,7 +601,7 @@ module train_seq (
               locked <= '0;
               for (int slicer = 0; slicer < 12; slicer++) begin
                 threshold[slicer] <= '0;
-                trim[0][slicer] <= '0;
+                trim[slicer] <= '0;
               end
               for (int index = 0; index < 8; index++) margin[index] <= '0;
             end
@@ -627,44 +644,39 @@ module train_seq (
               end
             end
 
-          // all twelve trims at once, nine bits at each boost code with the input shorted
+          // all twelve trims at once, nine bits at the code in use with the input shorted
           CALIBRATE:
             if (window_end) begin
               tick <= '0;
-              for (int code = 0; code < 8; code++)
-                if (3'(code) == boost)
-                  for (int slicer = 0; slicer < 12; slicer++) trim[code][slicer] <= calibrate_trial[slicer];
+              for (int slicer = 0; slicer < 12; slicer++) trim[slicer] <= calibrate_trial[slicer];
               if (!last_bit) bit_index <= bit_index - 4'd1;
               else if (railed) begin
                 state <= FAILED;
                 fail <= 1'b1;
                 cause <= CAUSE_CAL_RANGE;
                 cal <= 1'b0;
-              end else if (boost == 3'd7) begin
+              end else begin
                 state <= SETTLE;
                 cal <= 1'b0;
                 step_restart = 1'b1;
-              end else begin
-                boost <= boost + 3'd1;
-                bit_index <= 4'd8;
-                step_restart = 1'b1;
-                for (int code = 0; code < 8; code++)
-                  if (3'(code) == boost + 3'd1)
-                    for (int slicer = 0; slicer < 12; slicer++) trim[code][slicer] <= '0;
               end
             end
 
           SETTLE:
             if (window_end) begin
-              state <= LEVEL;
-              boost <= 3'd0;
-              round <= 1'b0;
-              bit_index <= 4'd7;
               tick <= '0;
               step_restart = 1'b1;
-              for (int index = 0; index < 8; index++) begin
-                reach_up[index] <= 8'h80;
-                threshold[outer(index)] <= high(index) ? 10'sd128 : -10'sd128;
+              if (restoring) begin
+                state <= RELOCK;
+                for (int index = 0; index < 8; index++) threshold[outer(index)] <= best_threshold[index];
+              end else begin
+                state <= LEVEL;
+                round <= 1'b0;
+                bit_index <= 4'd7;
+                for (int index = 0; index < 8; index++) begin
+                  reach_up[index] <= 8'h80;
+                  threshold[outer(index)] <= high(index) ? 10'sd128 : -10'sd128;
+                end
               end
             end
 
@@ -726,14 +738,14 @@ module train_seq (
               step_restart = 1'b1;
               if (boost == 3'd7) state <= APPLY;
               else begin
-                state <= LEVEL;
+                state <= CALIBRATE;
                 boost <= boost + 3'd1;
-                round <= 1'b0;
-                bit_index <= 4'd7;
+                cal <= 1'b1;
+                bit_index <= 4'd8;
                 tick <= '0;
-                for (int index = 0; index < 8; index++) begin
-                  reach_up[index] <= 8'h80;
-                  threshold[outer(index)] <= high(index) ? 10'sd128 : -10'sd128;
+                for (int slicer = 0; slicer < 12; slicer++) begin
+                  threshold[slicer] <= '0;
+                  trim[slicer] <= '0;
                 end
               end
             end
@@ -778,14 +790,14 @@ module train_seq (
               step_restart = 1'b1;
               if (boost == 3'd7) state <= APPLY;
               else begin
-                state <= LEVEL;
+                state <= CALIBRATE;
                 boost <= boost + 3'd1;
-                round <= 1'b0;
-                bit_index <= 4'd7;
+                cal <= 1'b1;
+                bit_index <= 4'd8;
                 tick <= '0;
-                for (int index = 0; index < 8; index++) begin
-                  reach_up[index] <= 8'h80;
-                  threshold[outer(index)] <= high(index) ? 10'sd128 : -10'sd128;
+                for (int slicer = 0; slicer < 12; slicer++) begin
+                  threshold[slicer] <= '0;
+                  trim[slicer] <= '0;
                 end
               end
             end else if (window_end) begin
@@ -817,13 +829,19 @@ module train_seq (
               fail <= 1'b1;
               cause <= CAUSE_NO_LOCK;
             end else begin
-              state <= RELOCK;
+              state <= CALIBRATE;
+              restoring <= 1'b1;
               boost <= best_code;
+              cal <= 1'b1;
+              bit_index <= 4'd8;
               phase <= 5'd0;
               none_eligible <= !best_eligible;
               tick <= '0;
               step_restart = 1'b1;
-              for (int index = 0; index < 8; index++) threshold[outer(index)] <= best_threshold[index];
+              for (int slicer = 0; slicer < 12; slicer++) begin
+                threshold[slicer] <= '0;
+                trim[slicer] <= '0;
+              end
             end
 
           RELOCK:

@@ -234,6 +234,17 @@ module tb_logic;
       $fdisplay(trace, "%0.4f,%s,%0d,,", ($realtime - released_at) / 1e6, step_name(int'(traced_state)), traced_boost);
     end
 
+  // each code's trims as its calibration ends; rx_logic keeps only the last set, and the applied code's is the
+  // set of its second calibration
+  logic [8:0] calibrated_trims [8][12];
+  logic [3:0] calibrating_state = 4'd0;
+
+  always @(posedge ck1g) begin
+    if (calibrating_state == 4'd1 && dut.sequencer.state == 4'd2)
+      for (int slicer = 0; slicer < 12; slicer++) calibrated_trims[dut.sequencer.boost][slicer] = dut.sequencer.trim[slicer];
+    calibrating_state = dut.sequencer.state;
+  end
+
   // the loop's tuning in each training: the passes, each pass's code, and the trim when the series switches first
   // open. tune_run must be low through the first pass, rise as it ends and stay high through the others.
   int tune_passes = 0;
@@ -268,6 +279,7 @@ module tb_logic;
     bit written = 1'b0;
     tune_passes = 0;
     pass_codes = '{default: 0};
+    foreach (calibrated_trims[code, slicer]) calibrated_trims[code][slicer] = '0;
     tuned_trim = -1;
     calibrated = 1'b0;
     run_faults = 0;
@@ -328,16 +340,15 @@ module tb_logic;
       line = {line, $sformatf(" %0d", $signed(value[19:10]))};
     end
     $display("%s", line);
+    for (int slicer = 0; slicer < 12; slicer++) begin
+      read_register(THR + 8'(4 * slicer), value);
+      check(value[8:0] == calibrated_trims[trained][slicer], $sformatf("THR[%0d] reads the applied code's trim", slicer));
+    end
     for (int code = 0; code < 8; code++) begin
-      write_register(BOOST, 32'(code));
       line = $sformatf("result trims %0d", code);
-      for (int slicer = 0; slicer < 12; slicer++) begin
-        read_register(THR + 8'(4 * slicer), value);
-        line = {line, $sformatf(" %0d", $signed(value[8:0]))};
-      end
+      for (int slicer = 0; slicer < 12; slicer++) line = {line, $sformatf(" %0d", $signed(calibrated_trims[code][slicer]))};
       $display("%s", line);
     end
-    write_register(BOOST, 32'(trained));
     for (int code = 0; code < 8; code++) begin
       read_register(MARGIN + 8'(4 * code), value);
       $display("result margin %0d %0d %0d %0d", code, value[8:0], value[16], value[17]);

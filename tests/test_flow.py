@@ -71,7 +71,38 @@ def test_a_router_log_without_a_count_fails():
         flow.violations("[INFO DRT-0180] Post processing.\n")
 
 
-def test_the_bench_needs_signoff(monkeypatch):
+@pytest.mark.parametrize("argv", [[], ["--floorplan"]])
+def test_the_bench_needs_signoff(monkeypatch, argv):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(flow.FlowError, match="not run by signoff"):
-        flow.main()
+        flow.main(argv)
+
+
+FLOORPLAN = """cells 9000
+derate max slow 5.000
+derate min slow 5.000
+derate max fast 5.000
+derate min fast 5.000
+"""
+
+
+def test_floorplan_figures_give_the_smallest_derate():
+    found = flow.floorplan_figures(FLOORPLAN.replace("derate min fast 5.000", "derate min fast 0.000"))
+    assert found["derate_pct"] == pytest.approx(0.0)
+    assert found["cells"] == 9000
+    found = flow.floorplan_figures(FLOORPLAN.replace("derate max slow 5.000", "derate max slow 0.000"))
+    assert found["derate_pct"] == pytest.approx(0.0)
+    assert flow.floorplan_figures(FLOORPLAN)["derate_pct"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("line", ["derate min fast 5.000\n", "derate max slow 5.000\n", "cells 9000\n"])
+def test_a_floorplan_line_missing_fails(line):
+    with pytest.raises(flow.FlowError, match="lack"):
+        flow.floorplan_figures(FLOORPLAN.replace(line, ""))
+
+
+@pytest.mark.parametrize("extra", ["slack setup slow 12.500\n", "area_um2 1800.50\n", "derate max slow\n",
+                                   "derate max slow five\n"])
+def test_a_floorplan_report_with_a_foreign_or_garbled_line_fails(extra):
+    with pytest.raises(flow.FlowError):
+        flow.floorplan_figures(FLOORPLAN + extra)
