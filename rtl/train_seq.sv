@@ -40,8 +40,8 @@ module train_seq (
   localparam int COUNT_CAL = 64;
   localparam int SETTLE_STEP = 16;
   localparam int COUNT_LEVEL = 64;
-  localparam int COUNT_SEARCH = 128;
-  localparam int EDGE_ERRORS = 4;
+  localparam int COUNT_SEARCH = 192;
+  localparam int EDGE_ERRORS = 6;
   localparam int COUNT_WIDTH = 64;
   localparam int COUNT_VERIFY = 256;
   localparam int SETTLE_COUPLING = 2000;
@@ -178,7 +178,10 @@ module train_seq (
         else {counting_next, window_end_next} = window_ahead(tick, SETTLE_TUNE, COUNT_TUNE);
       LEVEL: {counting_next, window_end_next} = window_ahead(tick, SETTLE_STEP, COUNT_LEVEL);
       SEARCH: {counting_next, window_end_next} = window_ahead(tick, SETTLE_STEP, COUNT_SEARCH);
-      WIDTH: {counting_next, window_end_next} = window_ahead(tick, SETTLE_STEP, COUNT_WIDTH);
+      // the centre step counts as long as verify, so that a code which would fail there has no width
+      WIDTH:
+        if (phase == 5'd0) {counting_next, window_end_next} = window_ahead(tick, SETTLE_STEP, COUNT_VERIFY);
+        else {counting_next, window_end_next} = window_ahead(tick, SETTLE_STEP, COUNT_WIDTH);
       VERIFY: {counting_next, window_end_next} = window_ahead(tick, SETTLE_STEP, COUNT_VERIFY);
       default: measuring = 1'b0;
     endcase

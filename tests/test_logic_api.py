@@ -149,7 +149,7 @@ def test_training_on_the_base_table(trained):
     assert not trained.eligible[0] and not trained.eligible[7]
     assert trained.phase == 0
     assert trained.tune == -38
-    assert 40 < trained.train_us < 75
+    assert 70 < trained.train_us < 85
 
 
 @pytest.mark.parametrize("null, trim, cause", [(3.6, 3, "NONE"), (0.0, -1, "NONE"), (252.9, 252, "NONE"),
