@@ -80,9 +80,9 @@ sdc: all
 
 FLOW_RUN := build/signoff/pam4rx.sim.flow/spec/flow/tt/orfs
 
-# rx_logic through the stock flow, outside CI, then a picture of the routed layout
+# the flow bench alone, as CI runs it, then a picture of the routed layout
 flow: all
-	FLOW_THREADS=$(CORES) signoff sim flow/signoff.toml flow
+	FLOW_THREADS=$(CORES) signoff sim signoff/pam4rx.toml flow
 	$$PYTHON_EXE flow/layout_png.py $(FLOW_RUN)/results/asap7/rx_logic/base/6_final.gds doc/img/rx_logic_layout.png
 
 # each block's shortest bench at the crossed corners, outside CI, into doc/crossed_corners.rst

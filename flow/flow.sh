@@ -7,8 +7,12 @@ mkdir -p "$1"
 work=$(cd "$1" && pwd)
 stage=${2:-finish}
 
-# signoff gives a bench one thread (OMP_NUM_THREADS, which the flow's nproc follows); FLOW_THREADS gives more
-threads=${FLOW_THREADS:-1}
+# signoff sets OMP_NUM_THREADS=1 for a bench, which plain nproc follows, so the flow reads the machine's own count.
+# It takes at most four, because signoff runs the other benches beside it. FLOW_THREADS overrides both.
+threads=${FLOW_THREADS:-$(nproc --all)}
+if [ -z "${FLOW_THREADS:-}" ] && [ "$threads" -gt 4 ]; then
+  threads=4
+fi
 orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES="$threads")
 "${orfs[@]}" "$stage"
 if [ "$stage" = floorplan ]; then

@@ -1,3 +1,6 @@
+import os
+import subprocess
+
 import pytest
 
 from benches import flow
@@ -106,3 +109,24 @@ def test_a_floorplan_line_missing_fails(line):
 def test_a_floorplan_report_with_a_foreign_or_garbled_line_fails(extra):
     with pytest.raises(flow.FlowError):
         flow.floorplan_figures(FLOORPLAN + extra)
+
+
+def _threads(tmp_path, environment):
+    fake = tmp_path / "bin"
+    fake.mkdir(exist_ok=True)
+    (fake / "make").write_text('#!/bin/sh\nfor word in "$@"; do case "$word" in NUM_CORES=*) echo "$word";; esac; done\n')
+    (fake / "make").chmod(0o755)
+    environment = {"PATH": f"{fake}:{os.environ['PATH']}", "FLOW_HOME": str(tmp_path), "OMP_NUM_THREADS": "1",
+                   **environment}
+    done = subprocess.run([str(flow.ROOT / "flow" / "flow.sh"), str(tmp_path / "work"), "synth"], env=environment,
+                          capture_output=True, text=True, check=True)
+    return int(done.stdout.split("=")[1])
+
+
+def test_the_flow_takes_the_machine_s_cores_up_to_four(tmp_path):
+    assert _threads(tmp_path, {}) == min(4, os.cpu_count())
+
+
+@pytest.mark.parametrize("threads", [1, 3, 6])
+def test_flow_threads_override_the_machine(tmp_path, threads):
+    assert _threads(tmp_path, {"FLOW_THREADS": str(threads)}) == threads
