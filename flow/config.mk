@@ -32,6 +32,10 @@ export RX_LOGIC_SDC           = $(SDC_FILE)
 export HOLD_SLACK_MARGIN      = 15
 export SETUP_SLACK_MARGIN     = 40
 
+# the output ports' paths cannot reach the setup margin, and repairing every endpoint short of it kept the
+# repair after the tree busy for about a minute and a half; the worst path is repaired whatever the share
+export TNS_END_PERCENT        = 5
+
 # the repair's removal of buffers left a load pin behind on this netlist, and hold repair then stopped the flow
 # with ODB-1200; the buffers from synthesis are gone before placement anyway
 export SKIP_BUFFER_REMOVAL    = 1
