@@ -906,6 +906,31 @@ and the retrain case pass with no error, and all 23 cases pass. logic_bench
 has left the pending list, and the capture-order fault takes it from 0 to 9
 failures (the same bench on a copy of that commit with the patch applied).
 
+With one set of trims (below, Flow), one of the four noise seeds of the logic
+test on edge stability ended training in a failed verify at code 3. No code of
+the model's typical table is eligible, so the widest code is applied, and code
+3 (about 11 LSB of margin) and code 4 (about 21 LSB) differ in width by a step
+or two of noise. Seed 4 found code 3 a step wider, applied it, and verify saw 3
+symbol errors in its 4096. The same happens with eight sets of trims: the logic
+of commit 386b882 ends in VERIFY at code 3 on seeds 24, 53 and 87 of seeds 1 to
+100 (the train case of the Verilator bench on the kept typical table), so
+seeds 1 to 4 had passed by their draw. The width walk now counts its centre step
+over 4096 symbols, as verify does, so a code whose centre errs in that many
+symbols has no width. With the edge search at 6 error cycles of 192 in place of
+4 of 128, the outer codes of seeds 1 to 4 then lie within two codes of each
+other, and all 23 cases of the logic bench pass (signoff sim of the logic bench
+on commit 9742691). Over seeds 1 to 200 on that commit, 188 apply code 4, 4
+apply code 5, 4 apply code 3 and pass, and 4 end in VERIFY at code 3, so the
+failure is rarer but not gone. It follows from a typical eye that closes at
+1e-12, and verify counts too few symbols to tell such codes apart on its own.
+
+Two other cures were tried and dropped. Every width step at 4096 symbols made
+the walk of an eligible code on the synthetic base take longer than the
+4096-cycle TIMEOUT, and at 2048 symbols the wide code of the fallback case on a
+noisier base lost its lead, so the tall code was applied. Storing the winner's
+trims instead of calibrating it again changed the rate of failed verifies by
+less than the draw shows (3 in 200 against 4), at the cost of 108 flip-flops.
+
 Logic timing
 ------------
 

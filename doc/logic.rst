@@ -132,12 +132,13 @@ calibrate      cal high, thresholds at 0; all twelve trims by successive        
 settle         cal low; wait for the coupling network                               2001 a code
 level          a start inside each outer sub-eye, found by counting (below)         1302 a code
 lock           PRBS7 checker restarted; locks after 64 error-free symbols           21 to 24 a code
-search         each outer threshold out to its upper error edge, then its lower     2320 a code
-               one, 8 steps each way of 16 settling and 128 counting cycles
+search         each outer threshold out to its upper error edge, then its lower     3344 a code
+               one, 8 steps each way of 16 settling and 192 counting cycles
 centre         each outer threshold set midway between its edges                    5 a code
-width          phase code 0, then +1 up to +8 and −1 down to −8, 1024 symbols a     82 to 1378
-               step, each side to its first error; the clean steps are the code's   a code
-               width, and a code clean to +6 and −6 (0.15 UI) is eligible
+width          phase code 0 over 4096 symbols, then +1 up to +8 and −1 down to −8,  274 to 1570
+               1024 symbols a step, each side to its first error; the clean steps   a code
+               are the code's width, and a code clean to +6 and −6 (0.15 UI) is
+               eligible
 apply          the eligible code of largest margin, or, when none is eligible, the  2875
                widest code and among those the largest margin, the lower on a
                tie; calibrate and settle at that code, then its thresholds
@@ -188,18 +189,20 @@ way. Both waits hold the reach registers still, and together they add 72
 cycles to a training of eight codes. A code's margin is its smallest outer
 sub-eye, the distance between the two edges in LSB, at phase code 0.
 
-An edge is where a slicer errs on 4 of the 128 counted cycles of a search
-step. That is 512 of its decisions, or four periods of PRBS7 at each slicer,
-so every step sees every pattern of the victim, and the edge rests on four
+An edge is where a slicer errs on 6 of the 192 counted cycles of a search
+step. That is 768 of its decisions, or six periods of PRBS7 at each slicer,
+so every step sees every pattern of the victim, and the edge rests on six
 errors in place of the first one, whose place moves with the front end's
 noise. Each outer slicer keeps a 3-bit count of its error cycles, which
-saturates at 4. A step of 16 counted cycles with the first error as the edge,
+saturates at 6. A step of 16 counted cycles with the first error as the edge,
 as training first had, saw only half of the patterns at each slicer, and its
 edges moved by several LSB from one noise draw to the next.
 
 A code's width is the number of phase steps around phase code 0 over which its
 centred thresholds see no error in 1024 symbols a step. The width step first
-counts at phase code 0 itself, and a code that errs there has a width of zero.
+counts at phase code 0 itself over 4096 symbols, as many as verify counts, and a
+code that errs there has a width of zero. Without it a code whose centre errs
+now and then could be the widest by a step of noise and then fail verify.
 It then steps later to the first error or to +8, and earlier to the first
 error or to −8, so a width lies between 0 and 16 steps (0.4 UI). A code is
 eligible when both sides reach 6 steps. When no code is eligible the widest is
