@@ -1,3 +1,6 @@
+import os
+import subprocess
+
 import pytest
 
 from benches import flow
@@ -71,7 +74,59 @@ def test_a_router_log_without_a_count_fails():
         flow.violations("[INFO DRT-0180] Post processing.\n")
 
 
-def test_the_bench_needs_signoff(monkeypatch):
+@pytest.mark.parametrize("argv", [[], ["--floorplan"]])
+def test_the_bench_needs_signoff(monkeypatch, argv):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(flow.FlowError, match="not run by signoff"):
-        flow.main()
+        flow.main(argv)
+
+
+FLOORPLAN = """cells 9000
+derate max slow 5.000
+derate min slow 5.000
+derate max fast 5.000
+derate min fast 5.000
+"""
+
+
+def test_floorplan_figures_give_the_smallest_derate():
+    found = flow.floorplan_figures(FLOORPLAN.replace("derate min fast 5.000", "derate min fast 0.000"))
+    assert found["derate_pct"] == pytest.approx(0.0)
+    assert found["cells"] == 9000
+    found = flow.floorplan_figures(FLOORPLAN.replace("derate max slow 5.000", "derate max slow 0.000"))
+    assert found["derate_pct"] == pytest.approx(0.0)
+    assert flow.floorplan_figures(FLOORPLAN)["derate_pct"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("line", ["derate min fast 5.000\n", "derate max slow 5.000\n", "cells 9000\n"])
+def test_a_floorplan_line_missing_fails(line):
+    with pytest.raises(flow.FlowError, match="lack"):
+        flow.floorplan_figures(FLOORPLAN.replace(line, ""))
+
+
+@pytest.mark.parametrize("extra", ["slack setup slow 12.500\n", "area_um2 1800.50\n", "derate max slow\n",
+                                   "derate max slow five\n"])
+def test_a_floorplan_report_with_a_foreign_or_garbled_line_fails(extra):
+    with pytest.raises(flow.FlowError):
+        flow.floorplan_figures(FLOORPLAN + extra)
+
+
+def _threads(tmp_path, environment):
+    fake = tmp_path / "bin"
+    fake.mkdir(exist_ok=True)
+    (fake / "make").write_text('#!/bin/sh\nfor word in "$@"; do case "$word" in NUM_CORES=*) echo "$word";; esac; done\n')
+    (fake / "make").chmod(0o755)
+    environment = {"PATH": f"{fake}:{os.environ['PATH']}", "FLOW_HOME": str(tmp_path), "OMP_NUM_THREADS": "1",
+                   **environment}
+    done = subprocess.run([str(flow.ROOT / "flow" / "flow.sh"), str(tmp_path / "work"), "synth"], env=environment,
+                          capture_output=True, text=True, check=True)
+    return int(done.stdout.split("=")[1])
+
+
+def test_the_flow_takes_the_machine_s_cores_up_to_four(tmp_path):
+    assert _threads(tmp_path, {}) == min(4, os.cpu_count())
+
+
+@pytest.mark.parametrize("threads", [1, 3, 6])
+def test_flow_threads_override_the_machine(tmp_path, threads):
+    assert _threads(tmp_path, {"FLOW_THREADS": str(threads)}) == threads
