@@ -107,7 +107,7 @@ module train_seq (
   logic        best_eligible;
   logic [4:0]  best_width;
   logic        best_valid;
-  logic        restoring;
+  logic [8:0]  best_trim [12];
   logic [4:0]  steps;
   logic [4:0]  width [8];
   logic        right_reached;
@@ -198,20 +198,21 @@ module train_seq (
   assign timed_out = step_time == timeout || (passed && step_time != 16'd0);
 
   // host writes of the code, the phase and the loop trim take effect a cycle after the transfer, which keeps the
-  // bus's decode and its hold buffers off the sequencer's own logic
+  // bus's decode and its hold buffers off the sequencer's own logic. busy is taken with the transfer, so a write in
+  // training's last cycle never lands on the trained values.
   logic       boost_written;
   logic       phase_written;
   logic       tune_written;
   logic [8:0] written;
 
   always_ff @(posedge ck) begin
-    boost_written <= boost_write;
-    phase_written <= phase_write;
-    tune_written <= tune_write;
+    boost_written <= boost_write && !busy;
+    phase_written <= phase_write && !busy;
+    tune_written <= tune_write && !busy;
     written <= write_data[8:0];
   end
 
-  // one set of trims, those of the last calibration; the winning code is calibrated again before it is applied
+  // one set of trims, those of the last calibration, and once trained the winner's
   always_comb
     for (int slicer = 0; slicer < 12; slicer++) begin
       trims[9 * slicer +: 9] = trim[slicer];
@@ -458,7 +459,7 @@ module train_seq (
       best_eligible <= 1'b0;
       best_width <= '0;
       best_valid <= 1'b0;
-      restoring <= 1'b0;
+      for (int slicer = 0; slicer < 12; slicer++) best_trim[slicer] <= '0;
       steps <= '0;
       right_reached <= 1'b0;
       left_reached <= 1'b0;
@@ -595,7 +596,6 @@ module train_seq (
               none_eligible <= 1'b0;
               cause <= CAUSE_NONE;
               best_valid <= 1'b0;
-              restoring <= 1'b0;
               best_eligible <= 1'b0;
               best_margin <= '0;
               best_width <= '0;
@@ -669,17 +669,12 @@ module train_seq (
             if (window_end) begin
               tick <= '0;
               step_restart = 1'b1;
-              if (restoring) begin
-                state <= RELOCK;
-                for (int index = 0; index < 8; index++) threshold[outer(index)] <= best_threshold[index];
-              end else begin
-                state <= LEVEL;
-                round <= 1'b0;
-                bit_index <= 4'd7;
-                for (int index = 0; index < 8; index++) begin
-                  reach_up[index] <= 8'h80;
-                  threshold[outer(index)] <= high(index) ? 10'sd128 : -10'sd128;
-                end
+              state <= LEVEL;
+              round <= 1'b0;
+              bit_index <= 4'd7;
+              for (int index = 0; index < 8; index++) begin
+                reach_up[index] <= 8'h80;
+                threshold[outer(index)] <= high(index) ? 10'sd128 : -10'sd128;
               end
             end
 
@@ -789,6 +784,7 @@ module train_seq (
                 best_width <= steps;
                 best_eligible <= reached;
                 for (int index = 0; index < 8; index++) best_threshold[index] <= threshold[outer(index)];
+                for (int slicer = 0; slicer < 12; slicer++) best_trim[slicer] <= trim[slicer];
               end
               step_restart = 1'b1;
               if (boost == 3'd7) state <= APPLY;
@@ -832,19 +828,19 @@ module train_seq (
               fail <= 1'b1;
               cause <= CAUSE_NO_LOCK;
             end else begin
-              state <= CALIBRATE;
-              restoring <= 1'b1;
+              // the winner's own trims and centred thresholds, without a second calibration, which would close
+              // the series switches again and could move a trim by a step under noise
+              state <= RELOCK;
               boost <= best_code;
-              cal <= 1'b1;
-              bit_index <= 4'd8;
               phase <= 5'd0;
               none_eligible <= !best_eligible;
               tick <= '0;
               step_restart = 1'b1;
               for (int slicer = 0; slicer < 12; slicer++) begin
                 threshold[slicer] <= '0;
-                trim[slicer] <= '0;
+                trim[slicer] <= best_trim[slicer];
               end
+              for (int index = 0; index < 8; index++) threshold[outer(index)] <= best_threshold[index];
             end
 
           RELOCK:

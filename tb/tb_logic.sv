@@ -234,8 +234,7 @@ module tb_logic;
       $fdisplay(trace, "%0.4f,%s,%0d,,", ($realtime - released_at) / 1e6, step_name(int'(traced_state)), traced_boost);
     end
 
-  // each code's trims as its calibration ends; rx_logic keeps only the last set, and the applied code's is the
-  // set of its second calibration
+  // each code's trims as its calibration ends; rx_logic keeps the last set and the winner's
   logic [8:0] calibrated_trims [8][12];
   logic [3:0] calibrating_state = 4'd0;
 
