@@ -314,6 +314,7 @@ def cases(folder, table=MODEL_TABLE):
         ("registers", [], None),
         ("normal", [f"+table={table}", f"+trace={Path(folder).resolve() / 'training.csv'}"], None),
         ("retrain", [f"+table={table}"], None),
+        ("busy_writes", [f"+table={table}"], None),
         ("cal_range", [f"+table={CASES / 'cal_range.tbl'}"], None),
         ("cal_headroom", [f"+table={CASES / 'cal_headroom.tbl'}"], None),
         ("no_lock", [f"+table={base}"], None),

@@ -736,6 +736,44 @@ module tb_logic;
     run_long(symbols);
   endtask
 
+  // host writes to BOOST, PHASE and TUNE back to back through training, one register a transfer, leave the trained
+  // values alone in whichever cycle they land; six skews put each register's write on training's last busy edge
+  task automatic run_busy_writes();
+    logic [31:0] status;
+    logic [31:0] ignored;
+    logic error;
+    real train_us;
+    int eligible_count;
+    logic [2:0] trained;
+    logic [4:0] trained_phase;
+    logic [8:0] tuned;
+    reset();
+    train(status, train_us);
+    expect_widest(status, eligible_count);
+    trained = boost;
+    trained_phase = phase;
+    tuned = tune_trim;
+    for (int skew = 0; skew < 6; skew++) begin
+      int transfers = 0;
+      write_register(CTRL, 32'h1);
+      while (!dut.sequencer.busy) @(posedge ck1g);
+      repeat (skew) @(posedge ck1g);
+      while (dut.sequencer.busy && transfers < 200000) begin
+        case (transfers % 3)
+          0: apb(1'b1, BOOST, 32'(trained ^ 3'd3), ignored, error);
+          1: apb(1'b1, PHASE, 32'd5, ignored, error);
+          default: apb(1'b1, TUNE, 32'(tuned ^ 9'h0F0), ignored, error);
+        endcase
+        transfers++;
+      end
+      read_register(STATUS, status);
+      check(done_of(status), $sformatf("training done under host writes, skew %0d", skew));
+      check(boost == trained && phase == trained_phase && tune_trim == tuned,
+            $sformatf("skew %0d: boost %0d phase %0d trim %0d kept against writes", skew, boost, $signed(phase),
+                      $signed(tune_trim)));
+    end
+  endtask
+
   // every code must lock at the start of its search, however its levels spread
   task automatic run_skewed();
     logic [31:0] status;
@@ -837,6 +875,7 @@ module tb_logic;
       "none_eligible": run_none_eligible();
       "fallback_tall_first", "fallback_wide_first": run_fallback();
       "retrain": run_retrain();
+      "busy_writes": run_busy_writes();
       "skewed": run_skewed();
       "replay": run_replay();
       "prbs": run_prbs();
