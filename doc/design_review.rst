@@ -661,3 +661,116 @@ its own.
      - The ceiling stands at twice the nominal current; the search at the
        crossings shows no latch and the gain held.
      - ``make crossed`` (the loop's figures at the four crossings)
+
+Review of one set of trims
+--------------------------
+
+To fit a run of the kit's flow inside CI, train_seq keeps one set of twelve
+trims instead of eight: each boost code is calibrated just before its own eye
+search, and the winning code's trims are kept beside its centred thresholds.
+The sequencer's inner registers take their reset on the clock, and host
+writes to BOOST, PHASE and TUNE take effect a cycle after the transfer. The
+change went, with the specification and the plan and nothing else, to a
+reviewer who worked its cases in numbers by hand and ran a Monte Carlo of the
+nine-step trim search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 54
+     - A noise draw of the typical table (seed 4) ended training in VERIFY at
+       code 3, which a retrim of one step cannot explain on a code that
+       passed its width walk.
+     - high
+     - The width walk's centre step counts as long as verify, so a code that
+       errs at the centre gets no width, and a search edge is where a slicer
+       errs on 6 of 192 counted cycles (doc/failures.rst, Logic).
+     - ``test_edges_hold_still_from_one_noise_draw_to_the_next`` over seeds
+       1 to 4; the logic bench
+   * - 55
+     - No step returns the phase code to the centre after a width walk, so
+       verify could run 0.15 UI off centre.
+     - high if so
+     - None needed: the walk ends at phase code 0, and the apply step sets
+       it to 0 again.
+     - ``test_training_on_the_base_table``, phase code 0 after training
+   * - 56
+     - While rst is high the slice's dividers hold ck1g still, so an output
+       whose reset is taken on the clock stays unknown through the reset.
+     - high
+     - The flip-flops that drive the slice and the bus keep their
+       asynchronous assert.
+     - the Icarus reset test (logic_reset), which now holds ck1g still from
+       power-up into the reset before clocking it, 0 unknown bits; its stub
+       with one output reset on the clock counts 9
+   * - 57
+     - Dropping seven sets of trims removes about 13 % of the cells, too
+       little to bring a flow that ran past 60 CPU minutes to 20.
+     - medium
+     - The flow was profiled stage by stage, and its padding, utilisation,
+       density and repair were changed with the logic (doc/failures.rst,
+       Flow).
+     - the flow bench in CI, with its CPU seconds
+   * - 58
+     - Calibrating the winning code a second time before verify moves an
+       outer code by one step in 34 to 91 % of trainings, and can end a
+       finished search in CAL_RANGE.
+     - medium
+     - The winner's own trims are kept beside its thresholds (108 bits) and
+       applied with them, and the second calibration is gone.
+     - the logic bench's check that THR's trim field reads the trims that
+       the winner's calibration found, in every case that trains
+   * - 59
+     - The series switches now close at every code. The CTLE's input (about
+       15 fF on the 500 fF coupling capacitor) shares charge at each closing,
+       an offset of up to 3 % of the plate's symbol, which decays with the
+       coupling's 1.3 µs and leaves about 0.6 of a DAC step at the slicers
+       when the code's search begins after 2 µs.
+     - low
+     - None yet. A wait of 4 µs brings the offset under a third of a step
+       and training to 88.8 µs, but on the typical table it turned the
+       choice between codes 3 and 4 over with the noise draw, so the plan's
+       2 µs stands.
+     - pending (closing_residual); no bench simulates a closing
+   * - 60
+     - A retrain whose margins are all smaller than the first training's
+       could keep the first training's code.
+     - medium
+     - None needed: a start from CTRL clears the best code's validity, margin,
+       width and eligibility and every code's margin, and each code's walk
+       writes its own width and eligibility again.
+     - read in train_seq; the logic bench's retrain case trains on the same
+       table, so no case retrains on smaller margins
+   * - 61
+     - A host write in training's last busy cycle takes effect a cycle later,
+       on the trained values.
+     - medium
+     - busy is taken with the transfer, and a write taken while busy is
+       dropped.
+     - the logic bench's busy_writes case, whose skew 4 failed before the
+       fix
+   * - 62
+     - With 2.5 ps phase steps, 0.15 UI truncates to 3 steps, 0.12 UI.
+     - medium
+     - None needed: the phase step is UI/40 (1.5625 ps), and 6 steps are
+       exactly 0.15 UI.
+     - ``test_the_phase_step_is_the_front_end_model_step``
+   * - 63
+     - If the checker stays locked with the switches open, ERRCNT gathers the
+       errors of every calibration.
+     - low
+     - None needed: ERRCNT and SYMCNT count in VERIFY and once trained, and
+       clear as verify begins.
+     - the normal case's check that ERRCNT is zero after its long run
+
+The reviewer also found sound the training time by the plan's step figures,
+the trims' storage (108 bits, 216 with the winner's), the calibration's
+independence of the phase code, the checker's alignment across a
+calibration, reads straight after a delayed write, and CAL_RANGE found at a
+late code.
