@@ -298,32 +298,61 @@ specification's ss and ff, so the clock paths are derated by 0.95 / 1.071
 early and 1.05 / 0.970 late, which keeps the logic's insertion delay from
 flattering setup at slow and hold at fast.
 
-Figures from the flow bench (``signoff sim flow/signoff.toml flow``, four
-threads) on commit 898fd7d with the flow configuration that commit
-76649b3 holds (the stage hook left out), outside CI, on the routed layout
-with its extracted parasitics; its final report, ``flow/report.tcl`` of commit
-76649b3, was run again on that flow's final database.
+The flow bench runs in CI as part of ``signoff run signoff/pam4rx.toml``. The
+figures below are from ``signoff sim signoff/pam4rx.toml flow`` on commit
+49497bc with FLOW_THREADS=1 (run L1), on the routed layout with its extracted
+parasitics. The machine ran one or two other one-thread flows beside it, so its
+CPU time may read high.
 
 =========================================== ==========
 Figure                                      Value
 =========================================== ==========
-worst setup slack, slow / fast (ps)         1.2 / 104.0
-worst hold slack, slow / fast (ps)          53.3 / 12.1
+worst setup slack, slow / fast (ps)         21.8 / 88.9
+worst hold slack, slow / fast (ps)          43.2 / 11.6
 derate measured in the final timing (%)     5.00
 violations left by the detailed router      0
-standard cells, physical-only cells aside   17065
-their area (µm²)                            2374
-CPU time of the flow, 4 threads (s)         9630
+standard cells, physical-only cells aside   12522
+their area (µm²)                            1786
+CPU time of the flow, one thread (s)        2349
 =========================================== ==========
 
-The slack includes recovery and removal at the reset pins. The derate is
-measured on each corner's worst register paths, from their arrival as the SDC
-derates it and with the data derates set to 1 and to 2. The routed layout is plotted in ``doc/img/rx_logic_layout.png``.
-The flow and its planted fault (sdc_derate_dropped, which drops the 5 % derate
-from the SDC) run outside CI, because the flow takes near an hour of CPU time on
-one thread. With the data derates taken out of the final timing session of the
-same layout, the report gives a derate of 0.00 %, which fails
-``flow_derate``; the fault's own flow run was not made.
+The slack includes recovery and removal at the reset pins. The flow repairs
+towards a setup margin of 40 ps and a hold margin of 15 ps, and the routed
+layout keeps 21.8 ps of setup and 11.6 ps of hold slack beyond the 5 % derate.
+The derate is measured on each corner's worst register paths, from their
+arrival as the SDC derates it and with the data derates set to 1 and to 2. The routed layout of run L1 is
+plotted in ``doc/img/rx_logic_layout.png`` by ``flow/layout_png.py``.
+
+CPU time of each stage in run L1:
+
+==================== ==========
+Stage                CPU s
+==================== ==========
+synthesis            35
+floorplan            18
+placement            63
+clock tree           75
+global route         72
+detailed route       2012
+finish               52
+==================== ==========
+
+The detailed route's passes took 625, 734, 395 and 194 CPU s and left 3,623,
+541, 381 and 5 violations, and a fifth pass cleared the last five.
+
+With FLOW_THREADS=4 on the same commit (run L4, with little else running on
+the machine) the flow took 845 s of wall time and 2,620 CPU s, 584 s of the
+wall time in the detailed route, and gave the same slack, cells, area and
+violations as run L1. CI gives the flow up to four of the machine's cores.
+
+The planted fault sdc_derate_dropped drops the 5 % derate from the SDC and runs
+in CI on the floorplan bench (``python -m benches.flow --floorplan``), which
+stops after the floorplan and measures the derate of its database with the SDC
+that placement reads. On commit 49497bc that bench gives 5.000 % and 11,639
+instances in 72 CPU s on one thread (run L1's machine). With the patch applied
+to a copy, the same bench gives 0.00 % and floorplan_derate fails, so the fault
+is caught (signoff run --only faults on commit 49497bc, of a configuration
+holding the flow benches alone, one thread, 69 CPU s for the faulted bench).
 
 Corners
 -------

@@ -142,7 +142,7 @@ specification and the plan, whose findings follow in the next table.
      - The flow is given the slice's minimum and maximum d2g arrivals against
        both ck1g edges at each corner, and times capture with the propagated
        clock inside its setup and hold checks.
-     - ``flow_setup`` and ``flow_hold`` from ``make flow``, outside CI
+     - ``flow_setup`` and ``flow_hold`` from the flow bench in CI
        (doc/datasheet.rst, Logic layout), with the d2g window of the
        clocking bench at tt, ss and ff written into the SDC by ``make sdc``
        and the clock propagated; ``ck1g_margin`` at every corner
@@ -228,7 +228,7 @@ Review of the changed plan
        early, 1.05 / 0.970 late).
      - ``clocking.fo4_ps`` and ``clocking.fo4_library_ps`` at every corner,
        with the measurement's tests; ``flow_hold`` and ``flow_setup`` from
-       ``make flow``, outside CI
+       the flow bench in CI
 
 The reviewer also found sound the coupling time constants (1.28 µs at tt,
 1.84 µs at ss, 0.82 µs at ff) and the group delay that the larger resistor

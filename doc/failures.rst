@@ -989,3 +989,20 @@ the cells' spacing, so the flow stays above the 20 CPU minutes aimed at. The
 trial is not adopted: training takes 61.8 µs, and on the typical table of the
 CTLE of commit 6581100 one of four noise seeds of a logic test ends in a
 failed verify at code 3, which the logic with eight sets of trims does not.
+
+The trial's logic was taken up with the verify mended (Logic), and the flow
+bench now runs in CI. Its cost was sought in the flow's settings, with four
+flows of the logic of commit 9742691 on one thread each, side by side. The
+detailed route's first pass took 12.0 CPU minutes with the trial's settings,
+11.5 at 30 % utilisation and a density of 0.4, 11.4 with two sites of padding
+and 11.5 with both, so the cells' spacing does not move it. ABC's area script
+gave 12,317 cells against 11,697 and a longer clock tree and global route, so
+it was dropped. Repairing after the tree only the worst 5 % of the endpoints
+short of the setup margin (TNS_END_PERCENT) took that repair from 95 to 60 CPU
+s with the trial's placement (55 to 91 s with the others), because it no longer
+works at the output ports' paths, which never reach the 40 ps margin. With it the
+whole flow takes 2,349 CPU s on one thread, 2,012 of them in the detailed route
+(run L1 on commit 49497bc, pam4rx datasheet, Logic layout), so the 20 CPU minutes
+aimed at are not reached. The first two passes route every net again and cost
+about the same, so the route's cost follows the cell count, and the next saving
+has to come from a smaller train_seq.

@@ -395,6 +395,17 @@ code 4, with no code eligible. Trained with the front-end model's seeds 1 to 4,
 each outer slicer's code on that table varies by at most two codes, where the
 first error in 16 counted cycles moved it by up to seven.
 
+With one set of trims, the edge at the sixth error cycle in 192 and the width
+walk's centre step over 4096 symbols (commit 9742691), ``signoff sim
+signoff/pam4rx.toml logic`` on the kept typical table passes all 23 cases with
+0 unknown output bits. Training takes 71.41 µs, against 44.48 µs with eight
+sets of trims, because every code is calibrated and settled before its own
+search and the searches count longer. That is inside the 100 µs of the
+specification's stretch row. It applies code 4 with no code eligible, and on
+the synthetic base table it takes 75.83 µs (Verilator bench, seed 1). Over seeds
+1 to 200 of the typical table, 4 trainings still end in VERIFY at code 3
+(Design failures, Logic).
+
 The training trace of the normal case is plotted in ``doc/img/training_tt.png``,
 drawn by ``model.plots training`` (as ``make training-plot`` does) from the
 logic bench's run in run H, the clean-clone CI of commit b9040a8.
@@ -417,7 +428,10 @@ alone, rx_logic holds 1,918 flip-flops after the flow's synthesis, 211 of them
 with a reset, and 11,273 cells before the floorplan removes ABC's 916 buffers.
 The routed block has 12,136 cells and 1,736 µm², against 17,065 cells and
 2,374 µm² before (signoff sim of the flow bench on this change over commit e04f242,
-on one thread).
+on one thread). With the longer search and width windows of commit 9742691 and
+the repair setting of commit 49497bc, the routed block has 12,522 cells and
+1,786 µm², and the floorplan's database holds 11,639 instances, tap cells
+included (run L1 and the floorplan bench, pam4rx datasheet, Logic layout).
 
 The flow maps every adder, incrementer and magnitude compare to a ripple chain
 of half and full adders. The logic therefore keeps each chain in a cycle of its

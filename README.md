@@ -28,10 +28,11 @@ column names the run that printed the row's figures:
 - H: `.ci/run` on a clean clone of commit b9040a8 on 8 cores with nothing
   else running (`make check`, with `signoff run signoff/pam4rx.toml` at every
   corner), which ended in `SIGNOFF OPEN`.
-- F: the flow bench (`signoff sim flow/signoff.toml flow`, as `make flow`
-  runs it) outside CI, on commit 898fd7d with the flow configuration of commit
-  76649b3, its final report rerun with that commit's `flow/report.tcl`
-  (doc/datasheet.rst, Logic layout).
+- L1: the flow bench alone (`signoff sim signoff/pam4rx.toml flow` with
+  FLOW_THREADS=1) on commit 49497bc, beside other flow runs on the same machine
+  (doc/datasheet.rst, Logic layout). CI runs the same bench in
+  `signoff run signoff/pam4rx.toml`; no clean-clone CI with the flow in it has
+  been run yet.
 
 The source says whether a figure comes from ngspice runs of the transistor
 netlists (with estimated wire loads and no extracted layout), from the
@@ -64,10 +65,10 @@ corner that the bench does not run at.
 | `logic_bench` | 0 |  |  | ≤ 0 failures | logic | RTL | H | met |
 | `logic_cases` | 23 |  |  | ≥ 4 cases | logic | RTL | H | met |
 | `logic_reset` | 0 |  |  | ≤ 0 bits | logic | RTL | H | met |
-| `flow_setup` | 1.216 |  |  | ≥ 0 ps | flow | OpenROAD flow | F | met, outside CI, pending |
-| `flow_hold` | 12.12 |  |  | ≥ 0 ps | flow | OpenROAD flow | F | met, outside CI, pending |
-| `flow_derate` | 5 |  |  | ≥ 5 % | flow | OpenROAD flow | F | met, outside CI, pending |
-| `flow_route` | 0 |  |  | ≤ 0 violations | flow | OpenROAD flow | F | met, outside CI, pending |
+| `flow_setup` | 21.78 |  |  | ≥ 0 ps | flow | OpenROAD flow | L1 | met |
+| `flow_hold` | 11.58 |  |  | ≥ 0 ps | flow | OpenROAD flow | L1 | met |
+| `flow_derate` | 5 |  |  | ≥ 5 % | flow | OpenROAD flow | L1 | met |
+| `flow_route` | 0 |  |  | ≤ 0 violations | flow | OpenROAD flow | L1 | met |
 | `train_time` (stretch) | 45.14 |  |  | ≤ 100 us | logic | RTL | H | met |
 | `lane_8db` (stretch) | 0 |  |  | ≤ 0 symbols | lane8db | transistors | H | met |
 | `clock_order` | 0 | 0 | 0 | ≤ 0 releases | clocking | transistors | H | met |
@@ -78,11 +79,10 @@ corner that the bench does not run at.
 | `term_return_loss` | 14.35 | 11.69 | 14.98 | ≥ 10 dB | term | transistors | H | met |
 | `term_leak` | 2.933e−06 | 0.0001394 | 3.041e−07 | ≤ 2 % | term | transistors | H | met |
 
-The flow rows are judged by `make flow`, outside CI. On the one thread that
-signoff gives a bench, the kit's stock flow of rx_logic takes near an hour of
-CPU time (pin access twice and the detailed route), and with its planted
-fault's second run it would take CI past its limit on a machine of two cores
-(doc/failures.rst, Flow). The flow's slack is the worse of the kit library's
+The flow rows are judged in CI by the flow bench, which takes up to four of
+the machine's cores. On one thread it took 2,349 CPU s in run L1, 2,012 of
+them in the detailed route (doc/failures.rst, Flow). Its planted fault runs on
+the floorplan bench, which stops after the floorplan. The flow's slack is the worse of the kit library's
 slow and fast corners with a 5 % derate, on the routed layout with its
 extracted parasitics, and the layout is plotted in
 `doc/img/rx_logic_layout.png`.
@@ -125,8 +125,7 @@ its end (the lane 524 to 635 s a corner with its model step and training, the
 to 349 s, the offset 141 to 167 s, the faults group 2,370 s, with the faulted
 ctle run at ff, which stops with an error, not counted), which is 4,102 s,
 about 68 minutes, on a machine of two cores. CI took 1633 s on 8 cores. The
-flow of rx_logic runs outside CI and is not in these figures
-(`signoff/pending`).
+flow of rx_logic, which ran outside CI then, is not in these figures.
 
 ## Commands
 
@@ -136,7 +135,7 @@ flow of rx_logic runs outside CI and is not in these figures
     make model-plots   # margin scans of the model at tt and ss
     make crossed       # each block's shortest bench at the crossed corners, outside CI
     make sdc           # the slice's d2g arrivals and FO4 ratios from the clocking bench, into flow/rx_logic.sdc
-    make flow          # rx_logic through the kit's OpenROAD flow, outside CI (CORES threads), and its layout plot
+    make flow          # the flow bench alone (CORES threads), and its layout plot
     make wires         # every slice bench at tt, ss and ff with the wire loads doubled, outside CI
     make check         # build, unit tests, signoff run on every configuration, CPU seconds, then the pending list
 
@@ -144,7 +143,7 @@ flow of rx_logic runs outside CI and is not in these figures
 
 The project needs `signoff`, the sign-off command installed on the design machine
 (`signoff help`), with ngspice 45, the ASAP7 kit under `$PDK_ROOT` and Python 3.11.
-`make flow` also needs OpenROAD-flow-scripts with its asap7 platform under
+The flow bench and `make flow` also need OpenROAD-flow-scripts with its asap7 platform under
 `$FLOW_HOME` (OpenROAD, Yosys with its built-in slang reader, KLayout) and
 `$PYTHON_EXE`, a Python with the klayout module, for the layout plot.
 `signoff run signoff/pam4rx.toml` judges every row of the specification at the
