@@ -16,9 +16,12 @@ end. The statistical model predicts the slice's eye from transistor runs of
 its blocks, and its tables are the front end that the logic is trained on in
 simulation.
 
-The figures come from run H, which is ``.ci/run`` on a clean clone of commit
-b9040a8 on 8 cores with nothing else running, with ``signoff run
-signoff/pam4rx.toml`` at every corner. Each table says whether its figures
+The figures come from run J, which is ``.ci/run`` on a clean clone of commit
+02566e1 on 8 cores with nothing else running, with ``signoff run
+signoff/pam4rx.toml`` at every corner. The blocks and the model gave the same
+figures in run H, the clean-clone CI of commit b9040a8 on the same netlists.
+The machine ran 1.3 to 1.6 times slower in run J than in run H, and the CPU
+times below are run J's. Each table says whether its figures
 come from ngspice runs of the transistor netlists on the ASAP7 models (with
 estimated wire loads and no extracted layout), from the statistical model
 built on them, or from the logic's RTL.
@@ -63,7 +66,7 @@ ff     0.735 V 0 °C    ×0.8
 Blocks
 ------
 
-Figures from run H, all from transistors. The CTLE's figures are those of its
+Figures from run J, all from transistors. The CTLE's figures are those of its
 divided input, its gm/g loop and its output pair at half the copy's share
 (doc/ctle.rst); its gain, noise and compression are from the CTLE's input at
 the rx_term tap, which carries half the pad's swing.
@@ -96,10 +99,10 @@ demux setup margin (ps)                           99.9       89.5       107.6   
 demux hold margin (ps)                            134.6      140.6      129.8      ≥ 40
 ck1g margin in the common d2g window (ps)         154.1      140.6      149.4      ≥ 80
 wrong orders over eight rst releases              0          0          0          0
-CPU time of the term bench (s)                    10         8          13
-CPU time of the ctle bench (s)                    310        218        429
-CPU time of the offset bench (s)                  153        141        167
-CPU time of the clocking bench (s)                403        328        387
+CPU time of the term bench (s)                    14         10         17
+CPU time of the ctle bench (s)                    450        328        649
+CPU time of the offset bench (s)                  203        187        262
+CPU time of the clocking bench (s)                578        470        571
 ================================================= ========== ========== ========== =====
 
 The CTLE's top-code eye is the smallest sub-eye at its output with the full
@@ -108,14 +111,14 @@ swing scaled up. Compression at code 0 is far above the plan's 5 % first-cut
 target: the cross-coupled pairs that set each node's Q read their node's whole
 swing (doc/failures.rst, CTLE, The gm/g loop). The model's superposed pulse
 responses, passed through the CTLE's DC transfer, still follow the clocked
-transient within 7.6, 7.2 and 3.7 mV at tt, ss and ff (model bench, run H).
+transient within 7.6, 7.2 and 3.7 mV at tt, ss and ff (model bench, run J).
 The settling time runs from a supply ramp of 1 ns with trun released at 20 ns
 (ctle bench). The other benches start the CTLE from its operating point with
 the loop running, the state that it has settled to, on the trim that the
 bench's search finds as training would. The gain and group delay
 of every code are plotted in ``doc/img/ctle_tt.png`` and ``doc/img/ctle_ss.png``,
 drawn by ``model.plots ctle`` (as ``make ctle-plots`` does) from the ctle
-bench's runs in run H.
+bench's runs in run H, whose figures run J repeats.
 
 Lane
 ----
@@ -129,24 +132,32 @@ code, the twelve trained DAC codes and the sampling instant of the trained
 phase code. A training that ends with a cause other than NONE stops the bench.
 The eye is taken at the instant that the clocks use, around the thresholds in
 use, and the model's eye over the same symbols at the same instant gives
-``model_agreement``. Figures from run H, from transistors unless marked.
+``model_agreement``. The captured words also go through rx_logic's own decoder
+and PRBS7 checker, replayed in Verilator. The checker needs 64 to 112 symbols
+to lock, so it is first given 192 symbols of the sent pattern that lead into
+the captured words, as a link that has run for a while would give it, and its
+count over the compared symbols must equal the bench's own (the project's row
+``lane_replay_agreement``). Figures from run J, from transistors unless
+marked.
 
 ========================================== ========== ========== ========== ===========
 Figure                                     tt         ss         ff         Limit
 ========================================== ========== ========== ========== ===========
 PRBS7 symbol errors in 127 compared        0          0          0          0
 smallest sub-eye height (mV)               36.43      42.97      31.62      ≥ 35 at ss
-smallest sub-eye width (UI)                0.500      0.430      0.273      ≥ 0.3 at ss
+smallest sub-eye width (UI)                0.492      0.445      0.273      ≥ 0.3 at ss
 height at the waveform's best instant (mV) 39.36      45.73      33.08
-threshold placement (% of sub-eye)         5.57       6.03       10.2       ≤ 15
+threshold placement (% of sub-eye)         6.26       2.97       9.89       ≤ 15
 model's eye, same symbols and instant (mV) 35.59      43.21      33.80
 model against transistors (%)              2.30       0.58       6.90       ≤ 20
+errors that rx_logic's replay counts       0          0          0          the compare's
 trained boost code, phase code             4, 0       4, 0       6, 0
-training time on the model (µs)            45.14      48.25      45.67
+trim spread across boost codes (LSB)       5          4          5
+training time on the model (µs)            68.57      73.19      69.23
 CTLE output common mode (mV)               462.6      395.8      494.2
 energy of the analog lane (pJ/b)           0.326      0.296      0.430      ≤ 0.6 at tt
 power of the analog lane (mW)              10.44      9.45       13.76
-CPU time of the lane bench (s)             606        524        635
+CPU time of the lane bench (s)             926        814        978
 ========================================== ========== ========== ========== ===========
 
 No code is eligible at any corner, so training applies the widest code, and
@@ -158,10 +169,10 @@ peaks 31 ps after the trained instant; the divided input halves the swing at
 the slicers (doc/failures.rst, CTLE, The gm/g loop). The eye at the slicer
 inputs at tt, with the trip points of the twelve trained slicers, is plotted in
 ``doc/img/lane_eye_tt.png``, drawn by ``model.plots eye`` (as ``make eye``
-does) from the lane bench's run at tt in run H.
+does) from the lane bench's run at tt in run J.
 
 The stretch row ``lane_8db`` takes the same bench over the 8 dB channel at tt
-(bench lane8db), in run H. The model step runs the 6 dB channel alone, so on
+(bench lane8db), in run J. The model step runs the 6 dB channel alone, so on
 the 8 dB channel the lane chooses its boost code, thresholds and sampling
 instant from its own transients of the front end, each over the 127 symbols
 that it compares, keeping the code whose eye clears the specification's
@@ -178,7 +189,7 @@ smallest sub-eye width (UI)         0.234
 energy of the analog lane (pJ/b)    0.326
 power of the analog lane (mW)       10.44
 boost code chosen                   4
-CPU time of the lane8db bench (s)   569
+CPU time of the lane8db bench (s)   879
 =================================== ========== ===========
 
 No row judges the eye of the 8 dB lane.
@@ -206,7 +217,7 @@ specification's row takes 1.2 mV rms at the input times the DC gain, and the
 project's row ``model_inner_eye_circuit`` takes the CTLE's own output noise.
 The code in use follows training's rule: the eligible code of largest margin,
 where an eligible code stays open 0.15 UI either side of its centre, or the
-widest code when none is. Figures from run H, from the model built on
+widest code when none is. Figures from run J, from the model built on
 transistor runs.
 
 ================================================ ========== ========== ========== =====
@@ -228,7 +239,7 @@ superposition against the clocked transient (mV) 7.64       7.19       3.66     
 CTLE noise referred to the pad (mV rms)          6.60       7.68       6.62
 noise that the divided input adds (mV rms)       5.72       6.65       5.73
 largest pair input over its 1 % range            17.0       12.7       21.2
-CPU time of the model bench (s)                  320        255        349
+CPU time of the model bench (s)                  526        406        550
 ================================================ ========== ========== ========== =====
 
 The project's row ``model_superposition`` holds the superposition error to
@@ -246,38 +257,42 @@ superposition error against the clocked transient is within 7.7 mV at every
 corner on the divided input, against 90.1, 27.3 and 53.9 mV before it (run C
 of commit 7f9169d). The margin scans in ``doc/img/model_margin_tt.png`` and
 ``doc/img/model_margin_ss.png`` were drawn by ``model.plots margin`` (as
-``make model-plots`` does) from the model bench's runs in run H.
+``make model-plots`` does) from the model bench's runs in run H, whose
+figures run J repeats.
 
 Logic
 -----
 
 rx_logic's ports, registers, training steps and causes are in
-``doc/logic.rst``. Training calibrates the twelve trims at every boost code,
-waits for the coupling network, finds a start inside each outer sub-eye, locks
-the PRBS7 checker, searches both edges of every outer threshold and centres it,
-then walks the phase code out from the centre on each side until the centred
+``doc/logic.rst``. Training takes the boost codes in turn. At each it
+calibrates the twelve trims with the input shorted, waits 2 µs for the
+coupling network, finds a start inside each outer sub-eye, locks the PRBS7
+checker, searches both edges of every outer threshold and centres it, then
+walks the phase code out from the centre on each side until the centred
 thresholds see an error, which gives the code's width. A code clean 0.15 UI
 either side is eligible. The eligible code of largest margin is applied, or the
-widest code when none is eligible, which STATUS says. Verify then counts 4096
+widest code when none is eligible, which STATUS says, with the trims that its
+own calibration found and its centred thresholds. Verify then counts 4096
 symbols. Each step has a cycle time-out and stops with a named cause:
 CAL_RANGE, NO_LOCK, NO_EDGE, VERIFY or TIMEOUT.
 
-Figures from run H (Verilator, on the model's typical table at tt,
+Figures from run J (Verilator, on the model's typical table at tt,
 tests/cases/frontend_tt.tab from the model bench of commit 6581100).
 
 =========================================== ==========
 Figure                                      Value
 =========================================== ==========
-training time from start to done (µs)       45.14
+training time from start to done (µs)       68.57
 codes eligible on the typical table         0
-code applied                                4, 21 LSB, 6 steps wide
-bench cases, failures                       23, 0
+code applied                                4, 22 LSB, 6 steps wide
+bench cases, failures                       24, 0
 output bits X or Z after reset (Icarus)     0
 =========================================== ==========
 
-Every case passes. Each search edge is where a slicer errs on 4 of 128
-counted cycles, which makes the search 14.3 µs longer than an edge at the
-first error and places the trained thresholds within 1.2 mV rms of the model's
+Every case passes. Each search edge is where a slicer errs on 6 of 192
+counted cycles, and the width walk's centre step counts 4096 symbols, as
+verify does. An edge at 4 of 128 cycles made the search 14.3 µs longer than an
+edge at the first error and placed the trained thresholds within 1.2 mV rms of the model's
 noise-free centres (doc/failures.rst, Slice). Before the width walk the margin
 alone chose code 5, and the normal and retrain cases made 2 and 1 errors in
 their long runs (run D).
@@ -299,29 +314,33 @@ early and 1.05 / 0.970 late, which keeps the logic's insertion delay from
 flattering setup at slow and hold at fast.
 
 The flow bench runs in CI as part of ``signoff run signoff/pam4rx.toml``. The
-figures below are from ``signoff sim signoff/pam4rx.toml flow`` on commit
-49497bc with FLOW_THREADS=1 (run L1), on the routed layout with its extracted
-parasitics. The machine ran one or two other one-thread flows beside it, so its
-CPU time may read high.
+figures below are from its run in run J on four threads, on the routed layout
+with its extracted parasitics, and the flow's CPU time on one thread is from
+``signoff sim signoff/pam4rx.toml flow`` on commit 49497bc with
+FLOW_THREADS=1 (run L1), with one or two other one-thread flows beside it.
 
 =========================================== ==========
 Figure                                      Value
 =========================================== ==========
-worst setup slack, slow / fast (ps)         21.8 / 88.9
-worst hold slack, slow / fast (ps)          43.2 / 11.6
+worst setup slack, slow / fast (ps)         16.7 / 97.8
+worst hold slack, slow / fast (ps)          53.7 / 14.2
 derate measured in the final timing (%)     5.00
 violations left by the detailed router      0
-standard cells, physical-only cells aside   12522
-their area (µm²)                            1786
-CPU time of the flow, one thread (s)        2349
+standard cells, physical-only cells aside   12742
+their area (µm²)                            1833
+CPU time of the flow, four threads (s)      3319
+CPU time of the flow, one thread, L1 (s)    2349
 =========================================== ==========
 
 The slack includes recovery and removal at the reset pins. The flow repairs
 towards a setup margin of 40 ps and a hold margin of 15 ps, and the routed
-layout keeps 21.8 ps of setup and 11.6 ps of hold slack beyond the 5 % derate.
+layout of run J keeps 16.7 ps of setup and 14.2 ps of hold slack beyond the
+5 % derate, and that of run L1, before the winner's trims were kept, kept 21.8
+and 11.6 ps.
 The derate is measured on each corner's worst register paths, from their
-arrival as the SDC derates it and with the data derates set to 1 and to 2. The routed layout of run L1 is
-plotted in ``doc/img/rx_logic_layout.png`` by ``flow/layout_png.py``.
+arrival as the SDC derates it and with the data derates set to 1 and to 2. The
+routed layout of run J is plotted in ``doc/img/rx_logic_layout.png`` by
+``flow/layout_png.py``.
 
 CPU time of each stage in run L1:
 
@@ -348,11 +367,10 @@ violations as run L1. CI gives the flow up to four of the machine's cores.
 The planted fault sdc_derate_dropped drops the 5 % derate from the SDC and runs
 in CI on the floorplan bench (``python -m benches.flow --floorplan``), which
 stops after the floorplan and measures the derate of its database with the SDC
-that placement reads. On commit 49497bc that bench gives 5.000 % and 11,639
-instances in 72 CPU s on one thread (run L1's machine). With the patch applied
-to a copy, the same bench gives 0.00 % and floorplan_derate fails, so the fault
-is caught (signoff run --only faults on commit 49497bc, of a configuration
-holding the flow benches alone, one thread, 69 CPU s for the faulted bench).
+that placement reads. In run J that bench gives 5.000 % and 11,939 instances
+in 81 CPU s on one thread. With the patch applied to a copy, the same bench
+gives 0.00 % and floorplan_derate fails, so signoff counts the fault caught (run
+J, 101 CPU s for the faulted bench).
 
 Corners
 -------

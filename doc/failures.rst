@@ -929,7 +929,18 @@ the walk of an eligible code on the synthetic base take longer than the
 4096-cycle TIMEOUT, and at 2048 symbols the wide code of the fallback case on a
 noisier base lost its lead, so the tall code was applied. Storing the winner's
 trims instead of calibrating it again changed the rate of failed verifies by
-less than the draw shows (3 in 200 against 4), at the cost of 108 flip-flops.
+less than the draw shows (3 in 200 against 4). It was kept all the same,
+because the second calibration closed the series switches once more and could
+move a trim by a step after the thresholds were centred on the first
+(doc/design_review.rst, Review of one set of trims).
+
+A wait of 4 µs after each closing of the series switches, in place of 2 µs,
+would leave a third of a DAC step of the charge that the CTLE's input shares
+with the coupling capacitor, against about 0.6 of a step. It took training on
+the synthetic base to 88.8 µs, and on the typical table seeds 1 to 4 then
+applied codes 3 and 4 and the fallback case on a second synthetic base applied its
+tall code, because the longer wait moves every later noise draw. The 2 µs wait
+stands, and the residual is on the pending list (closing_residual).
 
 Logic timing
 ------------

@@ -117,8 +117,10 @@ TIMEOUT, which must stay above the 3758 cycles of the tune step. A TIMEOUT
 written during training can take a cycle longer to apply. A window takes one
 cycle more than its settling and counting cycles. The steps from calibrate to
 width run for each boost code in turn, from code 0 to code 7, so that every code
-is calibrated just before its eye search. Apply then calibrates the chosen code
-once more and waits for the coupling network again before relock.
+is calibrated just before its eye search. Apply then sets the chosen code with
+the trims that its own calibration found, kept beside its centred thresholds,
+and relocks. Host writes to BOOST, PHASE and TUNE that are taken while training
+is busy are dropped.
 
 ============== ==================================================================== ==============
 Step           Action                                                               Cycles
@@ -178,10 +180,12 @@ range, where the trim no longer holds the loop's gain, and stops training with
 TUNE_RANGE.
 STATUS gives the step as 14, and the whole step is bounded by TIMEOUT.
 
-Only one set of trims is kept (108 flip-flops), so each code is searched with
-the trims of its own calibration, and the applied code gets its trims back from a
-second calibration rather than from storage. The second set can differ from the
-first by a code or two of noise. STATUS reports calibrate and settle during it.
+One working set of trims is kept (108 flip-flops), so each code is searched
+with the trims of its own calibration, and a second set of 108 flip-flops holds
+the trims of the best code so far beside its thresholds. A second calibration
+of the applied code would close the series switches once more and could move a
+trim by a step of noise after its thresholds were centred (doc/design_review.rst,
+Review of one set of trims).
 The level step ends with 6 cycles in which the eye
 openings, their largest and smallest, and the headroom check are registered in
 turn, and the centre step takes 5 cycles for the smallest opening in the same
@@ -322,6 +326,9 @@ retrain          on the same table, training again without a reset straight afte
                  with good data, each good training applying its code by the rule above and tuning
                  with tune_run as in the normal case, and every training tuning the loop to the
                  same trim
+busy_writes      after one training on that table, six more with BOOST, PHASE and TUNE written back
+                 to back throughout, one register a transfer and each started a cycle later than the
+                 last, end done with the first training's boost code, phase code and loop trim
 cal_range        a slicer offset beyond the DAC's range stops calibration with CAL_RANGE
 cal_headroom     a trim near 200 codes under a large signal stops the level step with CAL_RANGE
 no_lock          inverted data ends with NO_LOCK
@@ -395,20 +402,20 @@ code 4, with no code eligible. Trained with the front-end model's seeds 1 to 4,
 each outer slicer's code on that table varies by at most two codes, where the
 first error in 16 counted cycles moved it by up to seven.
 
-With one set of trims, the edge at the sixth error cycle in 192 and the width
-walk's centre step over 4096 symbols (commit 9742691), ``signoff sim
-signoff/pam4rx.toml logic`` on the kept typical table passes all 23 cases with
-0 unknown output bits. Training takes 71.41 µs, against 44.48 µs with eight
-sets of trims, because every code is calibrated and settled before its own
-search and the searches count longer. That is inside the 100 µs of the
-specification's stretch row. It applies code 4 with no code eligible, and on
-the synthetic base table it takes 75.83 µs (Verilator bench, seed 1). Over seeds
-1 to 200 of the typical table, 4 trainings still end in VERIFY at code 3
-(Design failures, Logic).
+With one set of trims, the edge at the sixth error cycle in 192, the width
+walk's centre step over 4096 symbols and the winner's own trims kept beside its
+thresholds, the logic bench in run J (commit 02566e1) passes all 24 cases with
+0 unknown output bits. Training takes 68.57 µs on the kept typical table,
+against 44.48 µs with eight sets of trims, because every code is calibrated and
+settled before its own search and the searches count longer. That is inside
+the 100 µs of the specification's stretch row. It applies code 4 with no code
+eligible. Over seeds 1 to 200 of the typical table, 3 trainings end in VERIFY
+at code 3 (seeds 121, 175 and 177, the train case of the Verilator bench on
+that commit), and the rest pass (doc/failures.rst, Logic).
 
 The training trace of the normal case is plotted in ``doc/img/training_tt.png``,
 drawn by ``model.plots training`` (as ``make training-plot`` does) from the
-logic bench's run in run H, the clean-clone CI of commit b9040a8.
+logic bench's run in run J, the clean-clone CI of commit 02566e1.
 
 Size
 ----
