@@ -292,7 +292,7 @@ def replayed_errors(words, vdd, sent, compared, folder, first=SETTLE, count=COMP
                                         for index in range(len(sent) - PRBS_PERIOD)):
         raise capture.CaptureError(f"the sent stream does not repeat every {PRBS_PERIOD} symbols")
     captured = words_of_bits(words, vdd)
-    lead = []
+    preamble = []
     for start in range(-8 * PREAMBLE, 0, 8):
         word = 0
         for index in range(8):
@@ -301,8 +301,8 @@ def replayed_errors(words, vdd, sent, compared, folder, first=SETTLE, count=COMP
             high = (level + 3) // 2
             for threshold in range(3):
                 word |= int(high > threshold) << (SLICERS * half + 3 * phase + threshold)
-        lead.append(word)
-    result = logic.replay(lead + captured, folder)
+        preamble.append(word)
+    result = logic.replay(preamble + captured, folder)
     window = range(8 * PREAMBLE + first + compared.offset, 8 * PREAMBLE + first + compared.offset + count)
     if window.start < 8 * PREAMBLE or window.stop > len(result.errors):
         raise capture.CaptureError("the compared window lies outside the replayed words")
