@@ -120,8 +120,10 @@ noise and jitter that it assumes.
 
 The benches of run J took 15,827 CPU seconds in all, as `make check` prints
 at its end, which is 7,914 s, about 132 minutes, on a machine of two cores, and
-CI took 3,242 s on 8 cores. That misses the 30 minutes that the specification
-aims at, and 132 minutes on two cores would pass CI's limit of 120. The machine ran slower that day: the
+CI took 3,242 s on 8 cores. Run K, `.ci/run` on a clean clone of commit
+193aa3f with the same code, took 2,760 s and 13,855 CPU s, 6,928 s or about
+115 minutes on two cores. Both miss the 30 minutes that the specification aims
+at, and leave little or nothing of CI's 120 minutes on two cores. The machine ran slower that day: the
 ctle bench at tt, alone on it after run J, took 409 CPU s, where it took 310 s
 in run H, and every bench of run J took 1.3 to 1.6 times its CPU time in run H.
 The flow (3,319 s), the five faults (3,592 s), the three lanes with their model
