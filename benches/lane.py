@@ -277,7 +277,13 @@ def words_of_bits(words, vdd):
     words = np.asarray(words, dtype=float)
     if words.ndim != 2 or words.shape[1] != 2 * SLICERS or not np.all(np.isfinite(words)):
         raise capture.CaptureError("captured words must be rows of 24 voltages")
-    return [int(sum(1 << bit for bit in range(2 * SLICERS) if row[bit] > vdd / 2)) for row in words]
+    return [int(word) for word in (words > vdd / 2).astype(np.int64) @ (1 << np.arange(2 * SLICERS))]
+
+
+def thermometer_rows(levels, vdd):
+    """d2g voltages that carry the levels, eight symbols a row in the slice's order."""
+    high = (np.asarray(levels).reshape(-1, 2, PHASES) + 3) // 2
+    return (high[..., None] > np.arange(3)).reshape(len(high), 2 * SLICERS) * vdd
 
 
 def replayed_errors(words, vdd, sent, compared, folder, first=SETTLE, count=COMPARED):
@@ -292,16 +298,8 @@ def replayed_errors(words, vdd, sent, compared, folder, first=SETTLE, count=COMP
                                         for index in range(len(sent) - PRBS_PERIOD)):
         raise capture.CaptureError(f"the sent stream does not repeat every {PRBS_PERIOD} symbols")
     captured = words_of_bits(words, vdd)
-    preamble = []
-    for start in range(-8 * PREAMBLE, 0, 8):
-        word = 0
-        for index in range(8):
-            half, phase = divmod(index, PHASES)
-            level = sent[(start + index - compared.offset) % PRBS_PERIOD]
-            high = (level + 3) // 2
-            for threshold in range(3):
-                word |= int(high > threshold) << (SLICERS * half + 3 * phase + threshold)
-        preamble.append(word)
+    leading = [sent[(index - compared.offset) % PRBS_PERIOD] for index in range(-8 * PREAMBLE, 0)]
+    preamble = words_of_bits(thermometer_rows(leading, vdd), vdd)
     result = logic.replay(preamble + captured, folder)
     window = range(8 * PREAMBLE + first + compared.offset, 8 * PREAMBLE + first + compared.offset + count)
     if window.start < 8 * PREAMBLE or window.stop > len(result.errors):

@@ -123,3 +123,11 @@ def test_trim_spread_is_the_widest_range_of_one_slicer():
 def test_trim_spread_refuses_a_bad_table(trims):
     with pytest.raises(lane.TrainingError):
         lane.trim_spread(trims)
+
+
+def test_thermometer_rows_carry_the_levels_in_the_slice_order():
+    levels = sent_symbols()[:64]
+    rows = lane.thermometer_rows(levels, VDD)
+    assert np.array_equal(rows, voltages(levels))
+    assert capture.decode(rows, VDD) == list(levels)
+    assert lane.words_of_bits(rows[:1], VDD) == [sum(1 << bit for bit in range(24) if rows[0, bit] > VDD / 2)]
