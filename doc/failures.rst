@@ -934,6 +934,12 @@ because the second calibration closed the series switches once more and could
 move a trim by a step after the thresholds were centred on the first
 (doc/design_review.rst, Review of one set of trims).
 
+Host writes to BOOST, PHASE and TUNE took effect a cycle after the transfer
+on the trial logic, with busy read in the cycle they took effect, so a write in
+training's last busy cycle landed on the trained code. The logic bench's
+busy_writes case shows it at the fourth of its six skews (boost 7 applied in
+place of 4). busy is now taken with the transfer, and the case passes.
+
 A wait of 4 µs after each closing of the series switches, in place of 2 µs,
 would leave a third of a DAC step of the charge that the CTLE's input shares
 with the coupling capacitor, against about 0.6 of a step. It took training on
