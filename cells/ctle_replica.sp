@@ -14,7 +14,7 @@ nicp tcalb tcal vdd vdd pmos_lvt l=20n nfin=1 asej={729e-18} adej={729e-18} psej
 nicn tcalb tcal vss vss nmos_lvt l=20n nfin=1 asej={729e-18} adej={729e-18} psej={54e-9} pdej={54e-9}
 
 * input muxes: the ladder taps while running, the midpoint in calibration
-* They carry no current, since they feed gates and summing resistors of 100k, so their size sets only leakage.
+* They feed the reference pair's gates and ctle_tune's 30k summing resistors.
 ntrp_n rip tcalb lrp vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*54e-9} pdej={2*54e-9}
 ntrp_p rip tcal lrp vdd pmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*54e-9} pdej={2*54e-9}
 ntrm_n rip tcal m vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*54e-9} pdej={2*54e-9}

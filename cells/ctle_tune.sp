@@ -2,7 +2,7 @@
 + dvt_a_p=0 dvt_a_n=0 dvt_k_p=0 dvt_k_n=0
 
 * replica against its input, summed at the amplifier's gates
-* 60k against 40k asks for a gain of 1.5 between the two. The resistors load the replica node by 0.3 %.
+* 45k against 30k asks for a gain of 1.5 between the two. The resistors load the replica node by 0.4 %.
 rsr1 repp sp {45k*rfac}
 rsx1 rin sp {30k*rfac}
 rsr2 repn sn {45k*rfac}
@@ -13,7 +13,7 @@ nicp tcalb tcal vdd vdd pmos_lvt l=20n nfin=1 asej={729e-18} adej={729e-18} psej
 nicn tcalb tcal vss vss nmos_lvt l=20n nfin=1 asej={729e-18} adej={729e-18} psej={54e-9} pdej={54e-9}
 
 * error amplifier
-nap d1 sn sa vss nmos_slvt l=20n nfin=1024 asej={1024*729e-18} adej={1024*729e-18} psej={1024*54e-9} pdej={1024*54e-9} delvtrand={dvt_a_p} $ 512 fins at 0.3 uA a fin, 1.6 mV of offset and a pole of the summing node above 400 MHz
+nap d1 sn sa vss nmos_slvt l=20n nfin=1024 asej={1024*729e-18} adej={1024*729e-18} psej={1024*54e-9} pdej={1024*54e-9} delvtrand={dvt_a_p} $ 1024 fins at 0.14 uA a fin, 1.1 mV of offset and a pole of the summing node near 300 MHz
 nan d2 sp sa vss nmos_slvt l=20n nfin=1024 asej={1024*729e-18} adej={1024*729e-18} psej={1024*54e-9} pdej={1024*54e-9} delvtrand={dvt_a_n}
 nat sa vtail vss vss nmos_slvt l=20n nfin=128 asej={128*729e-18} adej={128*729e-18} psej={128*54e-9} pdej={128*54e-9}
 np1 d1 d1 vdd vdd pmos_slvt l=20n nfin=128 asej={128*729e-18} adej={128*729e-18} psej={128*54e-9} pdej={128*54e-9} $ low density, keeps d1 near 0.47 V so the pair stays saturated
