@@ -15,6 +15,14 @@ SIGMA_VT = 25e-3
 CTLE_SEED = 25
 LANE_SEEDS = tuple(range(100, 112))
 SLICERS = 12
+# A slicer's DFE ports tp0..tp2, tn0..tn2 and vtap held at ground: tap pairs and tap tails off, as at h1 = 0.
+TAP_OFF = "0 0 0 0 0 0 0"
+
+
+def tap_ports(tag):
+    """The DFE ports of a slicer instance with the tap off, its own tap-net outputs tq and tqb left unloaded."""
+    return f"{TAP_OFF} tq{tag} tqb{tag}"
+
 
 # output bus and twelve slicers held in precharge, thresholds at 0.45 V through a DAC-like 10k
 BUS = ["cbusp outp 0 {6f*wire*cfac}", "cbusn outn 0 {6f*wire*cfac}"]
@@ -24,7 +32,7 @@ LOAD = BUS + [
     "vth thd 0 0.45",
     "rthp thd thp 10k",
     "rthn thd thn 10k",
-] + [f"xslicer{k} outp outn thp thn ck q{k} qb{k} vddb 0 slicer" for k in range(SLICERS)]
+] + [f"xslicer{k} outp outn thp thn ck q{k} qb{k} {tap_ports(k)} vddb 0 slicer" for k in range(SLICERS)]
 
 
 def mismatch(seed, devices):

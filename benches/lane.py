@@ -45,7 +45,9 @@ EYE_WIDTH_UI = 0.3
 CODE_PORTS = " ".join(f"c{slicer}_{bit}" for slicer in range(SLICERS) for bit in range(BITS))
 D2G_PORTS = " ".join(f"d2g{bit}" for bit in range(2 * SLICERS))
 TRIM_PORTS = " ".join(f"trim{bit}" for bit in range(tuning.BITS))
-SLICE = f"vdd vss padp padn ck0 ck1 ck2 ck3 rst cal b0 b1 b2 {CODE_PORTS} {D2G_PORTS} ck1g trun tcal {TRIM_PORTS} tcmp"
+# the DFE tap weight h1, code 0 (tap tails off) until training sets it
+TAP_PORTS = " ".join(f"h{bit}" for bit in range(6))
+SLICE = f"vdd vss padp padn ck0 ck1 ck2 ck3 rst cal b0 b1 b2 {CODE_PORTS} {D2G_PORTS} ck1g trun tcal {TRIM_PORTS} tcmp {TAP_PORTS}"
 
 
 class TrainingError(RuntimeError):
@@ -156,6 +158,7 @@ def static_inputs(boost, codes, trim, cal=0):
     lines += ["Rtrun trun vdd 1k", "Rtcal tcal vss 1k"]
     lines += [f"Rtrim{bit} trim{bit} {'vdd' if value else 'vss'} 1k"
               for bit, value in enumerate(tuning.code_bits(trim))]
+    lines += [f"R{port} {port} vss 1k" for port in TAP_PORTS.split()]
     for slicer, code in enumerate(codes):
         unsigned = code & ((1 << BITS) - 1)
         lines += [f"Rc{slicer}_{bit} c{slicer}_{bit} {'vdd' if unsigned >> bit & 1 else 'vss'} 1k" for bit in range(BITS)]
@@ -186,7 +189,7 @@ def front_end(seeds, trim):
              "Vthreshold threshold 0 {0.657*vdd}"]
     for slicer, seed in enumerate(seeds):
         lines += [f"Rthp{slicer} threshold thp{slicer} 48.6k", f"Rthn{slicer} threshold thn{slicer} 48.6k",
-                  f"Xs{slicer} outp outn thp{slicer} thn{slicer} ck q{slicer} qb{slicer} vdd vss slicer "
+                  f"Xs{slicer} outp outn thp{slicer} thn{slicer} ck q{slicer} qb{slicer} {frontend.tap_ports(slicer)} vdd vss slicer "
                   + offset.mismatch_text(seed)]
     return "\n".join(lines)
 
@@ -394,7 +397,7 @@ def lane_deck(corner, channel_path, code, sample_at, delay, codes, seeds, trim):
         f".tran {STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
         ".control", "run", "write lane.raw " + " ".join(probes), ".endc",
     ])
-    return spice.deck(corner, body, "transistor lane", includes=["cells/ctle.sp", "cells/rx_slice.sp"]), sent, stop
+    return spice.deck(corner, body, "transistor lane", includes=["cells/ctle.sp", "cells/slicer_bank.sp", "cells/rx_slice.sp"]), sent, stop
 
 
 def loss(text):

@@ -115,7 +115,7 @@ def receiver(seeds, codes, clocked, trim):
         pins = " ".join(f"c{slicer}_{bit}" for bit in range(BITS))
         lines += code_pins(slicer, code)
         lines += [f"xdac{slicer} {pins} thp{slicer} thn{slicer} vdd vss thr_dac",
-                  f"xs{slicer} outp outn thp{slicer} thn{slicer} cko{slicer // 3} q{slicer} qb{slicer} vdd vss slicer "
+                  f"xs{slicer} outp outn thp{slicer} thn{slicer} cko{slicer // 3} q{slicer} qb{slicer} {frontend.tap_ports(slicer)} vdd vss slicer "
                   + offset.mismatch_text(seed, devices)]
     return lines
 
@@ -306,7 +306,7 @@ def sampling_delay(corner, folder, common_mode):
                   f"Vin{slicer} inn{slicer} 0 pwl(0 {common_mode + swing / 2:.6f} {minus})",
                   f"Rz{slicer} z{slicer} vss 1k",
                   f"Xdac{slicer} " + " ".join([f"z{slicer}"] * BITS) + f" thp{slicer} thn{slicer} vdd vss thr_dac",
-                  f"Xs{slicer} inp{slicer} inn{slicer} thp{slicer} thn{slicer} cko q{slicer} qb{slicer} vdd vss slicer"]
+                  f"Xs{slicer} inp{slicer} inn{slicer} thp{slicer} thn{slicer} cko q{slicer} qb{slicer} {frontend.tap_ports(slicer)} vdd vss slicer"]
     stop = first + cycles * PERIOD + 50e-12
     lines += [f".tran 0.5p {stop:.6g} 0 2p", ".control", "run",
               "write sampling.raw v(cko) " + " ".join(f"v(q{slicer})" for slicer in range(3)), ".endc"]

@@ -200,7 +200,7 @@ def instance(label, code, signal, extra="", supply="vdd", source_ohms=SOURCE_OHM
         f"rck{label} phase ck{label} 50",
         *code_lines(label, code),
         f"xd{label} {codes} thp{label} thn{label} {supply} vss thr_dac",
-        f"xs{label} inp{label} inn{label} thp{label} thn{label} ck{label} q{label} qb{label} {supply} vss slicer {extra}",
+        f"xs{label} inp{label} inn{label} thp{label} thn{label} ck{label} q{label} qb{label} {frontend.tap_ports(label)} {supply} vss slicer {extra}",
         f"xl{label} q{label} ql{label} vdd vss next_stage",
     ])
 
@@ -394,7 +394,7 @@ def dac_transfer(corner, folder, codes, source_ohms=1e3, name="dac", common_mode
              f"vip inp 0 dc {common_mode:.6g}", f"vin inn 0 dc {common_mode:.6g}",
              *[f"vc{bit} bit{bit} 0 dc 0" for bit in range(BITS)],
              *[f"rc{bit} bit{bit} c{bit} {source_ohms:g}" for bit in range(BITS)],
-             "xd c0 c1 c2 c3 c4 c5 c6 c7 c8 thp thn vdac vss thr_dac", "xs inp inn thp thn ck q qb vdd vss slicer",
+             "xd c0 c1 c2 c3 c4 c5 c6 c7 c8 thp thn vdac vss thr_dac", f"xs inp inn thp thn ck q qb {frontend.tap_ports('')} vdd vss slicer",
              OPTIONS, ".control"]
     for index, code in enumerate(codes):
         if not LOWEST <= code <= HIGHEST:
@@ -451,7 +451,7 @@ def dac_settling(corner, folder, final, common_mode=COMMON_MODE):
              f"vsign sign 0 pwl(0 {{vdd}} {start:.6g} {{vdd}} {start + 25e-12:.6g} 0)",
              *[f"rc{bit} c{bit} high 1k" for bit in range(BITS - 1)], f"rc{BITS - 1} c{BITS - 1} sign 1k",
              "xd c0 c1 c2 c3 c4 c5 c6 c7 c8 thp thn vdd vss thr_dac",
-             "xs inp inn thp thn phase q qb vdd vss slicer",
+             f"xs inp inn thp thn phase q qb {frontend.tap_ports('')} vdd vss slicer",
              OPTIONS, f".tran 10p {stop:.6g}"]
     lsb = final[1]
     lines.append(f".meas tran settled when par('v(thp)-v(thn)')={final[0] - lsb / 2:.9g} rise=last")
@@ -472,7 +472,7 @@ def capacitance(corner, folder, common_mode=COMMON_MODE):
         for key, pin in (("cin", "vip"), ("cck", "vck")):
             lines = ["vdd vdd 0 {vdd}", "vss vss 0 0", *code_lines(0, 0),
                      "xd c0_0 c0_1 c0_2 c0_3 c0_4 c0_5 c0_6 c0_7 c0_8 thp thn vdd vss thr_dac",
-                     "xs inp inn thp thn ck q qb vdd vss slicer", "xl q ql vdd vss next_stage", NEXT_STAGE,
+                     f"xs inp inn thp thn ck q qb {frontend.tap_ports('')} vdd vss slicer", "xl q ql vdd vss next_stage", NEXT_STAGE,
                      f"vip inp 0 dc {common_mode + 0.005:.6g}{' ac 1' if pin == 'vip' else ''}",
                      f"vin inn 0 dc {common_mode - 0.005:.6g}",
                      f"vck ck 0 dc {level:.6g}{' ac 1' if pin == 'vck' else ''}",

@@ -20,7 +20,7 @@ Cbusn{tag} outn{tag} 0 {{6f*wire*cfac}}
 Rth{tag} threshold th{tag} 100k
 """
 
-SLICER = "Xslicer{tag}_{index} outp{tag} outn{tag} th{tag} th{tag} code{tag} q{tag}_{index} qb{tag}_{index} vdd 0 slicer\n"
+SLICER = "Xslicer{tag}_{index} outp{tag} outn{tag} th{tag} th{tag} code{tag} q{tag}_{index} qb{tag}_{index} 0 0 0 0 0 0 0 tq{tag}_{index} tqb{tag}_{index} vdd 0 slicer\n"
 
 CIRCUIT = """
 Vsp{tag} sp{tag} 0 dc 0.35 ac 0.5

@@ -44,7 +44,8 @@ def test_codes_are_twos_complement_on_their_own_pins():
 def test_instance_follows_the_slice_ports():
     head = [line for line in cell_lines(ROOT / "cells" / "rx_slice.sp") if line.startswith(".subckt")][0]
     assert lane.SLICE.split() == [token for token in head.split()[2:] if "=" not in token]
-    assert lane.SLICE.split()[-12:] == ["trun", "tcal"] + [f"trim{bit}" for bit in range(9)] + ["tcmp"]
+    assert lane.SLICE.split()[-18:] == (["trun", "tcal"] + [f"trim{bit}" for bit in range(9)] + ["tcmp"]
+                                        + [f"h{bit}" for bit in range(6)])
 
 
 def test_every_seeded_offset_reaches_its_device():
