@@ -1,4 +1,5 @@
-"""Slicer offset before and after trim with its threshold DAC, over seeded threshold mismatch, and slicer timing."""
+"""Slicer offset before and after trim with its threshold DAC, over seeded threshold mismatch, the trimmed trip
+point with the DFE tap on, and slicer timing."""
 
 import sys
 from dataclasses import dataclass
@@ -25,11 +26,19 @@ FULL_SCALE_WINDOW = (0.1, 0.612)
 
 # The direct Newton solve of the operating point rarely converges on these models, and the fallbacks that ngspice
 # then takes can pass through singular matrices, which the run reports as errors. A 1 Gohm shunt on every node
-# keeps gmin stepping regular (it moves thp and thn alike by about 20 uV), and each deck still falls back on
-# source stepping, then on ngspice's own sequence, until one gives a clean log.
+# keeps the stepping regular (it moves thp and thn alike by about 20 uV). Source stepping goes first: on a deck of
+# 21 slicers it takes a fifth of the CPU time of gmin stepping. Each deck still falls back on gmin stepping, then
+# on ngspice's own sequence, until one gives a clean log.
 OPTIONS = ".options reltol=1e-4 OPERATING_POINT"
-OPERATING_POINT = ("noopiter rshunt=1e9", "noopiter gminsteps=0 rshunt=1e9", "rshunt=1e9")
-SLICERS_A_DECK = 20
+OPERATING_POINT = ("noopiter gminsteps=0 rshunt=1e9", "noopiter rshunt=1e9", "rshunt=1e9")
+# the seeds and the nominal slicer in one deck
+SLICERS_A_DECK = len(SEEDS) + 1
+
+TAP_BITS = 6
+TAP_CODE = (1 << TAP_BITS) - 1
+LEVELS = (-3, -1, 1, 3)
+# centre of the tap-on brackets a unit of the previous level, the nominal slicer's h1 at tt
+TAP_GUESS = 0.0325
 
 
 class OffsetError(ValueError):
@@ -186,10 +195,46 @@ def code_lines(label, code):
     return [f"rc{label}_{bit} c{label}_{bit} {'vdd' if unsigned >> bit & 1 else 'vss'} 1k" for bit in range(BITS)]
 
 
-def instance(label, code, signal, extra="", supply="vdd", source_ohms=SOURCE_OHMS, common_mode=COMMON_MODE):
-    """One slicer with its DAC, inputs from the bus driver over the bus, clock from the shared phase, next stage."""
+def tap_states(level):
+    """(tp0, tp1, tp2) of the previous level a, the thermometer code of the previous phase's three decisions."""
+    if level not in LEVELS:
+        raise OffsetError(f"previous level {level} is not one of {LEVELS}")
+    return tuple(pair < (level + 3) // 2 for pair in range(3))
+
+
+def tap_lines(label, level, vtap="vtap"):
+    """(lines, ports): the tap inputs of one slicer at the previous level, each tied to a rail through 1 kohm, and
+    the slicer's DFE ports with its tap tails on vtap."""
+    lines = []
+    for pair, high in enumerate(tap_states(level)):
+        lines += [f"rtp{label}_{pair} tp{label}_{pair} {'vdd' if high else 'vss'} 1k",
+                  f"rtn{label}_{pair} tn{label}_{pair} {'vss' if high else 'vdd'} 1k"]
+    nets = [f"tp{label}_{pair}" for pair in range(3)] + [f"tn{label}_{pair}" for pair in range(3)]
+    return lines, f"{' '.join(nets)} {vtap} tq{label} tqb{label}"
+
+
+def tap_dac_lines(groups, code=TAP_CODE):
+    """The bias cell and a dfe_dac for each group of slicers, all at one static code, each on vtap{group} with the
+    route of slicer_bank's vtap."""
+    if not 0 <= code <= TAP_CODE:
+        raise OffsetError(f"tap code {code} is outside {TAP_BITS} bits")
+    bits = " ".join(f"h{bit}" for bit in range(TAP_BITS))
+    lines = ["xbias vtail vbst1 vbst2 vcm vdd vss bias"]
+    lines += [f"rh{bit} h{bit} {'vdd' if code >> bit & 1 else 'vss'} 1k" for bit in range(TAP_BITS)]
+    for group in groups:
+        lines += [f"xdfe{group} {bits} vtail vtap{group} vdd vss dfe_dac", f"cwvtap{group} vtap{group} vss {{6f*wire*cfac}}"]
+    return lines
+
+
+def instance(label, code, signal, extra="", supply="vdd", source_ohms=SOURCE_OHMS, common_mode=COMMON_MODE, level=None,
+             vtap="vtap"):
+    """One slicer with its DAC, inputs from the bus driver over the bus, clock from the shared phase, next stage.
+
+    With a previous level the tap inputs are driven to it and the tap tails hang on vtap; without, the tap is off.
+    """
     positive, negative = differential_sources(label, signal, common_mode)
     codes = " ".join(f"c{label}_{bit}" for bit in range(BITS))
+    taps, ports = ([], frontend.tap_ports(label)) if level is None else tap_lines(label, level, vtap)
     return "\n".join([
         f"vip{label} sp{label} 0 {positive}",
         f"vin{label} sn{label} 0 {negative}",
@@ -199,8 +244,9 @@ def instance(label, code, signal, extra="", supply="vdd", source_ohms=SOURCE_OHM
         f"cbn{label} inn{label} vss {{6f*wire*cfac}}",
         f"rck{label} phase ck{label} 50",
         *code_lines(label, code),
+        *taps,
         f"xd{label} {codes} thp{label} thn{label} {supply} vss thr_dac",
-        f"xs{label} inp{label} inn{label} thp{label} thn{label} ck{label} q{label} qb{label} {frontend.tap_ports(label)} {supply} vss slicer {extra}",
+        f"xs{label} inp{label} inn{label} thp{label} thn{label} ck{label} q{label} qb{label} {ports} {supply} vss slicer {extra}",
         f"xl{label} q{label} ql{label} vdd vss next_stage",
     ])
 
@@ -232,7 +278,8 @@ class Decisions:
         self.devices = matched_devices()
 
     def __call__(self, slicers, name, cycle=0, source_ohms=SOURCE_OHMS):
-        """One decision for each (seed or None, code, input signal), at most SLICERS_A_DECK to a deck."""
+        """One decision for each (seed or None, code, input signal) or (seed or None, code, input signal, previous
+        level), at most SLICERS_A_DECK to a deck. A deck with a previous level on any slicer has the tap on."""
         slicers = list(slicers)
         decisions = []
         for start in range(0, len(slicers), SLICERS_A_DECK):
@@ -243,10 +290,20 @@ class Decisions:
     def deck(self, slicers, name, cycle, source_ohms):
         sample = edge(cycle) + SAMPLE
         lines = [common(sample + 5e-12)]
-        for label, (seed, code, signal) in enumerate(slicers):
+        groups = set()
+        for label, (seed, code, signal, *level) in enumerate(slicers):
             extra = "" if seed is None else mismatch_text(seed, self.devices)
-            lines.append(instance(label, code, signal, extra, source_ohms=source_ohms, common_mode=self.common_mode))
+            # one dfe_dac for every three slicers: all slicers of a deck evaluate on one edge, and vtap kicks with
+            # the count of tap stacks that switch on it (0.8 mV at a = +3 for 21 on one dfe_dac at tt), so a tap
+            # DAC takes three, as many as evaluate together on one vtap in slicer_bank
+            vtap = f"vtap{label // 3}"
+            if level:
+                groups.add(label // 3)
+            lines.append(instance(label, code, signal, extra, source_ohms=source_ohms, common_mode=self.common_mode,
+                                  level=level[0] if level else None, vtap=vtap))
             lines.append(f".meas tran d{label} find v(q{label}) at={sample:.6g}")
+        if groups:
+            lines += tap_dac_lines(sorted(groups))
         found = simulate(self.corner, lines, f"slicer decisions, {name}", name, self.folder)
         missing = [label for label in range(len(slicers)) if f"d{label}" not in found]
         if missing:
@@ -255,16 +312,18 @@ class Decisions:
 
 
 def trips(decide, slicers, brackets, name, **options):
-    """Input trip points in V of (seed, code, signal maker) slicers; the maker turns a trial value into a signal."""
+    """Input trip points in V of (seed, code, signal maker) slicers, or (seed, code, signal maker, previous level);
+    the maker turns a trial value into a signal."""
     counter = iter(range(1, TRIP_STEPS + 1))
-    records = bisect(lambda values: decide([(seed, code, maker(value)) for (seed, code, maker), value
+    records = bisect(lambda values: decide([(seed, code, maker(value), *level) for (seed, code, maker, *level), value
                                             in zip(slicers, values)], f"{name}_{next(counter)}", **options), brackets)
     found = []
-    for (seed, code, _), record in zip(slicers, records):
+    for (seed, code, _, *level), record in zip(slicers, records):
         try:
             found.append(trip_point(*record))
         except OffsetError as error:
-            raise OffsetError(f"{name}, seed {seed}, code {code}: {error}") from None
+            where = f", previous level {level[0]:+d}" if level else ""
+            raise OffsetError(f"{name}, seed {seed}, code {code}{where}: {error}") from None
     return found
 
 
@@ -288,6 +347,67 @@ def characterise(corner, folder, seeds, common_mode=COMMON_MODE):
 
     return [SeedTrim(seed, trim, float(trimmed), float((high - low) / (HIGHEST - LOWEST)), float(low), float(high))
             for seed, trim, (trimmed, high, low) in zip(seeds, codes, found)]
+
+
+def tap_trips(corner, folder, trims, common_mode=COMMON_MODE):
+    """Input trip points (mV) of each trimmed slicer with the tap on at TAP_CODE, one row a slicer, one column for
+    each previous level in LEVELS.
+
+    Each slicer keeps the trim code found with the tap off, and its brackets sit around its trimmed trip point moved
+    by TAP_GUESS a unit of the previous level.
+    """
+    decide = Decisions(corner, folder, common_mode)
+    slicers, brackets = [], []
+    for trim in trims:
+        for level in LEVELS:
+            centre = trim.offset_mv * 1e-3 + level * TAP_GUESS
+            slicers.append((trim.seed, trim.trim, float, level))
+            brackets.append((centre - OFFSET_WINDOW, centre + OFFSET_WINDOW))
+    return np.array(trips(decide, slicers, brackets, "tap")).reshape(len(trims), len(LEVELS)) * 1e3
+
+
+def tap_weight(trips_mv, levels=LEVELS):
+    """h1 in mV a unit of the previous level, from one slicer's trip points at a = -3 and +3."""
+    trips_mv = np.asarray(trips_mv, dtype=float)
+    levels = list(levels)
+    if trips_mv.shape != (len(levels),) or not np.all(np.isfinite(trips_mv)):
+        raise OffsetError("a tap weight needs one finite trip point for each previous level")
+    if -3 not in levels or 3 not in levels:
+        raise OffsetError("a tap weight needs the trip points at a = -3 and +3")
+    weight = (trips_mv[levels.index(3)] - trips_mv[levels.index(-3)]) / 6
+    if weight <= 0:
+        raise OffsetError(f"the tap moves the trip point against the previous level ({weight:.3g} mV a unit)")
+    return float(weight)
+
+
+def tap_deviations(trips_mv, tap_off_mv, weight_mv, levels=LEVELS):
+    """(whole, tap) in mV, one row a slicer: trip(a) - h1 a, and the tap's own share trip(a) - trip at tap off - h1 a."""
+    trips_mv = np.asarray(trips_mv, dtype=float)
+    tap_off_mv = np.asarray(tap_off_mv, dtype=float)
+    if trips_mv.ndim != 2 or trips_mv.shape != (tap_off_mv.size, len(levels)) or tap_off_mv.ndim != 1:
+        raise OffsetError("tap deviations need one trip point for each slicer and previous level, and one tap-off trip")
+    if not (np.all(np.isfinite(trips_mv)) and np.all(np.isfinite(tap_off_mv)) and np.isfinite(weight_mv)):
+        raise OffsetError("tap deviations need finite trip points and a finite tap weight")
+    whole = trips_mv - weight_mv * np.asarray(levels, dtype=float)
+    return whole, whole - tap_off_mv[:, None]
+
+
+def tap_figures(seeds, tap_off_mv, trips_mv, nominal_trips_mv):
+    """Residual offset with the tap off and on, the tap's own share, the tap weight, and the seeds they come from.
+
+    The residual of a seed is the larger of its trimmed offset at tap off and its worst trip(a) - h1 a, with h1 from
+    the nominal slicer's own trips.
+    """
+    seeds = list(seeds)
+    tap_off_mv = np.asarray(tap_off_mv, dtype=float)
+    if len(seeds) != tap_off_mv.size:
+        raise OffsetError(f"{len(seeds)} seeds and {tap_off_mv.size} tap-off trip points")
+    weight = tap_weight(nominal_trips_mv)
+    whole, tap = tap_deviations(trips_mv, tap_off_mv, weight)
+    residual_seed, residual = worst(np.maximum(np.abs(tap_off_mv), np.abs(whole).max(axis=1)))
+    tap_seed, tap_share = worst(np.abs(tap).max(axis=1))
+    return {"residual_mv": residual, "residual_tap_off_mv": abs(worst(tap_off_mv)[1]), "tap_offset_mv": tap_share,
+            "tap_weight_mv": weight, "residual_seed": seeds[residual_seed], "tap_offset_seed": seeds[tap_seed]}
 
 
 def sampling(corner, folder, common_mode=COMMON_MODE):
@@ -486,14 +606,24 @@ def capacitance(corner, folder, common_mode=COMMON_MODE):
     return figures
 
 
+def label(seed):
+    return "nominal" if seed is None else f"seed {seed}"
+
+
 def main():
     corner = spice.corner_from_environment()
     trim = tuning.tuned(corner).code
     common_mode = frontend.common_mode(corner, corner.folder / "common_mode", trim)
-    results = characterise(corner, corner.folder / "trim", SEEDS, common_mode)
-    for result in results:
-        print(f"seed {result.seed}: trim {result.trim}, trimmed {result.offset_mv:.3f} mV, raw {result.raw_offset_mv:.2f} mV, "
+    *results, nominal = characterise(corner, corner.folder / "trim", SEEDS + (None,), common_mode)
+    for result in results + [nominal]:
+        print(f"{label(result.seed)}: trim {result.trim}, trimmed {result.offset_mv:.3f} mV, raw {result.raw_offset_mv:.2f} mV, "
               f"lsb {result.lsb_mv:.4f} mV, full scale {result.low_mv:.1f} to {result.high_mv:.1f} mV", file=sys.stderr)
+
+    *tapped, nominal_tapped = tap_trips(corner, corner.folder / "tap", results + [nominal], common_mode)
+    for result, found in zip(results + [nominal], tapped + [nominal_tapped]):
+        print(f"{label(result.seed)}: tap on at code {TAP_CODE}, trip "
+              + ", ".join(f"{value:.3f} mV at a = {level:+d}" for level, value in zip(LEVELS, found)), file=sys.stderr)
+    tap = tap_figures(SEEDS, [result.offset_mv for result in results], tapped, nominal_tapped)
 
     folder = corner.folder / "timing"
     codes = carry_codes()
@@ -505,7 +635,12 @@ def main():
     capacitances = capacitance(corner, folder, common_mode)
 
     figures = {
-        "residual_mv": abs(worst([result.offset_mv for result in results])[1]),
+        "residual_mv": tap["residual_mv"],
+        "residual_tap_off_mv": tap["residual_tap_off_mv"],
+        "residual_seed": tap["residual_seed"],
+        "tap_offset_mv": tap["tap_offset_mv"],
+        "tap_offset_seed": tap["tap_offset_seed"],
+        "tap_weight_mv": tap["tap_weight_mv"],
         "seeds": len(results),
         "raw_offset_mv": abs(worst([result.raw_offset_mv for result in results])[1]),
         "lsb_mv": max(result.lsb_mv for result in results),
