@@ -606,7 +606,7 @@ def capacitance(corner, folder, common_mode=COMMON_MODE):
     return figures
 
 
-def label(seed):
+def slicer_name(seed):
     return "nominal" if seed is None else f"seed {seed}"
 
 
@@ -616,12 +616,12 @@ def main():
     common_mode = frontend.common_mode(corner, corner.folder / "common_mode", trim)
     *results, nominal = characterise(corner, corner.folder / "trim", SEEDS + (None,), common_mode)
     for result in results + [nominal]:
-        print(f"{label(result.seed)}: trim {result.trim}, trimmed {result.offset_mv:.3f} mV, raw {result.raw_offset_mv:.2f} mV, "
+        print(f"{slicer_name(result.seed)}: trim {result.trim}, trimmed {result.offset_mv:.3f} mV, raw {result.raw_offset_mv:.2f} mV, "
               f"lsb {result.lsb_mv:.4f} mV, full scale {result.low_mv:.1f} to {result.high_mv:.1f} mV", file=sys.stderr)
 
     *tapped, nominal_tapped = tap_trips(corner, corner.folder / "tap", results + [nominal], common_mode)
     for result, found in zip(results + [nominal], tapped + [nominal_tapped]):
-        print(f"{label(result.seed)}: tap on at code {TAP_CODE}, trip "
+        print(f"{slicer_name(result.seed)}: tap on at code {TAP_CODE}, trip "
               + ", ".join(f"{value:.3f} mV at a = {level:+d}" for level, value in zip(LEVELS, found)), file=sys.stderr)
     tap = tap_figures(SEEDS, [result.offset_mv for result in results], tapped, nominal_tapped)
 
