@@ -37,7 +37,7 @@ SLICERS_A_DECK = len(SEEDS) + 1
 TAP_BITS = 6
 TAP_CODE = (1 << TAP_BITS) - 1
 LEVELS = (-3, -1, 1, 3)
-# centre of the tap-on brackets a unit of the previous level, the nominal slicer's h1 at tt
+# centre of the tap-on brackets a unit of the previous level, near the nominal slicer's h1 at tt (31 to 33 mV)
 TAP_GUESS = 0.0325
 
 
@@ -294,7 +294,7 @@ class Decisions:
         for label, (seed, code, signal, *level) in enumerate(slicers):
             extra = "" if seed is None else mismatch_text(seed, self.devices)
             # one dfe_dac for every three slicers: all slicers of a deck evaluate on one edge, and vtap kicks with
-            # the count of tap stacks that switch on it (0.8 mV at a = +3 for 21 on one dfe_dac at tt), so a tap
+            # the count of tap stacks that switch on it (0.9 mV at a = +3 for 21 on one dfe_dac at tt), so a tap
             # DAC takes three, as many as evaluate together on one vtap in slicer_bank
             vtap = f"vtap{label // 3}"
             if level:
