@@ -17,19 +17,18 @@ Nw4 pd h4 u4 vss nmos_lvt l=20n nfin=16 asej={16*729e-18} adej={16*729e-18} psej
 Nu5 u5 vtail vss vss nmos_slvt l=20n nfin=32 asej={32*729e-18} adej={32*729e-18} psej={32*54e-9} pdej={32*54e-9} $ bit 5: 32 units
 Nw5 pd h5 u5 vss nmos_lvt l=20n nfin=32 asej={32*729e-18} adej={32*729e-18} psej={32*54e-9} pdej={32*54e-9} $ its switch, same fins
 
-* the code's current, 63 units at full scale, into a pmos diode; the output mirror takes 3/16 of it into the
-* tail replica: about 27 uA at code 63 at tt, 24 to 27 mV a unit of the previous level at the slicer input, and
-* 0.4 mV a code on average.
-Npd pd pd vdd vdd pmos_slvt l=20n nfin=48 asej={48*729e-18} adej={48*729e-18} psej={48*54e-9} pdej={48*54e-9} $ diode for up to 140 uA
-Npo vtap pd vdd vdd pmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={1*54e-9} pdej={1*54e-9} $ 3/16 of the code's current
+* the code's current, up to 63 units, into a pmos diode; the output mirror takes 1/48 of it, about 3 uA at
+* code 63 at tt, into the tail replica. The wide diode keeps the mirror's error small at the low codes.
+Npd pd pd vdd vdd pmos_slvt l=20n nfin=48 asej={48*729e-18} adej={48*729e-18} psej={48*54e-9} pdej={48*54e-9} $ diode for up to 150 uA
+Npo vtap pd vdd vdd pmos_slvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={1*54e-9} pdej={1*54e-9} $ 1/48 of the code's current
 
-* replica of one tap tail: four 12-fin slvt in series over 30k to vss, their gates at the top drain, so that vtap
-* gives each slicer's tap stack the mirrored current at every corner and every rfac
-Nr0 vtap vtap rm1 vss nmos_slvt l=20n nfin=6 asej={6*729e-18} adej={6*729e-18} psej={6*54e-9} pdej={6*54e-9} $ as the slicer's tap stack
+* replica of the slicers' tap tails: four 6-fin slvt in series over 60k, twice a slicer stack's width over half
+* its resistor, gates at the top drain, so that vtap follows the devices and rfac at every corner
+Nr0 vtap vtap rm1 vss nmos_slvt l=20n nfin=6 asej={6*729e-18} adej={6*729e-18} psej={6*54e-9} pdej={6*54e-9} $ twice a slicer stack's width
 Nr1 rm1 vtap rm2 vss nmos_slvt l=20n nfin=6 asej={6*729e-18} adej={6*729e-18} psej={6*54e-9} pdej={6*54e-9}
 Nr2 rm2 vtap rm3 vss nmos_slvt l=20n nfin=6 asej={6*729e-18} adej={6*729e-18} psej={6*54e-9} pdej={6*54e-9}
 Nr3 rm3 vtap rr vss nmos_slvt l=20n nfin=6 asej={6*729e-18} adej={6*729e-18} psej={6*54e-9} pdej={6*54e-9}
-Rr rr vss {60k*rfac} $ the slicer's tap degeneration
+Rr rr vss {60k*rfac} $ half a slicer stack's degeneration
 
 * code 0: a six-input nor turns on Noff, which holds vtap at vss and turns every tap tail off
 Nzp0 z1 h0 vdd vdd pmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*54e-9} pdej={2*54e-9} $ series pmos of the nor, static
@@ -44,7 +43,7 @@ Nzn2 z h2 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={
 Nzn3 z h3 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={1*54e-9} pdej={1*54e-9} $ parallel nmos of the nor
 Nzn4 z h4 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={1*54e-9} pdej={1*54e-9} $ parallel nmos of the nor
 Nzn5 z h5 vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={1*54e-9} pdej={1*54e-9} $ parallel nmos of the nor
-Noff vtap z vss vss nmos_lvt l=20n nfin=4 asej={4*729e-18} adej={4*729e-18} psej={4*54e-9} pdej={4*54e-9} $ sinks the 27 uA replica current with vtap near 0
+Noff vtap z vss vss nmos_lvt l=20n nfin=4 asej={4*729e-18} adej={4*729e-18} psej={4*54e-9} pdej={4*54e-9} $ sinks the mirror's few uA with vtap near 0
 Cd vtap vss {200f*cfac} $ holds vtap against the tap stacks' gate charge as the twelve tails switch with the clocks
 
 * wire loads

@@ -49,15 +49,15 @@ Nbn1 qb rb bs vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={
 Nbn2 bs q vss vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*54e-9} pdej={2*54e-9}
 
 * one-tap DFE. Pair j takes the previous phase's decision j at CMOS levels: tp{j} high (that slicer decided 1)
-* steers the pair's tail current to dn, as the threshold pair does, tn{j} high steers it to dp. Each pair moves the
-* trip point by +h1 or -h1, so the three together move it by h1 times the previous level a (-3, -1, +1, +3).
-* Between the previous slicer's precharge and its next decision both nets are low and the pair is off.
-* The tail of pair j is a stack of four 12-fin slvt devices on vtap over a 30k resistor to vss, as the replica in
-* dfe_dac: a long device, 48 fins of gate area, degenerated so that the current match between pairs is the
-* resistors' more than the devices', and whose output resistance holds its current as dn or dp falls. A clocked device joins the pair to its stack only while the slicer evaluates. While it is off the
-* stack holds its top at vss and no current flows through the precharge devices; a stack hung straight on the
-* switches would stay charged to a threshold below the precharged drains and at the clock edge give that charge
-* back into the falling drain (3 mV a unit for 27 uA at tt, where from vss the same current gives tens of mV).
+* steers the pair's tail to dn, as the threshold pair does, and tn{j} high steers it to dp, so the three pairs
+* move the trip point by h1 times the previous level a (-3, -1, +1, +3). Both nets are low from the previous
+* slicer's precharge until its next decision, and the pair is then off.
+* The tail of pair j is a stack of four 3-fin slvt devices on vtap over 120k to vss, half the width of the
+* replica in dfe_dac over twice its resistor. Most of the weight is the charge that the stack's channel takes at
+* the clock edge, which vtap sets: with vtap held, the trip moved the same with 60k as with the resistor open.
+* A clocked device joins the pair to its stack only while the slicer evaluates, and the stack's top is held at
+* vss while it precharges. A stack hung straight on the switches charges to a threshold below the precharged
+* drains and gives that charge back into the falling drain at the clock edge, which left 3 mV a unit.
 Ntp0 dn tp0 ts0 vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*54e-9} pdej={2*54e-9} delvtrand={dvt_tp0} $ a switch: 2 fins keep its drop small and its gate load on the tap net near 0.1 fF
 Ntn0 dp tn0 ts0 vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*54e-9} pdej={2*54e-9} delvtrand={dvt_tn0} $ its twin
 Nck0 ts0 ck tb0 vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*54e-9} pdej={2*54e-9} $ clocked join, 2 fins as the switches
@@ -65,7 +65,7 @@ Nt0_0 tb0 vtap tm0_1 vss nmos_slvt l=20n nfin=3 asej={3*729e-18} adej={3*729e-18
 Nt0_1 tm0_1 vtap tm0_2 vss nmos_slvt l=20n nfin=3 asej={3*729e-18} adej={3*729e-18} psej={3*54e-9} pdej={3*54e-9} delvtrand={dvt_tail0_1}
 Nt0_2 tm0_2 vtap tm0_3 vss nmos_slvt l=20n nfin=3 asej={3*729e-18} adej={3*729e-18} psej={3*54e-9} pdej={3*54e-9} delvtrand={dvt_tail0_2}
 Nt0_3 tm0_3 vtap tr0 vss nmos_slvt l=20n nfin=3 asej={3*729e-18} adej={3*729e-18} psej={3*54e-9} pdej={3*54e-9} delvtrand={dvt_tail0_3}
-Rt0 tr0 vss {120k*rfac} $ degeneration, as in the replica: 0.24 V at 8 uA divides the stack's threshold mismatch by about 8
+Rt0 tr0 vss {120k*rfac} $ degeneration, twice the replica's at half its width
 Ntp1 dn tp1 ts1 vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*54e-9} pdej={2*54e-9} delvtrand={dvt_tp1} $ a switch: 2 fins keep its drop small and its gate load on the tap net near 0.1 fF
 Ntn1 dp tn1 ts1 vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*54e-9} pdej={2*54e-9} delvtrand={dvt_tn1} $ its twin
 Nck1 ts1 ck tb1 vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*54e-9} pdej={2*54e-9} $ clocked join, 2 fins as the switches
@@ -73,7 +73,7 @@ Nt1_0 tb1 vtap tm1_1 vss nmos_slvt l=20n nfin=3 asej={3*729e-18} adej={3*729e-18
 Nt1_1 tm1_1 vtap tm1_2 vss nmos_slvt l=20n nfin=3 asej={3*729e-18} adej={3*729e-18} psej={3*54e-9} pdej={3*54e-9} delvtrand={dvt_tail1_1}
 Nt1_2 tm1_2 vtap tm1_3 vss nmos_slvt l=20n nfin=3 asej={3*729e-18} adej={3*729e-18} psej={3*54e-9} pdej={3*54e-9} delvtrand={dvt_tail1_2}
 Nt1_3 tm1_3 vtap tr1 vss nmos_slvt l=20n nfin=3 asej={3*729e-18} adej={3*729e-18} psej={3*54e-9} pdej={3*54e-9} delvtrand={dvt_tail1_3}
-Rt1 tr1 vss {120k*rfac} $ degeneration, as in the replica: 0.24 V at 8 uA divides the stack's threshold mismatch by about 8
+Rt1 tr1 vss {120k*rfac} $ degeneration, twice the replica's at half its width
 Ntp2 dn tp2 ts2 vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*54e-9} pdej={2*54e-9} delvtrand={dvt_tp2} $ a switch: 2 fins keep its drop small and its gate load on the tap net near 0.1 fF
 Ntn2 dp tn2 ts2 vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*54e-9} pdej={2*54e-9} delvtrand={dvt_tn2} $ its twin
 Nck2 ts2 ck tb2 vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*54e-9} pdej={2*54e-9} $ clocked join, 2 fins as the switches
@@ -81,7 +81,7 @@ Nt2_0 tb2 vtap tm2_1 vss nmos_slvt l=20n nfin=3 asej={3*729e-18} adej={3*729e-18
 Nt2_1 tm2_1 vtap tm2_2 vss nmos_slvt l=20n nfin=3 asej={3*729e-18} adej={3*729e-18} psej={3*54e-9} pdej={3*54e-9} delvtrand={dvt_tail2_1}
 Nt2_2 tm2_2 vtap tm2_3 vss nmos_slvt l=20n nfin=3 asej={3*729e-18} adej={3*729e-18} psej={3*54e-9} pdej={3*54e-9} delvtrand={dvt_tail2_2}
 Nt2_3 tm2_3 vtap tr2 vss nmos_slvt l=20n nfin=3 asej={3*729e-18} adej={3*729e-18} psej={3*54e-9} pdej={3*54e-9} delvtrand={dvt_tail2_3}
-Rt2 tr2 vss {120k*rfac} $ degeneration, as in the replica: 0.24 V at 8 uA divides the stack's threshold mismatch by about 8
+Rt2 tr2 vss {120k*rfac} $ degeneration, twice the replica's at half its width
 * dummies: the same switches with crossed gates, clocked join and stack with its gates at vss, so that an edge of
 * a tap net couples into dp and dn alike and the charge that the stack's top takes at the clock edge is taken from
 * both sides; at h1 = 0 a previous decision then loads dp and dn alike. The stack of four leaks as the tail's own
@@ -150,13 +150,15 @@ Rbl_tdm2_1 tdm2_1 vss {1G*rfac}
 Rbl_tdm2_2 tdm2_2 vss {1G*rfac}
 Rbl_tdm2_3 tdm2_3 vss {1G*rfac}
 
-* tap net drivers: an inverter on each latch output ahead of the buffers. tq rises when setb falls (decision 1),
-* tqb when rstb falls. Only the rising edge is in the loop: the pmos has 4 fins to swing up to 3 fF of net and
-* three tap gates in a few ps at ss, the nmos 2 fins to clear the net while the slicer precharges.
-Ntq_p tq setb vdd vdd pmos_lvt l=20n nfin=4 asej={4*729e-18} adej={4*729e-18} psej={4*54e-9} pdej={4*54e-9}
-Ntq_n tq setb vss vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*54e-9} pdej={2*54e-9}
-Ntb_p tqb rstb vdd vdd pmos_lvt l=20n nfin=4 asej={4*729e-18} adej={4*729e-18} psej={4*54e-9} pdej={4*54e-9}
-Ntb_n tqb rstb vss vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*54e-9} pdej={2*54e-9}
+* tap net drivers, an inverter on each latch output ahead of the buffers: tq rises when setb falls (decision 1),
+* tqb when rstb falls. Only the rising edge is in the loop, so the pmos is slvt and 8 fins: it starts to pull up
+* as soon as the latch output begins to fall, and takes 3 fF of net and six tap gates to 90 % inside the UI at ss
+* (the 4-fin lvt pmos of the first cut left the long hop 26 ps late there). One nmos fin clears the net while the
+* slicer precharges and fights the pull-up little.
+Ntq_p tq setb vdd vdd pmos_slvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={8*54e-9} pdej={8*54e-9}
+Ntq_n tq setb vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={1*54e-9} pdej={1*54e-9}
+Ntb_p tqb rstb vdd vdd pmos_slvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={8*54e-9} pdej={8*54e-9}
+Ntb_n tqb rstb vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={1*54e-9} pdej={1*54e-9}
 
 * wire loads
 Cw_tail tail vss {0.15f*wire*cfac}
