@@ -153,12 +153,13 @@ Rbl_tdm2_3 tdm2_3 vss {1G*rfac}
 * tap net drivers, an inverter on each latch output ahead of the buffers: tq rises when setb falls (decision 1),
 * tqb when rstb falls. Only the rising edge is in the loop, so the pmos is slvt and 8 fins: it starts to pull up
 * as soon as the latch output begins to fall, and takes 3 fF of net and six tap gates to 90 % inside the UI at ss
-* (the 4-fin lvt pmos of the first cut left the long hop 26 ps late there). One nmos fin clears the net while the
-* slicer precharges and fights the pull-up little.
+* (the 4-fin lvt pmos of the first cut left the long hop 26 ps late there). The nmos clears the net while the
+* slicer precharges; with one fin the net was still at 0.12 V at ss when the slicer's next decision came, and
+* it coupled back into the latch as a memory of the last decision.
 Ntq_p tq setb vdd vdd pmos_slvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={8*54e-9} pdej={8*54e-9}
-Ntq_n tq setb vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={1*54e-9} pdej={1*54e-9}
+Ntq_n tq setb vss vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*54e-9} pdej={2*54e-9}
 Ntb_p tqb rstb vdd vdd pmos_slvt l=20n nfin=8 asej={8*729e-18} adej={8*729e-18} psej={8*54e-9} pdej={8*54e-9}
-Ntb_n tqb rstb vss vss nmos_lvt l=20n nfin=1 asej={1*729e-18} adej={1*729e-18} psej={1*54e-9} pdej={1*54e-9}
+Ntb_n tqb rstb vss vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*54e-9} pdej={2*54e-9}
 
 * wire loads
 Cw_tail tail vss {0.15f*wire*cfac}
