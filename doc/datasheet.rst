@@ -45,6 +45,7 @@ trun           in        high runs the gm/g loop, low holds the cross-coupled bi
 tcal           in        high while the loop's trim is searched, with the loop held
 trim0 .. trim8 in        signed 9-bit trim of the gm/g replica, trim8 the sign, static
 tcmp           out       trim comparator, high while the trim lies below the replica's null
+h0 .. h5       in        DFE tap weight h1, h0 the LSB, static; 0 turns the tap tails off
 ============== ========= =================================================================
 
 Slicer S = 3p + j samples on phase p, with j = 0, 1 and 2 for the low, middle
@@ -119,6 +120,62 @@ bench's search finds as training would. The gain and group delay
 of every code are plotted in ``doc/img/ctle_tt.png`` and ``doc/img/ctle_ss.png``,
 drawn by ``model.plots ctle`` (as ``make ctle-plots`` does) from the ctle
 bench's runs in run H, whose figures run J repeats.
+
+One-tap DFE
+-----------
+
+Each slicer has three tap pairs beside its signal and threshold pairs. Pair j
+takes decision j of the previous phase (phase 0 takes phase 3's, a cycle
+earlier) from that slicer's StrongARM outputs, ahead of its buffers and SR
+latch, through an inverter of its own into a tap net. A pair steers its tail to
+the side that the threshold pair loads when the previous decision is 1, so the
+three pairs move the trip point by h1·a, where a is the previous level. The
+tails are stacks of four slvt devices whose gates take vtap from dfe_dac, a
+binary current DAC on the bias's OTA tail column that feeds a replica of the
+stacks; code 0 holds vtap at vss and turns every tail off. The twelve slicers,
+their threshold DACs and their tap nets are one cell, slicer_bank, with its
+banks in the order 0, 1, 3, 2 along the bus, so that no hop spans more than
+two pitches.
+
+The dfe bench runs slicer_bank with dfe_dac and the bias, the bus from ideal
+sources and the clocks through 50 Ω and clk_buf. Each slicer's trip point at
+code 63 is found with the previous phase driven to ±300 mV, from two trials by
+the latch's differential during regeneration, and the signed weight is the
+change of the trip from a = −3 to +3 over 6. The loop test drives the previous
+phase 5 mV past its trip and the phase 5 mV short of its own, on the side that
+only the tap makes right, and its slack is the next phase's clock pin less the
+latest of the three tap nets at 90 % of the supply. The step over the codes
+comes from operating points of dfe_dac at all 64 codes and the weight at twelve
+of them on slicers with their tap inputs held, scaled to the bank's largest
+weight. Figures from transistors, dfe bench on commit 2d0040e.
+
+============================================== ========== ========== ========== =====
+Figure                                         tt         ss         ff         Limit
+============================================== ========== ========== ========== =====
+h1 at code 63, smallest of 12 slicers (mV)     34.80      31.47      41.17      ≥ 20
+h1 at code 63, largest of 12 slicers (mV)      35.06      32.11      41.40
+largest step between codes (mV)                0.722      0.745      0.879      ≤ 1
+h1 at code 0 (mV)                              0.081      0.030      0.060
+vtap at code 63 (mV)                           428.3      448.2      437.7
+loop slack, worst hop, 5 mV in (ps)            19.17      −3.10      30.55      ≥ 0
+loop decisions that only the tap makes right,
+wrong of 24                                    0          24         0          0
+clock pin to the latest tap net at 90 % (ps)   43.3       65.5       31.9
+dfe_dac power at code 63 (µW)                  112.4      106.1      150.2
+slicer_bank power at code 63 (µW)              346.9      312.3      400.4
+============================================== ========== ========== ========== =====
+
+h1 is a unit of the previous level at the slicer input. The weight of every
+slicer on every hop is within 0.7 mV of the others at each corner, and the
+hops 1→2 and 3→0, which span two pitches, have the least slack. At ss the tap of
+a previous slicer 5 mV from its trip reaches 90 % 3.1 ps after the next clock
+pin on the hop 1→2, and the next slicer, 5 mV short of its trip, decides wrong
+on every hop; the loop closes at tt and ff (doc/failures.rst, One-tap DFE).
+With the tap on at code 63 the trimmed slicers trip up to 21 mV from h1·a at tt
+(offset bench), because the trims are found with the tap off and the tails'
+common-mode charge multiplies the latch's own offset. The lane and the model
+run with h1 at code 0. A reversed tap on the hop 1→2 (fault dfe_tap_polarity)
+gives −35.25 mV on that hop at tt.
 
 Lane
 ----
@@ -496,8 +553,11 @@ Not yet met
 -----------
 
 ``signoff/pending`` lists every row that is not met or not built, with its
-reason: the model's inner eye with either noise, the flow rows, which are met
-outside CI but not judged in it, the CTLE at the crossings, a planted fault
-that the ctle bench misses at ff, the flow's planted fault, which runs outside
-CI, the CTLE's compression, CI's wall time on 8 cores, and a power-up
-sequence that releases reset after the gm/g loop settles.
+reason: the model's inner eye with either noise, the slicer's offset and the
+tap's own offset with the DFE's tap on at full scale, the DFE's loop at ss,
+h1's training with the model and the lane that carry it, the CTLE at the
+crossings, a planted fault that the ctle bench misses at ff, the CTLE's
+compression, CI's wall time on 8 cores, training's failed verify on a few noise
+seeds, a series switch's closing, and a power-up sequence that releases reset
+after the gm/g loop settles. The flow rows and the flow's planted fault run in
+CI.

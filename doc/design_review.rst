@@ -774,3 +774,84 @@ the trims' storage (108 bits, 216 with the winner's), the calibration's
 independence of the phase code, the checker's alignment across a
 calibration, reads straight after a delayed write, and CAL_RANGE found at a
 late code.
+
+Review of the one-tap DFE
+-------------------------
+
+The landed slice was read as at a design review and the plan's section on the
+one-tap DFE went to a reviewer with only the specification and the plan.
+Rows 64 to 69 are findings 32 to 37 of the plan's review ("Design review of
+the pam4rx plan", section "Review of the one-tap DFE"), in that order. Rows 66
+and 68 are covered only in part: the offset with the tap on is measured and
+misses its rows, and h1 is not yet trained by the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 64
+     - In the bank order 0-1-2-3 the wrap from phase 3 to phase 0 spans 22.5 µm,
+       and each tap net carries 4.5 to 6 fF against the 1 fF that the loop
+       budget assumed; a bench of two adjacent phases passes while the wrap
+       fails.
+     - high
+     - Banks in the order 0, 1, 3, 2 along the bus, every hop one or two
+       pitches (1.5 or 3 fF of route in slicer_bank), each tap net driven by
+       an inverter of its own on the StrongARM's outputs.
+     - dfe_loop_slack on every hop at tt, ss and ff with the bank's own
+       loads; ``test_every_tap_net_carries_its_hop``
+   * - 65
+     - No row sees the tap as rx_slice wires it; a tap reversed on one hop
+       doubles post1 while the lane's rows, read ahead of the tap, pass.
+     - high
+     - slicer_bank is one cell, instantiated by rx_slice and the dfe bench;
+       the bench checks the signed weight of every slicer on every hop at
+       code 63 with a = ±3.
+     - dfe_tap_range at tt, ss and ff; the fault dfe_tap_polarity;
+       ``test_slicers_take_the_previous_phase_in_threshold_order`` and the
+       swap cases beside it
+   * - 66
+     - The offset with the tap on is never measured, and the tap tails'
+       mismatch can leave the middle slicer near 10 mV off while
+       slicer_offset reads 1.4 mV.
+     - medium
+     - The offset bench measures every trimmed seed again at code 63 with a =
+       −3, −1, +1, +3 on the tap inputs; slicer_offset takes the worst
+       deviation from h1·a and dfe_tap_offset the tap's own share.
+     - slicer_offset and dfe_tap_offset on the offset bench, both missed at tt
+       (doc/failures.rst, One-tap DFE) and listed as pending
+   * - 67
+     - Five bits of h1 cannot hold both the step and the range row at every
+       corner while the step moves about 1.9 times from ss to ff.
+     - medium
+     - h[5:0], and a tail bias from a replica of the tap stack in dfe_dac.
+     - dfe_tap_step and dfe_tap_range at tt, ss and ff
+   * - 68
+     - Turning one conditioned search into an h1 code needs the ratio of the
+       two DACs' steps, which the logic could hold only as a constant.
+     - medium
+     - h1 stepped by the sign of the conditioned difference until it is
+       within one threshold step, with no stored ratio.
+     - not yet: h1's training is not built, and the key dfe_training stands on
+       the pending list
+   * - 69
+     - A tap taken after the SR latch is late at ss before its net adds a
+       thing: the slicer takes 43 to 62 ps from its clock pin to its SR output.
+     - high
+     - The tap from the StrongARM's own outputs ahead of the buffers, through
+       a driver of its own, with the loop stated at 5 mV into the previous
+       slicer.
+     - dfe_loop_slack and dfe_loop_errors at tt, ss and ff; both missed at ss
+       after three recorded attempts (doc/failures.rst, One-tap DFE) and
+       listed as pending
+
+The reviewer also found sound the hold of the previous decision, the hop from
+phase 3 to phase 0 being the same 62.5 ps as the others, offset calibration at
+h1 = 0 as a starting point, the conditioned search's statistics in PRBS7, the
+model's assumption of correct decisions for a 1e-12 estimate, the energy, and
+the signed range row catching the in-cell polarity fault.

@@ -623,6 +623,97 @@ reltol 1e-5). The offset bench runs at reltol 1e-4, whose trip points agree with
 1e-5 within 0.014 mV, the latch has a preferred power-up state, and a deck holds
 at most 20 slicers.
 
+One-tap DFE
+-----------
+
+The first tap pairs hung their tail stack on the slicer's clocked tail, with
+the switches on top. The node between the switches and the stack charged to
+about 0.6 V while the slicer precharged and gave that charge back into the
+falling drain at the clock edge, so the tap moved the trip by only 3 mV a unit
+at 27 µA, even with a tail replica that tracked well. A stack to vss with no
+clocked join fixed that, but its static current through the 2-fin precharge
+devices left dn 120 mV low while the slicer precharged. Each pair now has a
+clocked device between its switches and its stack, and the stack's top is held
+at vss while the slicer precharges.
+
+Without a dummy, the capacitance of the node between the switches moved the
+trip by −20 mV at a = +3 at code 0. Each pair now has a dummy with crossed
+gates, a clocked join and a stack of its own. A single off device in place of
+the dummy's stack leaked about twice as much as the tail's stack of four and
+left ±2.4 mV at code 0, and an off device with a floating source +1.2 mV. The
+dummy's stack is four off devices, which leaves ±0.16 mV at a = ±3 at code 0.
+With vtap and the tap nets at vss, the stacks' inner nodes had no DC path and
+the operating point failed; 1 GΩ from each of them to vss mends it.
+
+The tap's weight is not set by the stack's DC current, as the first sizing
+assumed. With vtap held at 0.125 V the trip moved 2.969 mV with 60 kΩ of
+degeneration and the same with the resistor open: the charge that the stack's
+channel takes at the clock edge, which vtap sets, makes the weight. The stacks
+and the replica in dfe_dac were sized on that, with the weight read by the dfe
+bench.
+
+The dfe bench's first trip search bisected each trip point in a bank run of
+its own. A bank run of 2.8 ns took 98 CPU s at tt, and a search of 12 steps
+would have taken about 20 CPU minutes a corner. The bench now reads each trip
+from two trials by the latch's differential during regeneration, which needs
+one bank run for the trips and one for the loop. Its first reading point,
+where the larger differential reached 50 mV, fell inside the few mV that the
+tap's own edge puts on the latch early in the evaluation, and pairs that
+bracketed the trip read as if they did not; the bench reads at 150 mV. A bank
+run with a 6 ps time-step ceiling took 56 CPU s against 98, but moved the trip
+read from trials near it by 1.3 mV, and at 4 ps it changed the decisions of
+slicers 5 mV from their trip, so the bank runs keep a 2 ps step.
+
+A first loop test drew both trials of each trip from the loop test's own
+slots. At ss the tap of a previous slicer decided 5 mV past its trip came too
+late for the next slicer, whose trials then saw a smaller tap than the trip
+they were meant to bracket, and the search wandered to trips near 0 mV. The
+trips are now found with the previous phase driven hard, and the loop test
+runs on them.
+
+At ss the loop of one UI does not close with 5 mV into the previous slicer.
+Each attempt was run with the dfe bench at ss:
+
+#. The tap driver of the first cut, a 4-fin lvt pmos over a 2-fin nmos on each
+   latch output (slicer of commit 4c6c2e5, dfe bench of commit c6b6dca): the
+   latch output crosses half the supply 32 to 35 ps after the clock pin, but
+   the tap net takes 45 ps from 10 to 90 %, because the driver follows the
+   latch's slow fall. dfe_loop_slack −25.6 ps on the hop 1→2 and −23.2 ps on
+   3→0, −2.3 and −0.5 ps on the short hops, and all 24 decisions of the loop
+   test wrong.
+#. An 8-fin slvt pmos over a 1-fin nmos, so that the net starts to rise as the
+   latch output begins to fall: the long hops' nets reached 90 % 53 to 54 ps
+   after the clock pin against 86 to 88 ps (the loop deck of attempt 1 with the
+   driver changed). The 1-fin nmos, though, left the net at 0.12 V when the
+   slicer decided again, and the net coupled back into the latch as a memory
+   of the last decision, so the weight curve's search no longer converged.
+#. The same pmos over a 2-fin nmos (commit 2d0040e): dfe_loop_slack −3.1 ps on
+   the hop 1→2 and +2.2 ps on 3→0, +9.8 and +9.4 ps on the short hops, but all
+   24 decisions of the loop test still wrong. Its tap nets reach 90 % before the
+   next clock pin on three hops, yet the next slicer, 5 mV short of its trip,
+   sees less tap than it does when the previous decision is fast. The likely
+   cause, not shown by a run of its own, is that part of the weight is the
+   charge that the switches' node takes from the drain while the next slicer
+   precharges, which a tap that arrives at the clock edge does not give.
+#. Holding the switches' node at vss while the slicer precharges, to take
+   that charge out of the weight, left the previous slicer deciding against
+   its drive 5 mV past the trip found for it, and the bench stopped.
+
+dfe_loop_slack and dfe_loop_errors stay on the pending list at ss with the
+third attempt's figures. The plan's fallback is a speculative first tap.
+
+With the tap on at code 63, the trimmed slicers trip up to 21 mV away from
+h1·a (offset bench at tt on commit a237c4f): the trims are found at h1 = 0,
+and the tap tails' common-mode charge shortens the slicer's integration, which
+multiplies the latch pair's own offset about 2.6 times. Seed 8 with only its
+latch devices mismatched moves from 9.4 mV with the tap off to 25 mV with it
+on, the tap devices' own mismatch adds 0.5 to 2 mV, and the shift is the same
+for every a. A trim found at the code in use, with the tap inputs forced to a =
++1 and then −1 and the two trims averaged, would take that shift out, but it
+needs a way to force the tap nets and a calibration step that the slice and
+the logic do not have. slicer_offset and dfe_tap_offset stay on the pending
+list.
+
 Clocking
 --------
 

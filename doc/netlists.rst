@@ -3,7 +3,7 @@ Netlist conventions
 
 Every block of the slice is a hand-written ngspice subcircuit in ``cells/``, one
 ``.subckt`` a file, named as its file. Leaf blocks are listed in the signoff
-configuration. Parents (``ctle``, ``rx_slice``) are included by the benches, so a
+configuration. Parents (``ctle``, ``slicer_bank``, ``rx_slice``) are included by the benches, so a
 listed parent never hides its children.
 
 Devices
@@ -33,8 +33,8 @@ Wire loads
 
 A block loads every net that it drives, and every internal net, with a capacitor
 to ``vss`` of ``{0.15f*wire*cfac}``. Inputs are loaded by the block that drives
-them. The long nets of ``rx_slice`` carry their length at 0.2 fF/µm, placed by
-``rx_slice`` beside the local load of their driver:
+them. The long nets of ``rx_slice`` and ``slicer_bank`` carry their length at
+0.2 fF/µm, placed by the parent beside the local load of their driver:
 
 ====================== ===================
 Net                    Load
@@ -42,6 +42,9 @@ Net                    Load
 CTLE output bus        6 fF a side
 each clock phase       3 fF
 each demux output      2 fF
+tap net, hops 0→1, 2→3 1.5 fF
+tap net, hops 1→2, 3→0 3 fF
+DFE tap bias vtap      6 fF
 ====================== ===================
 
 ``wire`` is 1 for the design and 2 for the study with doubled loads, which stands
