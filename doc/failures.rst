@@ -714,6 +714,16 @@ needs a way to force the tap nets and a calibration step that the slice and
 the logic do not have. slicer_offset and dfe_tap_offset stay on the pending
 list.
 
+With the tap pairs in its slicers, h1 at code 0 and the tails off, the lane at
+ss read 4 of 127 symbols wrong (clean-clone CI of commit 5d694e8), where it had
+read none before the DFE. Each was a +3 read as +1 by the high slicer of phase
+3 or phase 0, with 21 to 35 mV of margin at the slicer inputs at the clocks'
+instant, after previous symbols of every level. slicer_bank alone, at the
+lane's DAC codes and common mode at ss, decided inputs of 100 to 118 mV against
+those thresholds right after previous inputs from −300 to +300 mV, so the cause
+lies in the lane's own conditions and is not traced yet. The 8 dB lane at tt
+read 2 symbols wrong. lane_prbs stays on the pending list.
+
 Clocking
 --------
 

@@ -10,7 +10,9 @@ The equalizer is a linear-phase gm-C CTLE: a fifth-order low-pass of elementary
 OTAs whose boost comes from a pair of zeros of equal frequency and opposite sign,
 so boost changes gain and not group delay. Twelve StrongARM slicers, three on
 each of four 4 GHz clock phases, each with its own 9-bit threshold DAC for trim
-and threshold, feed a transistor 1:2 demux.
+and threshold, feed a transistor 1:2 demux. Each slicer also carries a one-tap
+DFE: three tap pairs, switched by the previous phase's three decisions, move its
+trip point by h1 times the previous level, with h1 set by a 6-bit DAC.
 
 ```
             150 fF            ck0..ck3, 4 GHz, from the bench
@@ -57,6 +59,11 @@ corner that the bench does not run at.
 | `ctle_tune_phase_margin` | 68.51 | 85.12 | 58.03 | ≥ 45 degrees | ctle | transistors | J | met |
 | `slicer_offset` | 1.375 | 1.375 | 1.375 | ≤ 8 mV | offset | transistors | J | met |
 | `slicer_offset_seeds` | 20 | 20 | 20 | ≥ 20 seeds | offset | transistors | J | met |
+| `dfe_tap_offset` | 20.25 | SS_TAP | FF_TAP | ≤ 2 mV | offset | transistors | M | not met, pending |
+| `dfe_loop_slack` | 19.17 | −3.099 | 30.55 | ≥ 0 ps | dfe | transistors | M | not met at ss, pending after three attempts |
+| `dfe_loop_errors` | 0 | 24 | 0 | ≤ 0 decisions | dfe | transistors | M | not met at ss, pending |
+| `dfe_tap_step` | 0.7215 | 0.745 | 0.879 | ≤ 1 mV | dfe | transistors | M | met |
+| `dfe_tap_range` | 34.80 | 31.47 | 41.17 | ≥ 20 mV | dfe | transistors | M | met |
 | `model_inner_eye` | 1.590 | 9.350 | 4.951 | ≥ 20 mV | model | model | J | not met, pending after three attempts |
 | `model_inner_eye_circuit` | −28.74 | −24.48 | −28.26 | ≥ 20 mV | model | model | J | not met, pending |
 | `model_superposition` | 7.644 | 7.191 | 3.658 | ≤ 8 mV | model | model against transistors | J | met |
