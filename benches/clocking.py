@@ -323,7 +323,7 @@ def clocking_deck(corner, phases, release, stop, title, drivers=None, spacing=PE
             lines += [f"vip{slicer} ipin{slicer} 0 {positive}", f"rip{slicer} ipin{slicer} inp{slicer} {SOURCE_OHMS}",
                       f"vin{slicer} inpin{slicer} 0 {negative}", f"rin{slicer} inpin{slicer} inn{slicer} {SOURCE_OHMS}",
                       f"rthp{slicer} thr thp{slicer} {THRESHOLD_OHMS}", f"rthn{slicer} thr thn{slicer} {THRESHOLD_OHMS}",
-                      f"xslc{slicer} inp{slicer} inn{slicer} thp{slicer} thn{slicer} ck{phase} {decision} qb{slicer} {frontend.tap_ports(slicer, 'nslicer')} nslicer 0 slicer",
+                      f"xslc{slicer} inp{slicer} inn{slicer} thp{slicer} thn{slicer} ck{phase} {decision} qb{slicer} {frontend.tap_ports(slicer)} nslicer 0 slicer",
                       f"xdmx{slicer} d{slicer} ck2g{phase} ck2gb{phase} d2g{slicer} d2g{slicer + 12} ndmx{phase} 0 demux_bit"]
             for bit in (slicer, slicer + 12):
                 lines += [f"cd2g{bit} d2g{bit} 0 {{2f*wire*cfac}}", f"xlog{bit} d2g{bit} nsource 0 logic_input"]

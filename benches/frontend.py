@@ -15,18 +15,13 @@ SIGMA_VT = 25e-3
 CTLE_SEED = 25
 LANE_SEEDS = tuple(range(100, 112))
 SLICERS = 12
-# With h1 at code 0 the tap tails are off, but in the slice one input of each tap pair is high whenever the
-# previous phase has decided, and the switches' nodes then load dp and dn. Benches hold the tap inputs so, at the
-# previous level a = -1; with every input low the trims missed that load.
-HELD_LEVEL = (1, 0, 0)
+# A slicer's DFE ports tp0..tp2, tn0..tn2 and vtap held at ground: tap pairs and tap tails off, as at h1 = 0.
+TAP_OFF = "0 0 0 0 0 0 0"
 
 
-def tap_ports(tag, high="vdd"):
-    """The DFE ports of a slicer instance at h1 = 0: tap inputs held at a = -1 from the net `high`, vtap at
-    ground, and its own tap-net outputs tq and tqb left unloaded."""
-    positive = [high if bit else "0" for bit in HELD_LEVEL]
-    negative = ["0" if bit else high for bit in HELD_LEVEL]
-    return f"{' '.join(positive)} {' '.join(negative)} 0 tq{tag} tqb{tag}"
+def tap_ports(tag):
+    """The DFE ports of a slicer instance with the tap off, its own tap-net outputs tq and tqb left unloaded."""
+    return f"{TAP_OFF} tq{tag} tqb{tag}"
 
 
 # output bus and twelve slicers held in precharge, thresholds at 0.45 V through a DAC-like 10k
@@ -37,7 +32,7 @@ LOAD = BUS + [
     "vth thd 0 0.45",
     "rthp thd thp 10k",
     "rthn thd thn 10k",
-] + [f"xslicer{k} outp outn thp thn ck q{k} qb{k} {tap_ports(k, 'vddb')} vddb 0 slicer" for k in range(SLICERS)]
+] + [f"xslicer{k} outp outn thp thn ck q{k} qb{k} {tap_ports(k)} vddb 0 slicer" for k in range(SLICERS)]
 
 
 def mismatch(seed, devices):

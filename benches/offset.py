@@ -234,7 +234,7 @@ def instance(label, code, signal, extra="", supply="vdd", source_ohms=SOURCE_OHM
     """
     positive, negative = differential_sources(label, signal, common_mode)
     codes = " ".join(f"c{label}_{bit}" for bit in range(BITS))
-    taps, ports = ([], frontend.tap_ports(label, supply)) if level is None else tap_lines(label, level, vtap)
+    taps, ports = ([], frontend.tap_ports(label)) if level is None else tap_lines(label, level, vtap)
     return "\n".join([
         f"vip{label} sp{label} 0 {positive}",
         f"vin{label} sn{label} 0 {negative}",

@@ -165,13 +165,3 @@ def test_loop_groups_put_the_inputs_on_the_tap_side():
         assert np.sign(drive) == sign
         assert previous_input == pytest.approx(0.09 * sign + sign * dfe.LOOP_INPUT)
         assert own_input == pytest.approx(0.09 * sign - sign * dfe.LOOP_INPUT)
-
-
-def test_benches_hold_one_input_of_each_tap_pair_high():
-    from benches import frontend
-
-    ports = frontend.tap_ports(5, "vddb").split()
-    assert ports == ["vddb", "0", "0", "0", "vddb", "vddb", "0", "tq5", "tqb5"]
-    positive, negative = ports[:3], ports[3:6]
-    assert all((p == "vddb") != (n == "vddb") for p, n in zip(positive, negative))
-    assert 2 * sum(p == "vddb" for p in positive) - 3 == -1

@@ -53,7 +53,7 @@ def test_tap_decks_take_one_dac_for_three_slicers(monkeypatch):
     assert [words[14] for words in slicers] == ["vtap0"] * 3 + ["vtap1"] * 3 + ["vtap2"]
     assert slicers[2][8:14] == ["tp2_0", "tp2_1", "tp2_2", "tn2_0", "tn2_1", "tn2_2"]
     assert "dfe_dac" not in off and "xbias" not in off
-    assert [line.split()[8:15] for line in off.splitlines() if line.startswith("xs")][0] == ["vdd", "0", "0", "0", "vdd", "vdd", "0"]
+    assert [line.split()[8:15] for line in off.splitlines() if line.startswith("xs")][0] == ["0"] * 7
 
 
 def test_tap_trips_of_ideal_slicers(monkeypatch):
