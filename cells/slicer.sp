@@ -3,7 +3,7 @@
 + dvt_tp0=0 dvt_tn0=0 dvt_tp1=0 dvt_tn1=0 dvt_tp2=0 dvt_tn2=0
 + dvt_tail0_0=0 dvt_tail0_1=0 dvt_tail0_2=0 dvt_tail0_3=0 dvt_tail1_0=0 dvt_tail1_1=0 dvt_tail1_2=0 dvt_tail1_3=0 dvt_tail2_0=0 dvt_tail2_1=0 dvt_tail2_2=0 dvt_tail2_3=0
 
-* clocked tail, 12 fins to keep the aperture under 10 ps at ss
+* clocked tail, 12 fins for the aperture: 8.4 ps at ss before the tap pairs loaded dp and dn, 9.4 ps at tt with them
 Ntail tail ck vss vss nmos_lvt l=20n nfin=12 asej={12*729e-18} adej={12*729e-18} psej={12*54e-9} pdej={12*54e-9}
 
 * signal pair, 4 fins for 0.2 to 0.3 fF on the bus

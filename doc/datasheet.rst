@@ -67,7 +67,8 @@ ff     0.735 V 0 °C    ×0.8
 Blocks
 ------
 
-Figures from run J, all from transistors. The CTLE's figures are those of its
+Figures from run J, all from transistors, on the slice before the DFE's tap
+pairs; the section One-tap DFE gives the slicer's figures with them. The CTLE's figures are those of its
 divided input, its gm/g loop and its output pair at half the copy's share
 (doc/ctle.rst); its gain, noise and compression are from the CTLE's input at
 the rx_term tap, which carries half the pad's swing.
@@ -165,15 +166,23 @@ dfe_dac power at code 63 (µW)                  112.4      106.1      150.2
 slicer_bank power at code 63 (µW)              346.9      312.3      400.4
 ============================================== ========== ========== ========== =====
 
+The tap pairs load the slicer. With them the slicer's aperture at tt is 9.38 ps
+against 6.4 ps before, its kickback on the bus 3.13 mV against 3.3 mV, and the
+worst seed's trimmed offset with the tap off 1.13 mV (offset bench at tt). The
+demux setup margin is 90.35, 78.12 and 99.96 ps at tt, ss and ff against 99.9,
+89.5 and 107.6 ps before, with the slicer's clock-to-output delay up to 54.4,
+73.9 and 41.2 ps (clocking bench). Both benches ran in the clean-clone CI of
+commit 5d694e8.
+
 h1 is a unit of the previous level at the slicer input. The weight of every
 slicer on every hop is within 0.7 mV of the others at each corner, and the
 hops 1→2 and 3→0, which span two pitches, have the least slack. At ss the tap of
 a previous slicer 5 mV from its trip reaches 90 % 3.1 ps after the next clock
 pin on the hop 1→2, and the next slicer, 5 mV short of its trip, decides wrong
 on every hop; the loop closes at tt and ff (doc/failures.rst, One-tap DFE).
-With the tap on at code 63 the trimmed slicers trip up to 21 mV from h1·a at tt
-(offset bench), because the trims are found with the tap off and the tails'
-common-mode charge multiplies the latch's own offset. The lane and the model
+With the tap on at code 63 the trimmed slicers trip up to 19.88 mV from h1·a at
+tt (offset bench in the same CI), because the trims are found with the tap
+off and the tails' common-mode charge multiplies the latch's own offset. The lane and the model
 run with h1 at code 0. A reversed tap on the hop 1→2 (fault dfe_tap_polarity)
 gives −35.25 mV on that hop at tt.
 

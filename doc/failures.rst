@@ -703,7 +703,8 @@ dfe_loop_slack and dfe_loop_errors stay on the pending list at ss with the
 third attempt's figures. The plan's fallback is a speculative first tap.
 
 With the tap on at code 63, the trimmed slicers trip up to 21 mV away from
-h1·a (offset bench at tt on commit a237c4f): the trims are found at h1 = 0,
+h1·a (offset bench at tt on commit a237c4f), and 12.88 mV in a trial that held
+the tap inputs as the slice does (commit 198b79b, above): the trims are found at h1 = 0,
 and the tap tails' common-mode charge shortens the slicer's integration, which
 multiplies the latch pair's own offset about 2.6 times. Seed 8 with only its
 latch devices mismatched moves from 9.4 mV with the tap off to 25 mV with it
@@ -716,13 +717,22 @@ list.
 
 With the tap pairs in its slicers, h1 at code 0 and the tails off, the lane at
 ss read 4 of 127 symbols wrong (clean-clone CI of commit 5d694e8), where it had
-read none before the DFE. Each was a +3 read as +1 by the high slicer of phase
-3 or phase 0, with 21 to 35 mV of margin at the slicer inputs at the clocks'
-instant, after previous symbols of every level. slicer_bank alone, at the
-lane's DAC codes and common mode at ss, decided inputs of 100 to 118 mV against
-those thresholds right after previous inputs from −300 to +300 mV, so the cause
-lies in the lane's own conditions and is not traced yet. The 8 dB lane at tt
-read 2 symbols wrong. lane_prbs stays on the pending list.
+read none before the DFE, and the 8 dB lane at tt read 2. Each was a +3 read as
++1 by the high slicer of phase 3 or phase 0, with 21 to 35 mV of margin at the
+slicer inputs at the clocks' instant. slicer_bank alone, at the lane's DAC codes
+and common mode at ss, decided such inputs right, so the slicers were sound and
+their trims were not. The benches find the trims with every tap input low,
+which the slice never has when it decides: once the previous phase has decided,
+one input of each pair is high and its switch hangs its node on dp or dn. With
+the benches' tap inputs held at a = −1 (commit 198b79b), the lane at ss and the
+8 dB lane read every symbol right, and the offset bench's worst trip with the tap
+on at code 63 fell from 19.88 to 12.88 mV at tt (lane, lane8db and offset
+benches on that commit, one corner each, transistors). With the switches on,
+though, every operating point of the front end's decks took minutes: the model
+bench's .ac and DC runs took 9 and 15 minutes each at tt against about half a
+minute, which would carry CI's benches past their time-outs. The change was
+taken back (commit 345195a), and lane_prbs stays on the pending list until the
+decks reach their operating points with the switches on.
 
 Clocking
 --------

@@ -27,6 +27,12 @@ trip point by h1 times the previous level, with h1 set by a 6-bit DAC.
 Every row of the specification and the project at every corner. The run
 column names the run that printed the row's figures:
 
+- M: `.ci/run` on a clean clone of commit 5d694e8 on 8 cores, with the DFE's
+  tap pairs in the slicers at h1 = 0. It was stopped after its spec check:
+  the lane at ff, the offset bench at ss and ff and the model bench at ff ran
+  past their time-outs while other simulations of the DFE's design shared the
+  machine, so those cells are empty (—). Rows without a figure of run M keep
+  run J's.
 - J: `.ci/run` on a clean clone of commit 02566e1 on 8 cores with nothing
   else running (`make check`, with `signoff run signoff/pam4rx.toml` at every
   corner, the flow of rx_logic and the five planted faults among them), which
@@ -42,31 +48,31 @@ corner that the bench does not run at.
 
 | Row | tt | ss | ff | Limit | Bench | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| `lane_prbs_tt` | 0 | (0) | (0) | ≤ 0 symbols | lane | transistors | J | met |
-| `lane_prbs` | 0 | 0 | 0 | ≤ 0 symbols | lane | transistors | J | met |
-| `lane_symbols` | 127 | 127 | 127 | ≥ 127 symbols | lane | transistors | J | met |
-| `lane_eye_height` | (36.43) | 42.97 | (31.62) | ≥ 35 mV | lane | transistors | J | met |
-| `lane_eye_width` | (0.4922) | 0.4453 | (0.2734) | ≥ 0.3 UI | lane | transistors | J | met |
-| `lane_energy` | 0.3263 | (0.2955) | (0.4299) | ≤ 0.6 pJ/b | lane | transistors | J | met |
-| `lane_threshold_placement` | 6.263 | 2.966 | 9.886 | ≤ 15 % | lane | transistors | J | met |
-| `model_agreement` | 2.302 | 0.5751 | 6.900 | ≤ 20 % | lane | model against transistors | J | met |
-| `lane_replay_agreement` | 0 | 0 | 0 | ≤ 0 errors | lane | RTL against transistors | J | met |
+| `lane_prbs_tt` | 0 | (4) | — | ≤ 0 symbols | lane | transistors | M | met |
+| `lane_prbs` | 0 | 4 | — | ≤ 0 symbols | lane | transistors | M | not met at ss, pending |
+| `lane_symbols` | 127 | 127 | — | ≥ 127 symbols | lane | transistors | M | met at tt and ss |
+| `lane_eye_height` | (36.72) | 43.15 | — | ≥ 35 mV | lane | transistors | M | met |
+| `lane_eye_width` | (0.4922) | 0.4297 | — | ≥ 0.3 UI | lane | transistors | M | met |
+| `lane_energy` | 0.3318 | (0.3006) | — | ≤ 0.6 pJ/b | lane | transistors | M | met |
+| `lane_threshold_placement` | 4.470 | 5.764 | — | ≤ 15 % | lane | transistors | M | met at tt and ss |
+| `model_agreement` | 3.097 | 0.1509 | — | ≤ 20 % | lane | model against transistors | M | met at tt and ss |
+| `lane_replay_agreement` | 0 | 0 | — | ≤ 0 errors | lane | RTL against transistors | M | met at tt and ss |
 | `ctle_boost_top` | 10.37 | 12.00 | 8.489 | ≥ 8 dB | ctle | transistors | J | met |
 | `ctle_boost_bottom` | −1.697 | −3.327 | −0.9409 | ≤ 0 dB | ctle | transistors | J | met |
 | `ctle_boost_codes` | 7 | 7 | 7 | ≥ 5 codes | ctle | transistors | J | met |
 | `ctle_gd_spread` | 4.576 | 4.837 | 3.086 | ≤ 5 ps | ctle | transistors | J | met |
 | `ctle_tune_error` | 1.630 | 1.787 | 1.345 | ≤ 2 % | ctle | transistors | J | met |
 | `ctle_tune_phase_margin` | 68.51 | 85.12 | 58.03 | ≥ 45 degrees | ctle | transistors | J | met |
-| `slicer_offset` | 1.375 | 1.375 | 1.375 | ≤ 8 mV | offset | transistors | J | met |
-| `slicer_offset_seeds` | 20 | 20 | 20 | ≥ 20 seeds | offset | transistors | J | met |
-| `dfe_tap_offset` | 20.25 | SS_TAP | FF_TAP | ≤ 2 mV | offset | transistors | M | not met, pending |
+| `slicer_offset` | 19.88 | — | — | ≤ 8 mV | offset | transistors | M | not met, pending |
+| `slicer_offset_seeds` | 20 | — | — | ≥ 20 seeds | offset | transistors | M | met at tt |
+| `dfe_tap_offset` | 20.25 | — | — | ≤ 2 mV | offset | transistors | M | not met, pending |
 | `dfe_loop_slack` | 19.17 | −3.099 | 30.55 | ≥ 0 ps | dfe | transistors | M | not met at ss, pending after three attempts |
 | `dfe_loop_errors` | 0 | 24 | 0 | ≤ 0 decisions | dfe | transistors | M | not met at ss, pending |
 | `dfe_tap_step` | 0.7215 | 0.745 | 0.879 | ≤ 1 mV | dfe | transistors | M | met |
 | `dfe_tap_range` | 34.80 | 31.47 | 41.17 | ≥ 20 mV | dfe | transistors | M | met |
-| `model_inner_eye` | 1.590 | 9.350 | 4.951 | ≥ 20 mV | model | model | J | not met, pending after three attempts |
-| `model_inner_eye_circuit` | −28.74 | −24.48 | −28.26 | ≥ 20 mV | model | model | J | not met, pending |
-| `model_superposition` | 7.644 | 7.191 | 3.658 | ≤ 8 mV | model | model against transistors | J | met |
+| `model_inner_eye` | 1.589 | 9.351 | — | ≥ 20 mV | model | model | M | not met, pending after three attempts |
+| `model_inner_eye_circuit` | −28.74 | −24.49 | — | ≥ 20 mV | model | model | M | not met, pending |
+| `model_superposition` | 8.084 | 7.459 | — | ≤ 8 mV | model | model against transistors | M | not met at tt, pending |
 | `logic_bench` | 0 |  |  | ≤ 0 failures | logic | RTL | J | met |
 | `logic_cases` | 24 |  |  | ≥ 4 cases | logic | RTL | J | met |
 | `logic_reset` | 0 |  |  | ≤ 0 bits | logic | RTL | J | met |
@@ -75,11 +81,11 @@ corner that the bench does not run at.
 | `flow_derate` | 5 |  |  | ≥ 5 % | flow | OpenROAD flow | J | met |
 | `flow_route` | 0 |  |  | ≤ 0 violations | flow | OpenROAD flow | J | met |
 | `train_time` (stretch) | 68.57 |  |  | ≤ 100 us | logic | RTL | J | met |
-| `lane_8db` (stretch) | 0 |  |  | ≤ 0 symbols | lane8db | transistors | J | met |
-| `clock_order` | 0 | 0 | 0 | ≤ 0 releases | clocking | transistors | J | met |
-| `demux_setup` | 99.91 | 89.49 | 107.6 | ≥ 40 ps | clocking | transistors | J | met |
-| `demux_hold` | 134.6 | 140.6 | 129.8 | ≥ 40 ps | clocking | transistors | J | met |
-| `ck1g_margin` | 154.1 | 140.6 | 149.4 | ≥ 80 ps | clocking | transistors | J | met |
+| `lane_8db` (stretch) | 2 |  |  | ≤ 0 symbols | lane8db | transistors | M | not met, gates nothing |
+| `clock_order` | 0 | 0 | 0 | ≤ 0 releases | clocking | transistors | M | met |
+| `demux_setup` | 90.35 | 78.12 | 99.96 | ≥ 40 ps | clocking | transistors | M | met |
+| `demux_hold` | 140.0 | 147.7 | 134.2 | ≥ 40 ps | clocking | transistors | M | met |
+| `ck1g_margin` | 153.9 | 140.6 | 149.4 | ≥ 80 ps | clocking | transistors | M | met |
 | `term_corner` | 0.1186 | 0.08353 | 0.1818 | ≤ 0.2 MHz | term | transistors | J | met |
 | `term_return_loss` | 14.35 | 11.69 | 14.98 | ≥ 10 dB | term | transistors | J | met |
 | `term_leak` | 2.933e−06 | 0.0001394 | 3.041e−07 | ≤ 2 % | term | transistors | J | met |
