@@ -564,6 +564,8 @@ Not yet met
 ``signoff/pending`` lists every row that is not met or not built, with its
 reason: the model's inner eye with either noise, the slicer's offset and the
 tap's own offset with the DFE's tap on at full scale, the DFE's loop at ss,
+the lane's symbol errors at ss and the model's superposition at tt since the tap
+pairs joined the slicers,
 h1's training with the model and the lane that carry it, the CTLE at the
 crossings, a planted fault that the ctle bench misses at ff, the CTLE's
 compression, CI's wall time on 8 cores, training's failed verify on a few noise
