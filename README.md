@@ -49,7 +49,7 @@ corner that the bench does not run at.
 | Row | tt | ss | ff | Limit | Bench | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|
 | `lane_prbs_tt` | 0 | (4) | — | ≤ 0 symbols | lane | transistors | M | met |
-| `lane_prbs` | 0 | 4 | — | ≤ 0 symbols | lane | transistors | M | not met at ss, pending |
+| `lane_prbs` | 0 | 4 | 1 | ≤ 0 symbols | lane | transistors | M; ff: the lane bench alone on commit 95161db | not met at ss and ff, pending |
 | `lane_symbols` | 127 | 127 | — | ≥ 127 symbols | lane | transistors | M | met at tt and ss |
 | `lane_eye_height` | (36.72) | 43.15 | — | ≥ 35 mV | lane | transistors | M | met |
 | `lane_eye_width` | (0.4922) | 0.4297 | — | ≥ 0.3 UI | lane | transistors | M | met |
