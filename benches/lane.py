@@ -327,7 +327,7 @@ def train_on_model(corner, folder, trim):
     The slicers' trims, steps and sampling delay come from the model step, which measured the same seeded slicers at
     the CTLE's output common mode over all codes. A training that ends with any cause but NONE stops the bench.
     """
-    result = model_bench.model_step(corner, folder / "model", LANE_SEEDS, trim)
+    result = model_bench.model_step(corner, folder / "model", LANE_SEEDS, trim, transients=False)
     training = logic.train(result.tables, folder / "training")
     table = tables.read(result.tables)
     print(f"lane: trained on the model's {corner.name} table: status {training.status}, cause {training.cause}, "

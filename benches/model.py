@@ -459,8 +459,12 @@ def progress(stage):
     print(f"model: {stage}, {spice.cpu_seconds():.0f} CPU s so far", file=sys.stderr)
 
 
-def model_step(corner, folder, seeds, trim):
-    """Every block run at the corner, the links and eyes of all codes, the tables and the pulse responses."""
+def model_step(corner, folder, seeds, trim, transients=True):
+    """Every block run at the corner, the links and eyes of all codes, the tables and the pulse responses.
+
+    Without transients the clocked and held front-end runs that check the superposition are left out, with the
+    figures that they give (checks past the channel's, peaks and ranges); the lane trains on the rest.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     here = replace(corner, folder=folder)
@@ -501,17 +505,18 @@ def model_step(corner, folder, seeds, trim):
     chosen = code_in_use(eyes)
 
     progress("statistical eyes")
-    sample_at = eyes[chosen].common.instant * STEP
-    thresholds = eyes[chosen].common.thresholds
-    codes = [trim.code(thresholds[slicer % 3]) for slicer, trim in enumerate(trims)]
-    held = transient(here, folder, channel_path, seeds, chosen, codes, sample_at, delay, False, trim)
-    clocked = transient(here, folder, channel_path, seeds, chosen, codes, sample_at, delay, True, trim)
-    checks.update(superposition_check(links[chosen], held[:2], clocked[:2], clocked[2], sample_at))
-    window = (START + SETTLE * UI, START + SYMBOLS * UI)
-    peaks = pair_peaks(chosen, clocked[3], *window)
-    ranges = pair_ranges(here, folder, chosen, held[3])
-
-    progress("clocked transients")
+    peaks, ranges = {}, {}
+    if transients:
+        sample_at = eyes[chosen].common.instant * STEP
+        thresholds = eyes[chosen].common.thresholds
+        codes = [trim.code(thresholds[slicer % 3]) for slicer, trim in enumerate(trims)]
+        held = transient(here, folder, channel_path, seeds, chosen, codes, sample_at, delay, False, trim)
+        clocked = transient(here, folder, channel_path, seeds, chosen, codes, sample_at, delay, True, trim)
+        checks.update(superposition_check(links[chosen], held[:2], clocked[:2], clocked[2], sample_at))
+        window = (START + SETTLE * UI, START + SYMBOLS * UI)
+        peaks = pair_peaks(chosen, clocked[3], *window)
+        ranges = pair_ranges(here, folder, chosen, held[3])
+        progress("clocked transients")
     table_path = folder / f"frontend_{corner.name}.tab"
     slicers = tuple(tables.Slicer(trim.raw_offset_mv, trim.lsb_mv, trim.low_mv, trim.high_mv) for trim in trims)
     # the logic's own search settles on the code just below the comparator's null
