@@ -189,8 +189,9 @@ def stubbed(monkeypatch, tmp_path):
     result = SimpleNamespace(tables=TABLE, code=5, slicers=("slicers",) * 12, sampling_delay=21e-12,
                              common_mode=0.4687, links={})
 
-    def model_step(corner, folder, seeds, trim):
+    def model_step(corner, folder, seeds, trim, transients=True):
         taken["model"] = (folder, tuple(seeds), trim)
+        taken["transients"] = transients
         return result
 
     def common_mode(corner, folder, trim, codes=range(8)):
@@ -218,6 +219,7 @@ def test_training_sets_the_lane(monkeypatch, stubbed, capsys):
     assert setting.figures["trained_width_steps"] == 9
     assert taken["common_mode"] == [4]
     assert taken["model"] == (folder / "model", lane.LANE_SEEDS, 45)
+    assert taken["transients"] is False
 
 
 @pytest.mark.parametrize("cause", ["CAL_RANGE", "NO_LOCK", "NO_EDGE", "VERIFY", "TIMEOUT", "TUNE_RANGE"])
