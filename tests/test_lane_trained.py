@@ -246,6 +246,6 @@ def test_a_missing_table_stops_the_lane(monkeypatch, stubbed, tmp_path):
     taken, folder = stubbed
     monkeypatch.setattr(logic, "train", lambda table, where: training())
     monkeypatch.setattr(model_bench, "model_step",
-                        lambda *arguments: SimpleNamespace(tables=tmp_path / "missing.tab", code=4))
+                        lambda *arguments, **options: SimpleNamespace(tables=tmp_path / "missing.tab", code=4))
     with pytest.raises(tables.TableError):
         lane.train_on_model(SimpleNamespace(name="tt"), folder, 45)
