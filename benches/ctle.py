@@ -1,3 +1,4 @@
+import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -81,14 +82,20 @@ def compression(sweep, output, level=0.25):
     return float(100 * (1 - swing / (2 * level * slope)))
 
 
-def ac_run(corner, code, trim, probes=()):
-    """Operating point and .ac of one boost code; probes are control lines run on the operating point."""
+def ac_run(corner, code, trim, probes=(), operating_point=True):
+    """Operating point and .ac of one boost code; probes are control lines run on the operating point.
+
+    Without operating_point the deck runs the .ac alone and gives None for the point. The .ac solves its own
+    operating point from the same start, so its response is the same, in about half the time.
+    """
     name = f"ctle_code{code}"
-    analysis = "\n".join([".control", "op", f"write {name}_op.raw", *probes, "ac dec 100 10meg 40g",
+    point = ["op", f"write {name}_op.raw", *probes] if operating_point else []
+    analysis = "\n".join([".control", *point, "ac dec 100 10meg 40g",
                           f"write {name}.raw v(outp) v(outn) v(inp) v(inn) v(srcp) v(srcn)", ".endc", ""])
     text = deck(corner, bench(code, analysis, trim), f"ctle bench, boost code {code}", includes=["cells/ctle.sp"])
     log, _ = run(text, name, corner.folder)
-    return read_raw(corner.folder / f"{name}_op.raw"), read_raw(corner.folder / f"{name}.raw"), values(log)
+    operating = read_raw(corner.folder / f"{name}_op.raw") if operating_point else None
+    return operating, read_raw(corner.folder / f"{name}.raw"), values(log)
 
 
 def noise_run(corner, code, trim, folder=None):
@@ -385,7 +392,59 @@ def lowest_tail(operating_points):
     return tails[(code, name)], name, code
 
 
-def main():
+def code_responses(runs):
+    """{code: (frequency, response from the far end's source to the ctle output)} of the codes' .ac runs."""
+    found = {}
+    for code, (_, waves, _) in runs.items():
+        freq, h = transfer(waves, "v(outp)", "v(outn)")
+        found[code] = (freq, h / transfer(waves, "v(srcp)", "v(srcn)")[1])
+    return found
+
+
+def boost_figures(responses):
+    """The boost rows' figures over the codes' responses, and the boost of each code in dB."""
+    boosts = {code: boost_db(freq, h) for code, (freq, h) in responses.items()}
+    spreads = {code: gd_spread(freq, h) for code, (freq, h) in responses.items()}
+    worst_code, spread = worst(spreads)
+    figures = {
+        "boost_top_db": boosts[max(boosts)],
+        "boost_bottom_db": boosts[min(boosts)],
+        "boost_codes": rising_codes(boosts),
+        "gd_spread_ps": spread * 1e12,
+        "gd_spread_code": worst_code,
+    }
+    return figures, boosts
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def ac_bench():
+    """The boost rows alone: training's trim search, then each code's .ac deck without the op or probes.
+
+    It reads no bandwidth, since a design whose boost is broken may never fall 3 dB, and it must still give its boosts.
+    """
+    corner = corner_from_environment()
+    trim = tuning.tuned(corner).code
+    runs = {code: ac_run(corner, code, trim, operating_point=False) for code in CODES}
+
+    figures, boosts = boost_figures(code_responses(runs))
+    for code in CODES:
+        figures[f"boost_code{code}_db"] = boosts[code]
+    figures["tune_code"] = trim
+    figures["cpu_s"] = cpu_seconds()
+    print_figures(figures)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="CTLE bench of transistors, pad to slicer inputs")
+    parser.add_argument("--ac", action="store_true", help="run the trim search and the boost codes' .ac decks only")
+    if parser.parse_args(argv).ac:
+        ac_bench()
+        return
+
     corner = corner_from_environment()
     trim = tuning.tuned(corner).code
     top = max(CODES)
@@ -400,20 +459,16 @@ def main():
     margin, unity = tuning.phase_margin(*loop_gain_run(corner, trim))
     settle = tuning.settling_time(*settle_run(corner, trim))
 
-    boosts, spreads, modes = {}, {}, {}
-    for code, (operating, waves, _) in runs.items():
-        freq, h = transfer(waves, "v(outp)", "v(outn)")
-        h = h / transfer(waves, "v(srcp)", "v(srcn)")[1]
-        boosts[code] = boost_db(freq, h)
-        spreads[code] = gd_spread(freq, h)
-        modes[code] = common_modes(operating)
-        if code == 0:
-            own = transfer(waves, "v(outp)", "v(outn)")[1] / transfer(waves, "v(inp)", "v(inn)")[1]
-            dc_gain = level_db(freq, own, REFERENCE)
-            width = bandwidth(freq, own)
-            if "i(vctle)" not in operating:
-                raise SimulationError("the operating point lacks i(vctle)")
-            power = -operating["i(vctle)"][0] * corner.vdd
+    figures, boosts = boost_figures(code_responses(runs))
+    modes = {code: common_modes(operating) for code, (operating, _, _) in runs.items()}
+    operating, waves, _ = runs[0]
+    freq, own = transfer(waves, "v(outp)", "v(outn)")
+    own = own / transfer(waves, "v(inp)", "v(inn)")[1]
+    dc_gain = level_db(freq, own, REFERENCE)
+    width = bandwidth(freq, own)
+    if "i(vctle)" not in operating:
+        raise SimulationError("the operating point lacks i(vctle)")
+    power = -operating["i(vctle)"][0] * corner.vdd
     tail, tail_name, tail_code = lowest_tail({code: operating for code, (operating, _, _) in runs.items()})
     print(f"ctle: lowest tail {tail * 1e3:.1f} mV on {tail_name} at boost code {tail_code}", file=sys.stderr)
     for seed, found in seeds.items():
@@ -421,13 +476,7 @@ def main():
               f"vx {found.vx * 1e3:.1f} mV{', latched' if found.latched else ''}", file=sys.stderr)
 
     shift = max(max(modes[code][node] for code in CODES) - min(modes[code][node] for code in CODES) for node in INTEGRATING)
-    worst_code, spread = worst(spreads)
-    figures = {
-        "boost_top_db": boosts[top],
-        "boost_bottom_db": boosts[min(CODES)],
-        "boost_codes": rising_codes(boosts),
-        "gd_spread_ps": spread * 1e12,
-        "gd_spread_code": worst_code,
+    figures.update({
         "dc_gain_db": dc_gain,
         "bw_ghz": width / 1e9,
         "power_mw": power * 1e3,
@@ -438,7 +487,7 @@ def main():
         "eye_top_small_mv": eyes[SMALL] / SMALL * 1e3,
         "eye_loss_pct": eye_loss(eyes[1.0], eyes[SMALL]),
         "noise_in_uv": integrated(noises[0][0], noises[0][2], REFERENCE, NYQUIST) * 1e6,
-    }
+    })
     output_noise = {code: integrated(freq, out, *NOISE_BAND) for code, (freq, out, _) in noises.items()}
     figures["noise_out_uv"] = worst(output_noise)[1] * 1e6
     for code in CODES:
@@ -452,8 +501,7 @@ def main():
         figures[f"node_{node}_ratio"] = node_ratio(runs[0][2], sides[node])
         figures[f"node_{node}_cm_mv"] = modes[0][node] * 1e3
     figures["cpu_s"] = cpu_seconds()
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
