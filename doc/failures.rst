@@ -927,9 +927,15 @@ tried at tt alone, where the ctle bench counted 3 rising codes. In the CI run
 of commit 7f9169d the faulted CTLE's response at code 0 at ff never fell 3 dB
 below its low-frequency value inside the sweep, so the bench stopped with that
 error at ff and signoff counted no row that went from pass to fail. The fault
-stays in as a listed miss, and a second slip, S2's boost taking the code's
+stayed in as a listed miss, and a second slip, S2's boost taking the code's
 upper bits in swapped order, was tried at tt, ss and ff before it was added
-(3 rising codes at every corner, ctle bench, transistors).
+(3 rising codes at every corner, ctle bench, transistors). Both faults now run
+the short bench ``ctle_ac``, the trim search and each code's .ac deck, which
+reads no bandwidth and prints the boost figures whatever the response at code
+0 does. Each fault gives 3 rising codes at tt, ss and ff against the 7 of the
+design (``signoff sim`` of ``ctle_ac`` on patched copies of commit 2442297,
+transistors), in 45 to 120 CPU s a corner against 600 to 1,100 for the whole
+ctle bench.
 
 A CI run failed after the logic landed, because the pending rows of the three
 logic rows stayed after those rows were met, and the new project row
