@@ -31,6 +31,11 @@ FULL_SCALE_WINDOW = (0.1, 0.612)
 # on ngspice's own sequence, until one gives a clean log.
 OPTIONS = ".options reltol=1e-4 OPERATING_POINT"
 OPERATING_POINT = ("noopiter gminsteps=0 rshunt=1e9", "noopiter rshunt=1e9", "rshunt=1e9")
+# A deck whose slicers all ran in the deck before, only at other inputs, starts Newton from that deck's operating
+# point as .nodeset values and converges in a few iterations; source and gmin stepping take 1 to 40 s a deck and
+# fail on some decks at ss and ff. Where it does not converge, the deck runs again afresh.
+WARM_START = "rshunt=1e9"
+NODESETS_A_LINE = 16
 # the seeds and the nominal slicer in one deck
 SLICERS_A_DECK = len(SEEDS) + 1
 
@@ -47,11 +52,16 @@ class OffsetError(ValueError):
 
 def simulate(corner, lines, title, name, folder):
     """{name: value} that a deck prints, run with each operating-point method in turn until one succeeds."""
+    return spice.values(run_clean(corner, lines, title, name, folder)[0])
+
+
+def run_clean(corner, lines, title, name, folder, methods=OPERATING_POINT):
+    """(log, method) of the first operating-point method in methods with which the deck runs clean."""
     body = "\n".join(lines)
     if OPTIONS not in body:
         raise OffsetError(f"{name}: the deck has no options line")
     failure = None
-    for attempt, method in enumerate(OPERATING_POINT):
+    for attempt, method in enumerate(methods):
         try:
             log, _ = spice.run(spice.deck(corner, body.replace(OPTIONS, OPTIONS.replace("OPERATING_POINT", method)),
                                           title), name, folder)
@@ -60,8 +70,42 @@ def simulate(corner, lines, title, name, folder):
             continue
         if attempt:
             print(f"{name}: clean with '{method}', the {attempt} method(s) before it were not", file=sys.stderr)
-        return spice.values(log)
+        return log, method
     raise failure
+
+
+def initial_solution(log):
+    """{node: V} of the operating point that a transient starts from, as its log prints it; empty without one."""
+    _, found, table = log.partition("Initial Transient Solution")
+    if not found:
+        return {}
+    rows = iter(table.splitlines())
+    for row in rows:
+        if row.split()[:1] == ["----"]:
+            break
+    else:
+        raise OffsetError("the initial transient solution has no table")
+    solution = {}
+    for row in rows:
+        words = row.split()
+        if len(words) != 2:
+            break
+        if "#" in words[0]:
+            continue
+        try:
+            solution[words[0]] = float(words[1])
+        except ValueError:
+            raise OffsetError(f"the initial transient solution gives {words[0]} as {words[1]!r}") from None
+    if not solution:
+        raise OffsetError("the initial transient solution has no node voltages")
+    return solution
+
+
+def nodeset_lines(solution):
+    """.nodeset lines that start Newton from the node voltages of a solution."""
+    settings = [f"v({node})={volts:.6g}" for node, volts in solution.items()]
+    return [".nodeset " + " ".join(settings[start:start + NODESETS_A_LINE])
+            for start in range(0, len(settings), NODESETS_A_LINE)]
 
 
 @dataclass(frozen=True)
@@ -260,7 +304,8 @@ Nn y a vss vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*5
 def common(stop):
     """Supplies, the clock phase, the slicer's next stage and the transient."""
     phase = f"pulse(0 {{vdd}} {FIRST_EDGE - 12.5e-12:.6g} 25p 25p 100p {PERIOD:.6g})"
-    return "\n".join(["vdd vdd 0 {vdd}", "vss vss 0 0", f"vphase phase 0 {phase}", NEXT_STAGE, OPTIONS,
+    # KLU takes about half the CPU time of the default solver on a deck of 21 slicers, most of it in the ordering
+    return "\n".join(["vdd vdd 0 {vdd}", "vss vss 0 0", f"vphase phase 0 {phase}", NEXT_STAGE, OPTIONS, ".options klu",
                       f".tran {STEP:.6g} {stop:.6g}"])
 
 
@@ -276,6 +321,8 @@ class Decisions:
         self.folder = Path(folder)
         self.common_mode = common_mode
         self.devices = matched_devices()
+        self.methods = OPERATING_POINT
+        self.starts = {}
 
     def __call__(self, slicers, name, cycle=0, source_ohms=SOURCE_OHMS):
         """One decision for each (seed or None, code, input signal) or (seed or None, code, input signal, previous
@@ -304,11 +351,29 @@ class Decisions:
             lines.append(f".meas tran d{label} find v(q{label}) at={sample:.6g}")
         if groups:
             lines += tap_dac_lines(sorted(groups))
-        found = simulate(self.corner, lines, f"slicer decisions, {name}", name, self.folder)
+        identity = (cycle, source_ohms, *[(seed, code, *level) for seed, code, _, *level in slicers])
+        found = spice.values(self.run(lines, name, identity))
         missing = [label for label in range(len(slicers)) if f"d{label}" not in found]
         if missing:
             raise OffsetError(f"{name}: no decision from slicer {missing[0]}")
         return [found[f"d{label}"] > self.corner.vdd / 2 for label in range(len(slicers))]
+
+    def run(self, lines, name, slicers):
+        """The log of a deck of the given slicers, started from the operating point of their last deck if they had
+        one. The method that solves a fresh deck goes first on the next, as the decks of one stage fail alike."""
+        title = f"slicer decisions, {name}"
+        start = self.starts.get(slicers)
+        log = None
+        if start:
+            try:
+                log, _ = run_clean(self.corner, lines + nodeset_lines(start), title, name, self.folder, (WARM_START,))
+            except spice.SimulationError:
+                print(f"{name}: not clean from the last operating point, solved afresh", file=sys.stderr)
+        if log is None:
+            log, method = run_clean(self.corner, lines, title, name, self.folder, self.methods)
+            self.methods = (method, *[other for other in OPERATING_POINT if other != method])
+        self.starts[slicers] = initial_solution(log)
+        return log
 
 
 def trips(decide, slicers, brackets, name, **options):

@@ -39,11 +39,11 @@ def test_tap_dac_at_full_code():
 def test_tap_decks_take_one_dac_for_three_slicers(monkeypatch):
     decks = []
 
-    def simulate(corner, lines, title, name, folder):
+    def run_clean(corner, lines, title, name, folder, methods):
         decks.append("\n".join(lines))
-        return {f"d{label}": 0.0 for label in range(offset.SLICERS_A_DECK)}
+        return "".join(f"d{label} = 0.0\n" for label in range(offset.SLICERS_A_DECK)), methods[0]
 
-    monkeypatch.setattr(offset, "simulate", simulate)
+    monkeypatch.setattr(offset, "run_clean", run_clean)
     decide = offset.Decisions(type("Corner", (), {"vdd": 0.7})(), "unused")
     decide([(None, 0, 0.0, level) for level in (-3, -1, 1, 3, -3, -1, 1)], "tap")
     decide([(None, 0, 0.0)] * 2, "off")

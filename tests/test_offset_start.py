@@ -1,0 +1,96 @@
+import pytest
+
+from benches import offset
+from benches.offset import OffsetError
+from model import spice
+
+LOG = """Circuit: * slicer decisions, trip_2_0
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+inp0                                  0.413801
+xs0.tail                               0.43243
+vip0#branch                       -8.26461e-10
+q0                                 2.75563e-05
+
+
+No. of Data Rows : 40
+d0                  =  6.648482e-01
+"""
+
+
+def test_initial_solution_of_a_known_log():
+    assert offset.initial_solution(LOG) == {"vdd": 0.7, "inp0": 0.413801, "xs0.tail": 0.43243, "q0": 2.75563e-05}
+    assert offset.initial_solution("d0 = 0.66\n") == {}
+
+
+def test_initial_solution_rejects_a_garbled_table():
+    with pytest.raises(OffsetError):
+        offset.initial_solution(LOG.replace("0.43243", "0.43x43"))
+    with pytest.raises(OffsetError):
+        offset.initial_solution(LOG.split("----  ")[0])
+    with pytest.raises(OffsetError):
+        offset.initial_solution(LOG.replace("vdd                                        0.7\n", "vdd\n"))
+
+
+def test_nodesets_carry_every_node():
+    lines = offset.nodeset_lines({f"n{index}": index * 0.01 for index in range(offset.NODESETS_A_LINE + 1)})
+    assert len(lines) == 2 and all(line.startswith(".nodeset v(") for line in lines)
+    assert lines[0].split()[2] == "v(n1)=0.01"
+    assert lines[1] == f".nodeset v(n{offset.NODESETS_A_LINE})=0.16"
+
+
+class Simulator:
+    """Stands in for ngspice: fails the methods named in `failing`, prints the solution and one decision a slicer."""
+
+    def __init__(self, failing=()):
+        self.failing = set(failing)
+        self.runs = []
+
+    def __call__(self, corner, lines, title, name, folder, methods):
+        for method in methods:
+            warm = any(line.startswith(".nodeset") for line in lines)
+            self.runs.append((name, method, warm))
+            if (method, warm) not in self.failing:
+                return LOG.replace("trip_2_0", name), method
+        raise spice.SimulationError(f"{name}: no method clean")
+
+
+def decide(monkeypatch, simulator):
+    monkeypatch.setattr(offset, "run_clean", simulator)
+    return offset.Decisions(type("Corner", (), {"vdd": 0.7})(), "unused")
+
+
+def test_a_deck_of_the_same_slicers_starts_from_the_last(monkeypatch):
+    simulator = Simulator()
+    decisions = decide(monkeypatch, simulator)
+    assert decisions([(3, 12, 0.01)], "trip_1") == [True]
+    decisions([(3, 12, -0.02)], "trip_2")
+    decisions([(3, 13, -0.02)], "trim_1")
+    decisions([(3, 12, 0.0, -1)], "tap_1")
+    starts = offset.OPERATING_POINT[0]
+    assert simulator.runs == [("trip_1", starts, False), ("trip_2", offset.WARM_START, True),
+                              ("trim_1", starts, False), ("tap_1", starts, False)]
+
+
+def test_a_warm_start_that_fails_runs_afresh(monkeypatch):
+    simulator = Simulator(failing=[(offset.WARM_START, True)])
+    decisions = decide(monkeypatch, simulator)
+    decisions([(None, 0, 0.0)], "nominal_1")
+    decisions([(None, 0, 0.004)], "nominal_2")
+    assert [run[1:] for run in simulator.runs] == [(offset.OPERATING_POINT[0], False), (offset.WARM_START, True),
+                                                   (offset.OPERATING_POINT[0], False)]
+
+
+def test_the_method_that_solved_a_fresh_deck_goes_first(monkeypatch):
+    first, second, last = offset.OPERATING_POINT
+    simulator = Simulator(failing=[(first, False)])
+    decisions = decide(monkeypatch, simulator)
+    decisions([(1, 0, 0.0)], "trim_1")
+    decisions([(1, 255, 0.0)], "trim_2")
+    assert [run[1] for run in simulator.runs] == [first, second, second]
+    assert decisions.methods == (second, first, last)
