@@ -161,7 +161,7 @@ def ac_runs(corner, folder, channel_path, seeds, trim, codes=CODES, nodesets=())
     """
     count = int(round(TOP / SPACING))
     sweep = f"ac lin {count} {SPACING:.9g} {count * SPACING:.9g}"
-    probes = "v(outp) v(outn) v(padp) v(padn)"
+    probes = "v(outp) v(outn) v(padp) v(padn) v(inp) v(inn)"
     lines = [*ac_bench(channel_path, seeds, trim), *nodesets, ".options klu", ".control"]
     for code in codes:
         lines += [f"alter vb{bit} dc = {corner.vdd * (code >> bit & 1):.6g}" for bit in range(3)]
@@ -506,6 +506,11 @@ def flat_gain(runs, code):
     return float(np.abs(differential(runs[f"dc{code}"], "out") / differential(runs[f"dc{code}"], "pad"))[0])
 
 
+def division(runs, code):
+    """Swing at the ctle's input over the pad's at DC_GAIN_HZ, which rx_term's taps set to a half."""
+    return float(np.abs(differential(runs[f"dc{code}"], "in") / differential(runs[f"dc{code}"], "pad"))[0])
+
+
 def link_of(responses, transfer, offset_mv, time_constant):
     """One code's link, its pulses cut to KEPT_UI, and the wander of its cursors past the table's last, in mV."""
     victim, aggressor_a, aggressor_b = responses
@@ -603,6 +608,7 @@ def front_step(corner, folder, seeds, trim, code):
     responses, crosstalk_error = pulses(runs, codes=[code])
     time_constant = coupling_time_constant(runs["coupling"])
     dc_gain = flat_gain(runs, code)
+    taken = division(runs, code)
     transfer, offset_mv = large_signal(ctle.sweep_run(here, code, trim))
     link, wander_mv = link_of(responses[code], transfer, offset_mv, time_constant)
     found = eyes_of(link, (INPUT_NOISE_MV * dc_gain,), wander_mv)[0]
@@ -615,8 +621,9 @@ def front_step(corner, folder, seeds, trim, code):
                      trim=trim, clock_tree=False, nodesets=nodesets)
     progress("held transient")
     return {**superposition_error(link, held[:2], held[2], sample_at), "boost_code": code,
-            "centre_ps": sample_at * 1e12, "inner_eye_mv": found.height, "dc_gain": dc_gain, "offset_mv": offset_mv,
-            "wander_mv": wander_mv, "coupling_us": time_constant * 1e6, "crosstalk_product_error_pct": crosstalk_error}
+            "centre_ps": sample_at * 1e12, "inner_eye_mv": found.height, "dc_gain": dc_gain, "division": taken,
+            "offset_mv": offset_mv, "wander_mv": wander_mv, "coupling_us": time_constant * 1e6,
+            "crosstalk_product_error_pct": crosstalk_error}
 
 
 def table_code(link, found, dc_gain, offset_mv, noise_mv, wander_mv):

@@ -90,6 +90,18 @@ def test_flat_gain_is_the_slicers_over_the_pad():
         model.flat_gain({"dc2": waves}, 4)
 
 
+def test_division_is_the_ctle_input_over_the_pad():
+    waves = {"v(inp)": np.array([0.0625]), "v(inn)": np.array([-0.0625]),
+             "v(padp)": np.array([0.25]), "v(padn)": np.array([-0.25])}
+    assert model.division({"dc2": waves}, 2) == pytest.approx(0.25)
+    whole = {**waves, "v(inp)": np.array([0.25]), "v(inn)": np.array([-0.25])}
+    assert model.division({"dc2": whole}, 2) == pytest.approx(1.0)
+    with pytest.raises(SimulationError):
+        model.division({"dc2": {key: value for key, value in waves.items() if key != "v(inn)"}}, 2)
+    with pytest.raises(SimulationError):
+        model.division({"dc2": {**waves, "v(padn)": np.array([0.25])}}, 2)
+
+
 def uniform_runs(codes):
     frequency = model.SPACING * np.arange(1, int(round(model.TOP / model.SPACING)) + 1)
     late = np.exp(-2j * np.pi * frequency * 100e-12 - (frequency / 30e9) ** 2)
