@@ -44,6 +44,9 @@ TAP_CODE = (1 << TAP_BITS) - 1
 LEVELS = (-3, -1, 1, 3)
 # centre of the tap-on brackets a unit of the previous level, near the nominal slicer's h1 at tt (31 to 33 mV)
 TAP_GUESS = 0.0325
+# halvings of the brackets at a = -1 and +1, 16 mV wide around the line between the slicer's own trips at -3 and +3;
+# the tap's own share moves those trips up to 21 mV from the centre of the whole bracket and up to 6.3 mV from the line
+INNER_STEPS = 6
 
 
 class OffsetError(ValueError):
@@ -376,19 +379,63 @@ class Decisions:
         return log
 
 
+def search(decide, slicers, brackets, name, steps=TRIP_STEPS, **options):
+    """Decision records of (seed, code, signal maker) slicers, or (seed, code, signal maker, previous level), each
+    bracket halved `steps` times; the maker turns a trial value into a signal."""
+    counter = iter(range(1, steps + 1))
+
+    def decide_at(values):
+        return decide([(seed, code, maker(value), *level) for (seed, code, maker, *level), value in zip(slicers, values)],
+                      f"{name}_{next(counter)}", **options)
+
+    return bisect(decide_at, brackets, steps)
+
+
 def trips(decide, slicers, brackets, name, **options):
     """Input trip points in V of (seed, code, signal maker) slicers, or (seed, code, signal maker, previous level);
     the maker turns a trial value into a signal."""
-    counter = iter(range(1, TRIP_STEPS + 1))
-    records = bisect(lambda values: decide([(seed, code, maker(value), *level) for (seed, code, maker, *level), value
-                                            in zip(slicers, values)], f"{name}_{next(counter)}", **options), brackets)
     found = []
-    for (seed, code, _, *level), record in zip(slicers, records):
+    for (seed, code, _, *level), record in zip(slicers, search(decide, slicers, brackets, name, **options)):
         try:
             found.append(trip_point(*record))
         except OffsetError as error:
             where = f", previous level {level[0]:+d}" if level else ""
             raise OffsetError(f"{name}, seed {seed}, code {code}{where}: {error}") from None
+    return found
+
+
+def narrowed(bracket, guess, steps):
+    """The bracket that `steps` halvings take to the resolution of TRIP_STEPS halvings of bracket, around guess and
+    inside bracket, with its ends on the grid that the whole search tests, so that both searches end in one step."""
+    if not 1 <= steps <= TRIP_STEPS:
+        raise OffsetError(f"{steps} halvings of a bracket, not 1 to {TRIP_STEPS}")
+    low, high = bracket
+    if not high > low or not np.isfinite(guess):
+        raise OffsetError(f"no narrow bracket in ({low:.6g}, {high:.6g}) around {guess:.6g}")
+    grid = (high - low) / 2 ** TRIP_STEPS
+    half = grid * 2 ** (steps - 1)
+    edge = 2 ** (steps - 1)
+    middle = low + float(np.clip(round((guess - low) / grid), edge, 2 ** TRIP_STEPS - edge)) * grid
+    return middle - half, middle + half
+
+
+def guided_trips(decide, slicers, brackets, guesses, name, steps, **options):
+    """Trip points as trips finds them in brackets, searched first in the narrowed brackets around the guesses;
+    a slicer whose trip lies outside its narrowed bracket is searched again in its whole one."""
+    narrow = [narrowed(bracket, guess, steps) for bracket, guess in zip(brackets, guesses)]
+    records = search(decide, slicers, narrow, name, steps, **options)
+    found, again = [], []
+    for index, record in enumerate(records):
+        try:
+            found.append(trip_point(*record))
+        except OffsetError:
+            found.append(None)
+            again.append(index)
+    if again:
+        wide = trips(decide, [slicers[index] for index in again], [brackets[index] for index in again], f"{name}_whole",
+                     **options)
+        for index, value in zip(again, wide):
+            found[index] = value
     return found
 
 
@@ -419,16 +466,30 @@ def tap_trips(corner, folder, trims, common_mode=COMMON_MODE):
     each previous level in LEVELS.
 
     Each slicer keeps the trim code found with the tap off, and its brackets sit around its trimmed trip point moved
-    by TAP_GUESS a unit of the previous level.
+    by TAP_GUESS a unit of the previous level. The trips at a = -3 and +3 are searched first; those at -1 and +1 are
+    then searched in brackets narrowed around the line between them.
     """
     decide = Decisions(corner, folder, common_mode)
-    slicers, brackets = [], []
-    for trim in trims:
-        for level in LEVELS:
-            centre = trim.offset_mv * 1e-3 + level * TAP_GUESS
-            slicers.append((trim.seed, trim.trim, float, level))
-            brackets.append((centre - OFFSET_WINDOW, centre + OFFSET_WINDOW))
-    return np.array(trips(decide, slicers, brackets, "tap")).reshape(len(trims), len(LEVELS)) * 1e3
+    outer = [LEVELS.index(-3), LEVELS.index(3)]
+    inner = [index for index in range(len(LEVELS)) if index not in outer]
+
+    def cases(columns):
+        slicers, brackets = [], []
+        for trim in trims:
+            for column in columns:
+                centre = trim.offset_mv * 1e-3 + LEVELS[column] * TAP_GUESS
+                slicers.append((trim.seed, trim.trim, float, LEVELS[column]))
+                brackets.append((centre - OFFSET_WINDOW, centre + OFFSET_WINDOW))
+        return slicers, brackets
+
+    found = np.zeros((len(trims), len(LEVELS)))
+    found[:, outer] = np.array(trips(decide, *cases(outer), "tap")).reshape(len(trims), len(outer))
+    low, high = found[:, outer[0]], found[:, outer[1]]
+    guesses = [low[row] + (LEVELS[column] + 3) / 6 * (high[row] - low[row])
+               for row in range(len(trims)) for column in inner]
+    found[:, inner] = np.array(guided_trips(decide, *cases(inner), guesses, "tap_inner", INNER_STEPS)).reshape(
+        len(trims), len(inner))
+    return found * 1e3
 
 
 def tap_weight(trips_mv, levels=LEVELS):

@@ -157,3 +157,43 @@ def test_code_lines_of_twos_complement():
     assert [line.split()[2] for line in offset.code_lines(0, -256)] == ["vss"] * 8 + ["vdd"]
     with pytest.raises(OffsetError):
         offset.code_lines(0, 256)
+
+
+def test_narrowed_bracket_lies_on_the_grid_of_the_whole_search():
+    grid = 0.128 / 2 ** offset.TRIP_STEPS
+    low, high = offset.narrowed((-0.064, 0.064), 0.0101, 6)
+    assert (low, high) == pytest.approx((0.01 - 0.008, 0.01 + 0.008))
+    assert high - low == pytest.approx(grid * 2 ** 6)
+    assert offset.narrowed((0.1, 0.228), 0.5, 3) == pytest.approx((0.228 - 8 * grid, 0.228))
+    assert offset.narrowed((-0.064, 0.064), 0.0, offset.TRIP_STEPS) == pytest.approx((-0.064, 0.064))
+
+
+def test_narrowed_bracket_rejects_garbled_input():
+    for bracket, guess, steps in (((-0.064, 0.064), 0.0, 0), ((-0.064, 0.064), 0.0, offset.TRIP_STEPS + 1),
+                                  ((0.064, -0.064), 0.0, 6), ((-0.064, 0.064), float("nan"), 6)):
+        with pytest.raises(OffsetError):
+            offset.narrowed(bracket, guess, steps)
+
+
+def test_guided_trips_end_where_the_whole_search_ends():
+    trips = {0: 0.00337, 1: -0.0215, 2: 0.0402}
+
+    def decide(slicers, name):
+        names.append(name)
+        return [value > trips[seed] for seed, code, value in slicers]
+
+    slicers = [(seed, 0, float) for seed in trips]
+    brackets = [(-0.064, 0.064)] * 3
+    names = []
+    whole = offset.trips(decide, slicers, brackets, "whole")
+    names = []
+    guided = offset.guided_trips(decide, slicers, brackets, [0.001, -0.03, 0.03], "guided", 6)
+    assert guided == pytest.approx(whole, abs=1e-12)
+    assert whole == pytest.approx(list(trips.values()), abs=0.128 / 2 ** offset.TRIP_STEPS)
+    assert names == [f"guided_{step}" for step in range(1, 7)] + [f"guided_whole_{step}" for step in range(1, 10)]
+
+
+def test_guided_trips_fail_where_the_whole_search_fails():
+    with pytest.raises(OffsetError):
+        offset.guided_trips(lambda slicers, name: [True] * len(slicers), [(0, 0, float)], [(-0.064, 0.064)], [0.0],
+                            "stuck", 6)
