@@ -937,6 +937,21 @@ design (``signoff sim`` of ``ctle_ac`` on patched copies of commit 2442297,
 transistors), in 45 to 120 CPU s a corner against 600 to 1,100 for the whole
 ctle bench.
 
+The fault tap_at_pad, the coupling capacitors wired to the pads, was caught by
+the model bench's superposition row, which reran the whole model bench at every
+corner (17 to 20 CPU minutes each). A short bench of the model at one boost
+code, its link against a transient of the front end with the slicers held, did
+not catch it: at code 2 the faulted front end's superposed samples still lay
+within 4.9, 4.5 and 3.5 mV of the transient at tt, ss and ff against the 8 mV
+bound, because the CTLE's DC transfer, taken on the same faulted circuit,
+follows most of the doubled swing, and at code 4 the good design already
+missed the bound at tt (8.8 mV). The short bench ``model_front`` therefore
+also prints the swing at the CTLE's input over the pad's from its .ac runs,
+which the termination's taps set to a half: 0.477, 0.482 and 0.468 on the
+design and 0.936, 0.964 and 0.953 with the fault (``signoff sim`` of
+``model_front`` on commit 8870fdd and on a patched copy of it, transistors, 130
+to 160 CPU s a corner), and the fault fails that row.
+
 A CI run failed after the logic landed, because the pending rows of the three
 logic rows stayed after those rows were met, and the new project row
 ``model_inner_eye_circuit`` had no pending row. The list now holds only rows
