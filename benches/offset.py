@@ -35,6 +35,11 @@ OPERATING_POINT = ("noopiter gminsteps=0 rshunt=1e9", "noopiter rshunt=1e9", "rs
 # point as .nodeset values and converges in a few iterations; source and gmin stepping take 1 to 40 s a deck and
 # fail on some decks at ss and ff. Where it does not converge, the deck runs again afresh.
 WARM_START = "rshunt=1e9"
+# KLU takes about half the CPU time of the default solver on a deck of 21 slicers, most of it in the ordering. On
+# some fresh tap decks at ff every method fails on KLU where gmin stepping on the default solver succeeds, so a
+# fresh deck that fails them all runs once more on it.
+SOLVER = ".options klu"
+LAST_RESORT = "noopiter rshunt=1e9"
 NODESETS_A_LINE = 16
 # the seeds and the nominal slicer in one deck
 SLICERS_A_DECK = len(SEEDS) + 1
@@ -307,8 +312,7 @@ Nn y a vss vss nmos_lvt l=20n nfin=2 asej={2*729e-18} adej={2*729e-18} psej={2*5
 def common(stop):
     """Supplies, the clock phase, the slicer's next stage and the transient."""
     phase = f"pulse(0 {{vdd}} {FIRST_EDGE - 12.5e-12:.6g} 25p 25p 100p {PERIOD:.6g})"
-    # KLU takes about half the CPU time of the default solver on a deck of 21 slicers, most of it in the ordering
-    return "\n".join(["vdd vdd 0 {vdd}", "vss vss 0 0", f"vphase phase 0 {phase}", NEXT_STAGE, OPTIONS, ".options klu",
+    return "\n".join(["vdd vdd 0 {vdd}", "vss vss 0 0", f"vphase phase 0 {phase}", NEXT_STAGE, OPTIONS, SOLVER,
                       f".tran {STEP:.6g} {stop:.6g}"])
 
 
@@ -373,8 +377,13 @@ class Decisions:
             except spice.SimulationError:
                 print(f"{name}: not clean from the last operating point, solved afresh", file=sys.stderr)
         if log is None:
-            log, method = run_clean(self.corner, lines, title, name, self.folder, self.methods)
-            self.methods = (method, *[other for other in OPERATING_POINT if other != method])
+            try:
+                log, method = run_clean(self.corner, lines, title, name, self.folder, self.methods)
+                self.methods = (method, *[other for other in OPERATING_POINT if other != method])
+            except spice.SimulationError:
+                print(f"{name}: no method clean on KLU, gmin stepping on the default solver", file=sys.stderr)
+                plain = [line.replace(f"\n{SOLVER}\n", "\n") for line in lines]
+                log, _ = run_clean(self.corner, plain, title, name, self.folder, (LAST_RESORT,))
         self.starts[slicers] = initial_solution(log)
         return log
 

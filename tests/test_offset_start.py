@@ -54,6 +54,7 @@ class Simulator:
     def __call__(self, corner, lines, title, name, folder, methods):
         for method in methods:
             warm = any(line.startswith(".nodeset") for line in lines)
+            method = method if offset.SOLVER in "\n".join(lines) else f"{method}, default solver"
             self.runs.append((name, method, warm))
             if (method, warm) not in self.failing:
                 return LOG.replace("trip_2_0", name), method
@@ -94,3 +95,14 @@ def test_the_method_that_solved_a_fresh_deck_goes_first(monkeypatch):
     decisions([(1, 255, 0.0)], "trim_2")
     assert [run[1] for run in simulator.runs] == [first, second, second]
     assert decisions.methods == (second, first, last)
+
+
+def test_a_fresh_deck_that_fails_on_klu_runs_on_the_default_solver(monkeypatch):
+    simulator = Simulator(failing=[(method, False) for method in offset.OPERATING_POINT])
+    decisions = decide(monkeypatch, simulator)
+    assert decisions([(2, 0, 0.0, 3)], "tap_1") == [True]
+    assert [run[1] for run in simulator.runs] == [*offset.OPERATING_POINT, f"{offset.LAST_RESORT}, default solver"]
+    simulator = Simulator(failing=[(method, False) for method in offset.OPERATING_POINT]
+                          + [(f"{offset.LAST_RESORT}, default solver", False)])
+    with pytest.raises(spice.SimulationError):
+        decide(monkeypatch, simulator)([(2, 0, 0.0, 3)], "tap_1")
