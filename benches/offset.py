@@ -367,7 +367,8 @@ class Decisions:
 
     def run(self, lines, name, slicers):
         """The log of a deck of the given slicers, started from the operating point of their last deck if they had
-        one. The method that solves a fresh deck goes first on the next, as the decks of one stage fail alike."""
+        one. The method that solves a fresh deck goes first on the next, as the decks of one stage fail alike, and once
+        the default solver was needed the next fresh deck starts on it."""
         title = f"slicer decisions, {name}"
         start = self.starts.get(slicers)
         log = None
@@ -376,14 +377,20 @@ class Decisions:
                 log, _ = run_clean(self.corner, lines + nodeset_lines(start), title, name, self.folder, (WARM_START,))
             except spice.SimulationError:
                 print(f"{name}: not clean from the last operating point, solved afresh", file=sys.stderr)
+        plain = [line.replace(f"\n{SOLVER}\n", "\n") for line in lines]
+        if log is None and self.methods is None:
+            try:
+                log, _ = run_clean(self.corner, plain, title, name, self.folder, (LAST_RESORT,))
+            except spice.SimulationError:
+                self.methods = OPERATING_POINT
         if log is None:
             try:
                 log, method = run_clean(self.corner, lines, title, name, self.folder, self.methods)
                 self.methods = (method, *[other for other in OPERATING_POINT if other != method])
             except spice.SimulationError:
                 print(f"{name}: no method clean on KLU, gmin stepping on the default solver", file=sys.stderr)
-                plain = [line.replace(f"\n{SOLVER}\n", "\n") for line in lines]
                 log, _ = run_clean(self.corner, plain, title, name, self.folder, (LAST_RESORT,))
+                self.methods = None
         self.starts[slicers] = initial_solution(log)
         return log
 

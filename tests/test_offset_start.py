@@ -102,6 +102,8 @@ def test_a_fresh_deck_that_fails_on_klu_runs_on_the_default_solver(monkeypatch):
     decisions = decide(monkeypatch, simulator)
     assert decisions([(2, 0, 0.0, 3)], "tap_1") == [True]
     assert [run[1] for run in simulator.runs] == [*offset.OPERATING_POINT, f"{offset.LAST_RESORT}, default solver"]
+    decisions([(3, 0, 0.0, 3)], "tap_2")
+    assert simulator.runs[-1][1] == f"{offset.LAST_RESORT}, default solver" and len(simulator.runs) == 5
     simulator = Simulator(failing=[(method, False) for method in offset.OPERATING_POINT]
                           + [(f"{offset.LAST_RESORT}, default solver", False)])
     with pytest.raises(spice.SimulationError):
