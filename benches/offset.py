@@ -49,6 +49,11 @@ TAP_CODE = (1 << TAP_BITS) - 1
 LEVELS = (-3, -1, 1, 3)
 # centre of the tap-on brackets a unit of the previous level, near the nominal slicer's h1 at tt (31 to 33 mV)
 TAP_GUESS = 0.0325
+# With the tap off (h1 = 0, its tails at vss) one input of every tap pair is still high once the previous phase
+# has decided, as it has at every edge of the slice, and the switches then hang their nodes on dp and dn. Trims
+# found with every input low missed that load, and the lane erred at ss on them, so the tap-off decks hold the
+# inputs at a previous level; the crossed dummies make the load the same for every level.
+HELD_LEVEL = -1
 # halvings of the brackets at a = -1 and +1, 16 mV wide around the line between the slicer's own trips at -3 and +3;
 # the tap's own share moves those trips up to 21 mV from the centre of the whole bracket and up to 6.3 mV from the line
 INNER_STEPS = 6
@@ -282,11 +287,12 @@ def instance(label, code, signal, extra="", supply="vdd", source_ohms=SOURCE_OHM
              vtap="vtap"):
     """One slicer with its DAC, inputs from the bus driver over the bus, clock from the shared phase, next stage.
 
-    With a previous level the tap inputs are driven to it and the tap tails hang on vtap; without, the tap is off.
+    With a previous level the tap inputs are driven to it and the tap tails hang on vtap; without, the tap tails are
+    off and the inputs are held at HELD_LEVEL.
     """
     positive, negative = differential_sources(label, signal, common_mode)
     codes = " ".join(f"c{label}_{bit}" for bit in range(BITS))
-    taps, ports = ([], frontend.tap_ports(label)) if level is None else tap_lines(label, level, vtap)
+    taps, ports = tap_lines(label, HELD_LEVEL, "vss") if level is None else tap_lines(label, level, vtap)
     return "\n".join([
         f"vip{label} sp{label} 0 {positive}",
         f"vin{label} sn{label} 0 {negative}",

@@ -53,7 +53,10 @@ def test_tap_decks_take_one_dac_for_three_slicers(monkeypatch):
     assert [words[14] for words in slicers] == ["vtap0"] * 3 + ["vtap1"] * 3 + ["vtap2"]
     assert slicers[2][8:14] == ["tp2_0", "tp2_1", "tp2_2", "tn2_0", "tn2_1", "tn2_2"]
     assert "dfe_dac" not in off and "xbias" not in off
-    assert [line.split()[8:15] for line in off.splitlines() if line.startswith("xs")][0] == ["0"] * 7
+    held = [line.split()[8:15] for line in off.splitlines() if line.startswith("xs")][0]
+    assert held == ["tp0_0", "tp0_1", "tp0_2", "tn0_0", "tn0_1", "tn0_2", "vss"]
+    rails = {line.split()[1]: line.split()[2] for line in off.splitlines() if line.startswith(("rtp0", "rtn0"))}
+    assert rails == {"tp0_0": "vdd", "tp0_1": "vss", "tp0_2": "vss", "tn0_0": "vss", "tn0_1": "vdd", "tn0_2": "vdd"}
 
 
 def test_tap_trips_of_ideal_slicers(monkeypatch):
