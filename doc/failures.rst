@@ -717,22 +717,28 @@ list.
 
 With the tap pairs in its slicers, h1 at code 0 and the tails off, the lane at
 ss read 4 of 127 symbols wrong (clean-clone CI of commit 5d694e8), where it had
-read none before the DFE, and the 8 dB lane at tt read 2. Each was a +3 read as
-+1 by the high slicer of phase 3 or phase 0, with 21 to 35 mV of margin at the
-slicer inputs at the clocks' instant. slicer_bank alone, at the lane's DAC codes
-and common mode at ss, decided such inputs right, so the slicers were sound and
-their trims were not. The benches find the trims with every tap input low,
-which the slice never has when it decides: once the previous phase has decided,
-one input of each pair is high and its switch hangs its node on dp or dn. With
-the benches' tap inputs held at a = −1 (commit 198b79b), the lane at ss and the
-8 dB lane read every symbol right, and the offset bench's worst trip with the tap
-on at code 63 fell from 19.88 to 12.88 mV at tt (lane, lane8db and offset
-benches on that commit, one corner each, transistors). With the switches on,
-though, every operating point of the front end's decks took minutes: the model
-bench's .ac and DC runs took 9 and 15 minutes each at tt against about half a
-minute, which would carry CI's benches past their time-outs. The change was
-taken back (commit 345195a), and lane_prbs stays on the pending list until the
-decks reach their operating points with the switches on.
+read none before the DFE, the lane at ff read 1 and the 8 dB lane at tt read 2.
+Each was a +3 read as +1 by the high slicer of phase 3 or phase 0, with 21 to
+35 mV of margin at the slicer inputs at the clocks' instant. slicer_bank alone,
+at the lane's DAC codes and common mode at ss, decided such inputs right, so the
+slicers were sound and their trims were not. The benches found the trims with
+every tap input low, which the slice never has when it decides: once the
+previous phase has decided, one input of each pair is high and its switch hangs
+its node on dp or dn.
+
+A first trial held the tap inputs at a = −1 in every bench (commit 198b79b).
+The lane at ss and the 8 dB lane then read every symbol right, but with the
+switches on the model bench's .ac and DC runs took 9 and 15 minutes each at tt
+against about half a minute: at some boost codes both of ngspice's gmin
+steppings failed on that deck and only source stepping found the point. It was
+taken back (commit 345195a). Only the offset bench's decision decks, which find
+the trims for the offset, model, lane and 8 dB lane benches, now hold the
+inputs (commit 4072dff); the front end's .ac, DC and transient decks keep them
+low, where they load nothing but the slicers' drains. With that change alone
+(the lane bench at ss and ff and the lane8db bench at tt on commit 036ad5b with
+it, transistors) the lane reads every symbol right at ss (43.14 mV by 0.430 UI)
+and at ff (32.20 mV by 0.273 UI), and the 8 dB lane at tt (25.32 mV by
+0.227 UI).
 
 Clocking
 --------
