@@ -1,6 +1,7 @@
 """Slicer offset before and after trim with its threshold DAC, over seeded threshold mismatch, the trimmed trip
 point with the DFE tap on, and slicer timing."""
 
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -54,6 +55,12 @@ TAP_GUESS = 0.0325
 # found with every input low missed that load, and the lane erred at ss on them, so the tap-off decks hold the
 # inputs at a previous level; the crossed dummies make the load the same for every level.
 HELD_LEVEL = -1
+# At ff fresh decks of 21 slicers with a tap input high fail every method, gmin stepping on the default solver
+# included, and run to NaN. The slicers do it, not the bias cell or the tap DACs: with vtap from an ideal source a tap
+# deck fails alike, with singular matrices in the devices on dp and dn. A fresh deck starts instead from its slicers'
+# last operating points with the tap off, at their own code where they had it, with the code and tap inputs at their
+# rails and the bias and tap DAC nodes from a deck of the bias cell and one dfe_dac.
+SLICER_NODE = re.compile(r"^(sp|sn|inp|inn|ck|c|tp|tn|thp|thn|q|qb|ql|tq|tqb|xd|xs|xl)(\d+)(?=$|[._])(.*)$")
 # halvings of the brackets at a = -1 and +1, 16 mV wide around the line between the slicer's own trips at -3 and +3;
 # the tap's own share moves those trips up to 21 mV from the centre of the whole bracket and up to 6.3 mV from the line
 INNER_STEPS = 6
@@ -119,6 +126,56 @@ def nodeset_lines(solution):
     settings = [f"v({node})={volts:.6g}" for node, volts in solution.items()]
     return [".nodeset " + " ".join(settings[start:start + NODESETS_A_LINE])
             for start in range(0, len(settings), NODESETS_A_LINE)]
+
+
+def slicer_nodes(solution, label):
+    """{(prefix, rest): V} of the nodes of slicer `label` in a solution, its label taken out of each name."""
+    nodes = {}
+    for node, volts in solution.items():
+        found = SLICER_NODE.match(node)
+        if found and int(found.group(2)) == label:
+            nodes[found.group(1), found.group(3)] = volts
+    return nodes
+
+
+def last_solved(tap_off, seed, code):
+    """The slicer nodes of a seed at its code with the tap off, else at the code it last had; None if never solved."""
+    if (seed, code) in tap_off:
+        return tap_off[seed, code]
+    return next((nodes for (other, _), nodes in reversed(tap_off.items()) if other == seed), None)
+
+
+def tap_guess(slicers, tap_off, dac, vdd):
+    """{node: V} to start a deck of (seed, code, level or None) slicers from: each slicer's nodes with the tap off as
+    last_solved finds them, its code and tap inputs at their rails, and where the tap is on vtap, the bias and each
+    dfe_dac as in `dac`, a solution of the bias cell and dfe_dac 0."""
+    guess = {}
+    groups = set()
+    for label, (seed, code, level) in enumerate(slicers):
+        nodes = last_solved(tap_off, seed, code)
+        if nodes is None:
+            raise OffsetError(f"{slicer_name(seed)} has no operating point with the tap off")
+        if not LOWEST <= code <= HIGHEST:
+            raise OffsetError(f"code {code} is outside {BITS} bits")
+        guess.update({f"{prefix}{label}{rest}": volts for (prefix, rest), volts in nodes.items()})
+        unsigned = code & ((1 << BITS) - 1)
+        for bit in range(BITS):
+            guess[f"c{label}_{bit}"] = vdd if unsigned >> bit & 1 else 0.0
+        for pair, high in enumerate(tap_states(HELD_LEVEL if level is None else level)):
+            guess[f"tp{label}_{pair}"], guess[f"tn{label}_{pair}"] = (vdd, 0.0) if high else (0.0, vdd)
+        if level is not None:
+            groups.add(label // 3)
+    if not groups:
+        return guess
+    if "vtap0" not in dac:
+        raise OffsetError("the tap DAC's solution has no vtap0")
+    for group in sorted(groups):
+        for node, volts in dac.items():
+            if node == "vtap0" or node.startswith("xdfe0."):
+                guess[f"vtap{group}" if node == "vtap0" else f"xdfe{group}.{node[len('xdfe0.'):]}"] = volts
+    guess.update({node: volts for node, volts in dac.items()
+                  if node not in ("vdd", "vss", "phase") and node != "vtap0" and not node.startswith("xdfe")})
+    return guess
 
 
 @dataclass(frozen=True)
@@ -329,13 +386,16 @@ class Decisions:
     on the clock edge `cycle`, so earlier edges can set the SR latch first.
     """
 
-    def __init__(self, corner, folder, common_mode=COMMON_MODE):
+    def __init__(self, corner, folder, common_mode=COMMON_MODE, tap_off=None):
         self.corner = corner
         self.folder = Path(folder)
         self.common_mode = common_mode
         self.devices = matched_devices()
         self.methods = OPERATING_POINT
         self.starts = {}
+        # {(seed, code): slicer nodes} of the last tap-off deck of each slicer, shared with a later stage's decks
+        self.tap_off = {} if tap_off is None else tap_off
+        self.dac = None
 
     def __call__(self, slicers, name, cycle=0, source_ohms=SOURCE_OHMS):
         """One decision for each (seed or None, code, input signal) or (seed or None, code, input signal, previous
@@ -365,25 +425,49 @@ class Decisions:
         if groups:
             lines += tap_dac_lines(sorted(groups))
         identity = (cycle, source_ohms, *[(seed, code, *level) for seed, code, _, *level in slicers])
-        found = spice.values(self.run(lines, name, identity))
+        guess = {}
+        if identity not in self.starts and all(last_solved(self.tap_off, seed, code) for seed, code, *_ in slicers):
+            guess = tap_guess([(seed, code, *(level or [None])) for seed, code, _, *level in slicers], self.tap_off,
+                              self.dac_solution() if groups else {}, self.corner.vdd)
+        found = spice.values(self.run(lines, name, identity, guess))
+        if not groups:
+            for label, (seed, code, *_) in enumerate(slicers):
+                self.tap_off.pop((seed, code), None)
+                self.tap_off[seed, code] = slicer_nodes(self.starts[identity], label)
         missing = [label for label in range(len(slicers)) if f"d{label}" not in found]
         if missing:
             raise OffsetError(f"{name}: no decision from slicer {missing[0]}")
         return [found[f"d{label}"] > self.corner.vdd / 2 for label in range(len(slicers))]
 
-    def run(self, lines, name, slicers):
+    def dac_solution(self):
+        """The operating point of the bias cell and one dfe_dac at TAP_CODE, solved once."""
+        if self.dac is None:
+            log, _ = run_clean(self.corner, [common(STEP), *tap_dac_lines([0])], "tap DAC operating point", "tap_dac",
+                               self.folder, OPERATING_POINT)
+            self.dac = initial_solution(log)
+        return self.dac
+
+    def run(self, lines, name, slicers, guess=None):
         """The log of a deck of the given slicers, started from the operating point of their last deck if they had
-        one. The method that solves a fresh deck goes first on the next, as the decks of one stage fail alike, and once
-        the default solver was needed the next fresh deck starts on it."""
+        one, else from guess if given. The method that solves a fresh deck goes first on the next, as the decks of one
+        stage fail alike, and once the default solver was needed the next fresh deck starts on it."""
         title = f"slicer decisions, {name}"
-        start = self.starts.get(slicers)
+        start = self.starts.get(slicers) or guess
+        plain = [line.replace(f"\n{SOLVER}\n", "\n") for line in lines]
         log = None
         if start:
-            try:
-                log, _ = run_clean(self.corner, lines + nodeset_lines(start), title, name, self.folder, (WARM_START,))
-            except spice.SimulationError:
-                print(f"{name}: not clean from the last operating point, solved afresh", file=sys.stderr)
-        plain = [line.replace(f"\n{SOLVER}\n", "\n") for line in lines]
+            # a guessed start at ff often solves on the default solver only, in a minute, where KLU fails in two
+            bodies = [lines] if slicers in self.starts else [plain] if self.methods is None else [lines, plain]
+            for body in bodies:
+                try:
+                    log, _ = run_clean(self.corner, body + nodeset_lines(start), title, name, self.folder, (WARM_START,))
+                except spice.SimulationError:
+                    continue
+                if body is plain:
+                    self.methods = None
+                break
+            else:
+                print(f"{name}: not clean from its starting point, solved afresh", file=sys.stderr)
         if log is None and self.methods is None:
             try:
                 log, _ = run_clean(self.corner, plain, title, name, self.folder, (LAST_RESORT,))
@@ -461,14 +545,15 @@ def guided_trips(decide, slicers, brackets, guesses, name, steps, **options):
     return found
 
 
-def characterise(corner, folder, seeds, common_mode=COMMON_MODE):
+def characterise(corner, folder, seeds, common_mode=COMMON_MODE, tap_off=None):
     """Trim code, trimmed offset, LSB and full scale of one slicer and its DAC for each seed, at one corner.
 
     Every seed is trimmed with its inputs shorted at common_mode (V). Its input trip points are then found by
-    bisection at the trim code and at both ends of the code range.
+    bisection at the trim code and at both ends of the code range. tap_off, if given, takes each slicer's last
+    operating point.
     """
     seeds = list(seeds)
-    decide = Decisions(corner, folder, common_mode)
+    decide = Decisions(corner, folder, common_mode, tap_off)
     counter = iter(range(1, BITS + 1))
     codes = successive_approximation(
         lambda trial: decide([(seed, code, 0.0) for seed, code in zip(seeds, trial)], f"trim_{next(counter)}"), len(seeds))
@@ -483,15 +568,16 @@ def characterise(corner, folder, seeds, common_mode=COMMON_MODE):
             for seed, trim, (trimmed, high, low) in zip(seeds, codes, found)]
 
 
-def tap_trips(corner, folder, trims, common_mode=COMMON_MODE):
+def tap_trips(corner, folder, trims, common_mode=COMMON_MODE, tap_off=None):
     """Input trip points (mV) of each trimmed slicer with the tap on at TAP_CODE, one row a slicer, one column for
     each previous level in LEVELS.
 
     Each slicer keeps the trim code found with the tap off, and its brackets sit around its trimmed trip point moved
     by TAP_GUESS a unit of the previous level. The trips at a = -3 and +3 are searched first; those at -1 and +1 are
-    then searched in brackets narrowed around the line between them.
+    then searched in brackets narrowed around the line between them. Fresh decks start from the slicers' operating
+    points in tap_off, as characterise leaves them.
     """
-    decide = Decisions(corner, folder, common_mode)
+    decide = Decisions(corner, folder, common_mode, tap_off)
     outer = [LEVELS.index(-3), LEVELS.index(3)]
     inner = [index for index in range(len(LEVELS)) if index not in outer]
 
@@ -762,12 +848,13 @@ def main():
     corner = spice.corner_from_environment()
     trim = tuning.tuned(corner).code
     common_mode = frontend.common_mode(corner, corner.folder / "common_mode", trim)
-    *results, nominal = characterise(corner, corner.folder / "trim", SEEDS + (None,), common_mode)
+    tap_off = {}
+    *results, nominal = characterise(corner, corner.folder / "trim", SEEDS + (None,), common_mode, tap_off)
     for result in results + [nominal]:
         print(f"{slicer_name(result.seed)}: trim {result.trim}, trimmed {result.offset_mv:.3f} mV, raw {result.raw_offset_mv:.2f} mV, "
               f"lsb {result.lsb_mv:.4f} mV, full scale {result.low_mv:.1f} to {result.high_mv:.1f} mV", file=sys.stderr)
 
-    *tapped, nominal_tapped = tap_trips(corner, corner.folder / "tap", results + [nominal], common_mode)
+    *tapped, nominal_tapped = tap_trips(corner, corner.folder / "tap", results + [nominal], common_mode, tap_off)
     for result, found in zip(results + [nominal], tapped + [nominal_tapped]):
         print(f"{slicer_name(result.seed)}: tap on at code {TAP_CODE}, trip "
               + ", ".join(f"{value:.3f} mV at a = {level:+d}" for level, value in zip(LEVELS, found)), file=sys.stderr)

@@ -63,7 +63,7 @@ def test_tap_trips_of_ideal_slicers(monkeypatch):
     weight, share = 32.5e-3, {0: 0.0, 1: 1.5e-3}
 
     class Decisions:
-        def __init__(self, corner, folder, common_mode):
+        def __init__(self, corner, folder, common_mode, tap_off=None):
             pass
 
         def __call__(self, slicers, name, **options):
@@ -205,3 +205,47 @@ def test_tap_devices_come_after_the_old_draws():
     for seed in offset.SEEDS:
         drawn = list(offset.mismatch(seed, devices).values())
         assert drawn[:8] == list(offset.mismatch(seed, devices[:8]).values())
+
+
+def test_tap_guess_of_known_slicers():
+    tap_off = {(4, -7): {("inp", ""): 0.41, ("xs", ".dp"): 0.62, ("tp", "_0"): 0.7}, (None, 2): {("q", ""): 0.05}}
+    dac = {"vdd": 0.7, "vtail": 0.23, "h0": 0.7, "vtap0": 0.44, "xdfe0.pd": 0.31, "xbias.g1": 0.27}
+    guess = offset.tap_guess([(4, -7, 3), (None, 2, -3), (4, -7, -1), (None, 2, 1)], tap_off, dac, 0.7)
+    assert guess["inp0"] == 0.41 and guess["xs2.dp"] == 0.62 and guess["q3"] == 0.05 and "inp1" not in guess
+    assert (guess["tp0_0"], guess["tn0_2"], guess["tp1_0"], guess["tn1_2"]) == (0.7, 0.0, 0.0, 0.7)
+    assert (guess["tp2_0"], guess["tp2_1"], guess["tp3_1"], guess["tp3_2"]) == (0.7, 0.0, 0.7, 0.0)
+    assert (guess["vtap0"], guess["vtap1"], guess["xdfe1.pd"], guess["vtail"], guess["xbias.g1"]) == \
+        (0.44, 0.44, 0.31, 0.23, 0.27)
+    assert "vdd" not in guess and "xdfe0.pd" in guess and "vtap2" not in guess and "xdfe2.pd" not in guess
+
+
+def test_tap_guess_rejects_a_slicer_never_solved_or_a_dac_without_vtap():
+    tap_off = {(4, -7): {("inp", ""): 0.41}}
+    dac = {"vtap0": 0.44}
+    with pytest.raises(OffsetError):
+        offset.tap_guess([(5, -7, 3)], tap_off, dac, 0.7)
+    with pytest.raises(OffsetError):
+        offset.tap_guess([(4, 256, 3)], tap_off, dac, 0.7)
+    with pytest.raises(OffsetError):
+        offset.tap_guess([(4, -7, 3)], tap_off, {"vtail": 0.23}, 0.7)
+    with pytest.raises(OffsetError):
+        offset.tap_guess([(4, -7, 2)], tap_off, dac, 0.7)
+
+
+def test_tap_guess_takes_the_last_code_of_a_seed_with_the_tap_off():
+    tap_off = {(4, -7): {("inp", ""): 0.41}, (4, 100): {("inp", ""): 0.45}, (4, 3): {("inp", ""): 0.43}}
+    guess = offset.tap_guess([(4, -5, None), (4, -7, None)], tap_off, {}, 0.7)
+    assert (guess["inp0"], guess["inp1"]) == (0.43, 0.41)
+    assert [guess[f"c0_{bit}"] for bit in range(offset.BITS)] == [0.7, 0.7, 0.0] + [0.7] * 6
+    assert [guess[f"c1_{bit}"] for bit in range(offset.BITS)] == [0.7, 0.0, 0.0, 0.7] + [0.7] * 5
+    assert (guess["tp0_0"], guess["tp0_1"], guess["tn0_0"], guess["tn0_1"]) == (0.7, 0.0, 0.0, 0.7)
+    assert not any(node.startswith("vtap") for node in guess)
+    assert offset.last_solved(tap_off, 5, 3) is None
+
+
+def test_slicer_nodes_take_the_label_out():
+    solution = {"inp12": 0.4, "inp1": 0.3, "c12_3": 0.7, "xs12.dp": 0.6, "xs120.dp": 0.5, "vtap4": 0.44,
+                "xdfe1.pd": 0.3, "ck12": 0.0, "qb12": 0.7, "vbst1": 0.2}
+    assert offset.slicer_nodes(solution, 12) == {("inp", ""): 0.4, ("c", "_3"): 0.7, ("xs", ".dp"): 0.6, ("ck", ""): 0.0,
+                                                 ("qb", ""): 0.7}
+    assert offset.slicer_nodes(solution, 1) == {("inp", ""): 0.3}
