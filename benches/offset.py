@@ -42,8 +42,9 @@ WARM_START = "rshunt=1e9"
 SOLVER = ".options klu"
 LAST_RESORT = "noopiter rshunt=1e9"
 NODESETS_A_LINE = 16
-# the seeds and the nominal slicer in one deck
-SLICERS_A_DECK = len(SEEDS) + 1
+# A fresh deck of 21 slicers at ff takes one to five minutes of gmin stepping, or fails, once a tap input is high;
+# one of 7 solves in 3 s. Nine keep a dfe_dac to every three slicers of a tap deck.
+SLICERS_A_DECK = 9
 
 TAP_BITS = 6
 TAP_CODE = (1 << TAP_BITS) - 1
