@@ -443,8 +443,9 @@ class Decisions:
     def dac_solution(self):
         """The operating point of the bias cell and one dfe_dac at TAP_CODE, solved once."""
         if self.dac is None:
-            log, _ = run_clean(self.corner, [common(STEP), *tap_dac_lines([0])], "tap DAC operating point", "tap_dac",
-                               self.folder, OPERATING_POINT)
+            # ngspice takes a deck without a measure for an empty netlist
+            lines = [common(STEP), *tap_dac_lines([0]), f".meas tran vtap find v(vtap0) at={STEP:.6g}"]
+            log, _ = run_clean(self.corner, lines, "tap DAC operating point", "tap_dac", self.folder, OPERATING_POINT)
             self.dac = initial_solution(log)
         return self.dac
 
