@@ -166,9 +166,11 @@ dfe_dac power at code 63 (µW)                  112.4      106.1      150.2
 slicer_bank power at code 63 (µW)              346.9      312.3      400.4
 ============================================== ========== ========== ========== =====
 
-The tap pairs load the slicer. With them the slicer's aperture at tt is 9.38 ps
-against 6.4 ps before, its kickback on the bus 3.13 mV against 3.3 mV, and the
-worst seed's trimmed offset with the tap off 1.13 mV (offset bench at tt). The
+The tap pairs load the slicer. With them, and with the tap inputs held as the
+slice holds them, the slicer's aperture is 11.72, 18.44 and 9.22 ps at tt, ss
+and ff against 6.4 ps at tt before, its kickback on the bus 2.72, 1.69 and
+4.72 mV, and the worst seed's trimmed offset with the tap off 1.375, 1.625 and
+1.375 mV (offset bench in run N, the clean-clone CI of commit 186b76a). The
 demux setup margin is 90.35, 78.12 and 99.96 ps at tt, ss and ff against 99.9,
 89.5 and 107.6 ps before, with the slicer's clock-to-output delay up to 54.4,
 73.9 and 41.2 ps (clocking bench). Both benches ran in the clean-clone CI of
@@ -180,10 +182,11 @@ hops 1→2 and 3→0, which span two pitches, have the least slack. At ss the ta
 a previous slicer 5 mV from its trip reaches 90 % 3.1 ps after the next clock
 pin on the hop 1→2, and the next slicer, 5 mV short of its trip, decides wrong
 on every hop; the loop closes at tt and ff (doc/failures.rst, One-tap DFE).
-With the tap on at code 63 the trimmed slicers trip up to 19.88 mV from h1·a at
-tt (offset bench in the same CI), because the trims are found with the tap
-off and the tails' common-mode charge multiplies the latch's own offset. The lane and the model
-run with h1 at code 0. A reversed tap on the hop 1→2 (fault dfe_tap_polarity)
+The slicers are trimmed with the tap off and its inputs held at a previous
+level, as the slice holds them whenever a slicer decides. With the tap on at
+code 63 the trimmed slicers trip up to 12.88, 18.88 and 14.87 mV from h1·a at tt, ss and ff (offset bench,
+run N, the clean-clone CI of commit 186b76a), because the tails' common-mode charge multiplies the latch's own
+offset. The lane and the model run with h1 at code 0. A reversed tap on the hop 1→2 (fault dfe_tap_polarity)
 gives −35.25 mV on that hop at tt.
 
 Lane
@@ -564,11 +567,9 @@ Not yet met
 ``signoff/pending`` lists every row that is not met or not built, with its
 reason: the model's inner eye with either noise, the slicer's offset and the
 tap's own offset with the DFE's tap on at full scale, the DFE's loop at ss,
-the lane's symbol errors at ss and the model's superposition at tt since the tap
-pairs joined the slicers,
+the model's superposition at tt since the tap pairs joined the slicers,
 h1's training with the model and the lane that carry it, the CTLE at the
-crossings, a planted fault that the ctle bench misses at ff, the CTLE's
-compression, CI's wall time on 8 cores, training's failed verify on a few noise
-seeds, a series switch's closing, and a power-up sequence that releases reset
-after the gm/g loop settles. The flow rows and the flow's planted fault run in
+crossings, the CTLE's compression, CI's wall time on 8 cores, training's failed
+verify on a few noise seeds, a series switch's closing, and a power-up sequence
+that releases reset after the gm/g loop settles. The flow rows and the flow's planted fault run in
 CI.

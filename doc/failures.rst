@@ -703,17 +703,33 @@ dfe_loop_slack and dfe_loop_errors stay on the pending list at ss with the
 third attempt's figures. The plan's fallback is a speculative first tap.
 
 With the tap on at code 63, the trimmed slicers trip up to 21 mV away from
-h1·a (offset bench at tt on commit a237c4f), and 12.88 mV in a trial that held
-the tap inputs as the slice does (commit 198b79b, above): the trims are found at h1 = 0,
+h1·a (offset bench at tt on commit a237c4f). The trims are found at h1 = 0,
 and the tap tails' common-mode charge shortens the slicer's integration, which
 multiplies the latch pair's own offset about 2.6 times. Seed 8 with only its
 latch devices mismatched moves from 9.4 mV with the tap off to 25 mV with it
 on, the tap devices' own mismatch adds 0.5 to 2 mV, and the shift is the same
-for every a. A trim found at the code in use, with the tap inputs forced to a =
-+1 and then −1 and the two trims averaged, would take that shift out, but it
-needs a way to force the tap nets and a calibration step that the slice and
-the logic do not have. slicer_offset and dfe_tap_offset stay on the pending
-list.
+for every a. With the trims found with the tap inputs held as the slice holds
+them (below), the worst trip lies 12.88, 18.88 and 14.87 mV from h1·a at tt, ss
+and ff, of which the tap's own share is 12.25, 19.0 and 13.5 mV (offset bench
+in run N, the clean-clone CI of commit 186b76a). A trim found at the code in
+use, with the tap inputs forced to a = +1 and then −1 and the two trims
+averaged, would take the shift out, but it needs a way to force the tap nets
+and a calibration step that the slice and the logic do not have.
+slicer_offset and dfe_tap_offset stay on the pending list.
+
+The offset bench ran past its 30-minute limit at ss and ff in the clean-clone
+CI of commit 5d694e8. Its tap stage ran 36 decks of 21 slicers, 81 devices
+each, and on every tap deck at ss source stepping failed before ngspice's
+own fall-back found the point, 35 to 60 s a deck. Each deck now starts from
+the operating point of its slicers' last deck as node sets (a tap deck from
+their tap-off decks, with vtap from a deck of one dfe_dac), runs on KLU, and
+takes nine slicers in place of 21: a 21-slicer deck at ff with the tap inputs
+held failed every method or took minutes, where a cut of nine solved in about
+3 s. The trips at a = ±1 are searched in a 16 mV bracket on the line between
+those at ±3. Before the tap inputs were held, these changes left every figure
+at tt the same but one trip, one 0.25 mV step apart, and took the bench from
+959 to 640 CPU s. The bench now takes 812, 653 and 739 CPU s at tt, ss and ff
+(run N).
 
 With the tap pairs in its slicers, h1 at code 0 and the tails off, the lane at
 ss read 4 of 127 symbols wrong (clean-clone CI of commit 5d694e8), where it had

@@ -27,6 +27,12 @@ trip point by h1 times the previous level, with h1 set by a 6-bit DAC.
 Every row of the specification and the project at every corner. The run
 column names the run that printed the row's figures:
 
+- N: `.ci/run` on a clean clone of commit 186b76a on 8 cores with nothing
+  else running, with the DFE's tap pairs in the slicers at h1 = 0 and the
+  slicers trimmed with their tap inputs held; it ended in `SIGNOFF OPEN` in
+  4,845 s. The faults run the short benches `ctle_ac` and `model_front`
+  (project rows `ctle_ac_boost_codes` and `model_front_division`, met at every
+  corner). Rows marked M or J were not changed by it.
 - M: `.ci/run` on a clean clone of commit 5d694e8 on 8 cores, with the DFE's
   tap pairs in the slicers at h1 = 0. It was stopped after its spec check:
   the lane at ff, the offset bench at ss and ff and the model bench at ff ran
@@ -48,31 +54,31 @@ corner that the bench does not run at.
 
 | Row | tt | ss | ff | Limit | Bench | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| `lane_prbs_tt` | 0 | (4) | — | ≤ 0 symbols | lane | transistors | M | met |
-| `lane_prbs` | 0 | 4 | 1 | ≤ 0 symbols | lane | transistors | M; ff: the lane bench alone on commit 95161db | not met at ss and ff, pending |
-| `lane_symbols` | 127 | 127 | — | ≥ 127 symbols | lane | transistors | M | met at tt and ss |
-| `lane_eye_height` | (36.72) | 43.15 | — | ≥ 35 mV | lane | transistors | M | met |
-| `lane_eye_width` | (0.4922) | 0.4297 | — | ≥ 0.3 UI | lane | transistors | M | met |
-| `lane_energy` | 0.3318 | (0.3006) | — | ≤ 0.6 pJ/b | lane | transistors | M | met |
-| `lane_threshold_placement` | 4.470 | 5.764 | — | ≤ 15 % | lane | transistors | M | met at tt and ss |
-| `model_agreement` | 3.097 | 0.1509 | — | ≤ 20 % | lane | model against transistors | M | met at tt and ss |
-| `lane_replay_agreement` | 0 | 0 | — | ≤ 0 errors | lane | RTL against transistors | M | met at tt and ss |
+| `lane_prbs_tt` | 0 | (0) | (0) | ≤ 0 symbols | lane | transistors | N | met |
+| `lane_prbs` | 0 | 0 | 0 | ≤ 0 symbols | lane | transistors | N | met |
+| `lane_symbols` | 127 | 127 | 127 | ≥ 127 symbols | lane | transistors | N | met |
+| `lane_eye_height` | (36.72) | 43.14 | (32.20) | ≥ 35 mV | lane | transistors | N | met |
+| `lane_eye_width` | (0.4922) | 0.4297 | (0.2734) | ≥ 0.3 UI | lane | transistors | N | met |
+| `lane_energy` | 0.3318 | (0.3005) | (0.4357) | ≤ 0.6 pJ/b | lane | transistors | N | met |
+| `lane_threshold_placement` | 6.121 | 3.917 | 6.878 | ≤ 15 % | lane | transistors | N | met |
+| `model_agreement` | 3.095 | 0.1663 | 4.957 | ≤ 20 % | lane | model against transistors | N | met |
+| `lane_replay_agreement` | 0 | 0 | 0 | ≤ 0 errors | lane | RTL against transistors | N | met |
 | `ctle_boost_top` | 10.37 | 12.00 | 8.489 | ≥ 8 dB | ctle | transistors | J | met |
 | `ctle_boost_bottom` | −1.697 | −3.327 | −0.9409 | ≤ 0 dB | ctle | transistors | J | met |
 | `ctle_boost_codes` | 7 | 7 | 7 | ≥ 5 codes | ctle | transistors | J | met |
 | `ctle_gd_spread` | 4.576 | 4.837 | 3.086 | ≤ 5 ps | ctle | transistors | J | met |
 | `ctle_tune_error` | 1.630 | 1.787 | 1.345 | ≤ 2 % | ctle | transistors | J | met |
 | `ctle_tune_phase_margin` | 68.51 | 85.12 | 58.03 | ≥ 45 degrees | ctle | transistors | J | met |
-| `slicer_offset` | 19.88 | — | — | ≤ 8 mV | offset | transistors | M | not met, pending |
-| `slicer_offset_seeds` | 20 | — | — | ≥ 20 seeds | offset | transistors | M | met at tt |
-| `dfe_tap_offset` | 20.25 | — | — | ≤ 2 mV | offset | transistors | M | not met, pending |
+| `slicer_offset` | 12.88 | 18.88 | 14.87 | ≤ 8 mV | offset | transistors | N | not met, pending |
+| `slicer_offset_seeds` | 20 | 20 | 20 | ≥ 20 seeds | offset | transistors | N | met |
+| `dfe_tap_offset` | 12.25 | 19.00 | 13.50 | ≤ 2 mV | offset | transistors | N | not met, pending |
 | `dfe_loop_slack` | 19.17 | −3.099 | 30.55 | ≥ 0 ps | dfe | transistors | M | not met at ss, pending after three attempts |
 | `dfe_loop_errors` | 0 | 24 | 0 | ≤ 0 decisions | dfe | transistors | M | not met at ss, pending |
 | `dfe_tap_step` | 0.7215 | 0.745 | 0.879 | ≤ 1 mV | dfe | transistors | M | met |
 | `dfe_tap_range` | 34.80 | 31.47 | 41.17 | ≥ 20 mV | dfe | transistors | M | met |
-| `model_inner_eye` | 1.589 | 9.351 | — | ≥ 20 mV | model | model | M | not met, pending after three attempts |
+| `model_inner_eye` | 1.589 | 9.351 | 4.951 | ≥ 20 mV | model | model | N | not met, pending after three attempts |
 | `model_inner_eye_circuit` | −28.74 | −24.49 | — | ≥ 20 mV | model | model | M | not met, pending |
-| `model_superposition` | 8.084 | 7.459 | — | ≤ 8 mV | model | model against transistors | M | not met at tt, pending |
+| `model_superposition` | 8.074 | 7.452 | 3.313 | ≤ 8 mV | model | model against transistors | N | not met at tt, pending |
 | `logic_bench` | 0 |  |  | ≤ 0 failures | logic | RTL | J | met |
 | `logic_cases` | 24 |  |  | ≥ 4 cases | logic | RTL | J | met |
 | `logic_reset` | 0 |  |  | ≤ 0 bits | logic | RTL | J | met |
@@ -81,7 +87,7 @@ corner that the bench does not run at.
 | `flow_derate` | 5 |  |  | ≥ 5 % | flow | OpenROAD flow | J | met |
 | `flow_route` | 0 |  |  | ≤ 0 violations | flow | OpenROAD flow | J | met |
 | `train_time` (stretch) | 68.57 |  |  | ≤ 100 us | logic | RTL | J | met |
-| `lane_8db` (stretch) | 2 |  |  | ≤ 0 symbols | lane8db | transistors | M | not met, gates nothing |
+| `lane_8db` (stretch) | 0 |  |  | ≤ 0 symbols | lane8db | transistors | N | met |
 | `clock_order` | 0 | 0 | 0 | ≤ 0 releases | clocking | transistors | M | met |
 | `demux_setup` | 90.35 | 78.12 | 99.96 | ≥ 40 ps | clocking | transistors | M | met |
 | `demux_hold` | 140.0 | 147.7 | 134.2 | ≥ 40 ps | clocking | transistors | M | met |
@@ -131,17 +137,14 @@ the slicer inputs. It proves no error rate: ngspice's devices are silent in a
 transient, so the rate at 1e-12 is the statistical model's estimate, with the
 noise and jitter that it assumes.
 
-The benches of run J took 15,827 CPU seconds in all, as `make check` prints
-at its end, which is 7,914 s, about 132 minutes, on a machine of two cores, and
-CI took 3,242 s on 8 cores. Run K, `.ci/run` on a clean clone of commit
-193aa3f with the same code, took 2,760 s and 13,855 CPU s, 6,928 s or about
-115 minutes on two cores. Both miss the 30 minutes that the specification aims
-at, and leave little or nothing of CI's 120 minutes on two cores. The machine ran slower that day: the
-ctle bench at tt, alone on it after run J, took 409 CPU s, where it took 310 s
-in run H, and every bench of run J took 1.3 to 1.6 times its CPU time in run H.
-The flow (3,319 s), the five faults (3,592 s), the three lanes with their model
-steps (2,718 s) and the 8 dB lane (879 s) take most of it (`signoff/pending`,
-ci_time).
+The benches of run N took 29,347 CPU seconds in all, as `make check` prints
+at its end, and CI took 4,845 s on 8 cores, of which the spec check took
+3,579 s and the six planted faults 1,006 s. That misses the 30 minutes and the
+11,000 CPU s that the specification aims at (`signoff/pending`, ci_time). The
+tap pairs doubled every slicer's devices, and the benches that carry the
+twelve slicers took about twice their CPU time of run J: the three lanes 5,288
+s, the 8 dB lane 1,958 s, the model 3,674 s and clocking 3,603 s. The flow
+takes 5,937 s. Each fault runs a short bench, 46 to 350 CPU s a corner.
 
 ## Commands
 
