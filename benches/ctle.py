@@ -82,17 +82,21 @@ def compression(sweep, output, level=0.25):
     return float(100 * (1 - swing / (2 * level * slope)))
 
 
-def ac_run(corner, code, trim, probes=(), operating_point=True):
+def ac_run(corner, code, trim, probes=(), operating_point=True, nominal=False):
     """Operating point and .ac of one boost code; probes are control lines run on the operating point.
 
     Without operating_point the deck runs the .ac alone and gives None for the point. The .ac solves its own
-    operating point from the same start, so its response is the same, in about half the time.
+    operating point from the same start, so its response is the same, in about half the time. nominal runs the
+    circuit without threshold offsets, in decks of their own names.
     """
-    name = f"ctle_code{code}"
+    name = f"ctle_nominal{code}" if nominal else f"ctle_code{code}"
     point = ["op", f"write {name}_op.raw", *probes] if operating_point else []
     analysis = "\n".join([".control", *point, "ac dec 100 10meg 40g",
-                          f"write {name}.raw v(outp) v(outn) v(inp) v(inn) v(srcp) v(srcn)", ".endc", ""])
-    text = deck(corner, bench(code, analysis, trim), f"ctle bench, boost code {code}", includes=["cells/ctle.sp"])
+                          f"write {name}.raw v(outp) v(outn) v(inp) v(inn) v(padp) v(padn) v(srcp) v(srcn)", ".endc",
+                          ""])
+    circuit = "nominal circuit" if nominal else "seeded offsets"
+    text = deck(corner, bench(code, analysis, trim, nominal=nominal), f"ctle bench, boost code {code}, {circuit}",
+                includes=["cells/ctle.sp"])
     log, _ = run(text, name, corner.folder)
     operating = read_raw(corner.folder / f"{name}_op.raw") if operating_point else None
     return operating, read_raw(corner.folder / f"{name}.raw"), values(log)
@@ -392,28 +396,50 @@ def lowest_tail(operating_points):
     return tails[(code, name)], name, code
 
 
-def code_responses(runs):
-    """{code: (frequency, response from the far end's source to the ctle output)} of the codes' .ac runs."""
+def code_responses(runs, reference="src"):
+    """{code: (frequency, response to the ctle output)} of the codes' .ac runs, from the far end's source ("src") or
+    from the pad ("pad")."""
+    if reference not in ("src", "pad"):
+        raise SimulationError(f"no reference {reference!r} for a response")
     found = {}
     for code, (_, waves, _) in runs.items():
         freq, h = transfer(waves, "v(outp)", "v(outn)")
-        found[code] = (freq, h / transfer(waves, "v(srcp)", "v(srcn)")[1])
+        found[code] = (freq, h / transfer(waves, f"v({reference}p)", f"v({reference}n)")[1])
     return found
 
 
 def boost_figures(responses):
     """The boost rows' figures over the codes' responses, and the boost of each code in dB."""
     boosts = {code: boost_db(freq, h) for code, (freq, h) in responses.items()}
-    spreads = {code: gd_spread(freq, h) for code, (freq, h) in responses.items()}
-    worst_code, spread = worst(spreads)
     figures = {
         "boost_top_db": boosts[max(boosts)],
         "boost_bottom_db": boosts[min(boosts)],
         "boost_codes": rising_codes(boosts),
-        "gd_spread_ps": spread * 1e12,
-        "gd_spread_code": worst_code,
     }
     return figures, boosts
+
+
+def spread_figures(circuits):
+    """The worst group-delay spread over the codes of several circuits' responses, with each circuit's own.
+
+    circuits maps a circuit's name to its {code: (frequency, response)}. Spreads are in picoseconds, and
+    gd_spread_code is the code of the worst.
+    """
+    if not circuits:
+        raise SimulationError("no circuit to take a group-delay spread from")
+    figures, worst_of = {}, {}
+    for circuit, responses in circuits.items():
+        spreads = {code: gd_spread(freq, h) for code, (freq, h) in responses.items()}
+        code, spread = worst(spreads)
+        worst_of[circuit] = (code, spread)
+        figures[f"gd_spread_{circuit}_ps"] = spread * 1e12
+        figures[f"gd_spread_{circuit}_code"] = code
+        for each in sorted(spreads):
+            figures[f"gd_{circuit}_code{each}_ps"] = spreads[each] * 1e12
+    circuit = max(worst_of, key=lambda key: worst_of[key][1])
+    figures["gd_spread_ps"] = worst_of[circuit][1] * 1e12
+    figures["gd_spread_code"] = worst_of[circuit][0]
+    return figures
 
 
 def print_figures(figures):
@@ -422,7 +448,8 @@ def print_figures(figures):
 
 
 def ac_bench():
-    """The boost rows alone: training's trim search, then each code's .ac deck without the op or probes.
+    """The boost rows alone: training's trim search, then each code's .ac deck of the seeded circuit without the op or
+    probes.
 
     It reads no bandwidth, since a design whose boost is broken may never fall 3 dB, and it must still give its boosts.
     """
@@ -447,12 +474,14 @@ def main(argv=None):
 
     corner = corner_from_environment()
     trim = tuning.tuned(corner).code
+    nominal_trim = tuning.tuned(corner, seed=None).code
     top = max(CODES)
     path = channel.write_netlist(corner.folder, LOSS_DB)
     sides = {node: node_sides(node) for node in INTEGRATING}
     probes = [line for node in INTEGRATING for line in probe_lines(sides[node])]
     eyes = {scale: eye_run(corner, top, scale, path, trim) for scale in (1.0, SMALL)}
     runs = {code: ac_run(corner, code, trim, probes if code == 0 else ()) for code in CODES}
+    nominal_runs = {code: ac_run(corner, code, nominal_trim, operating_point=False, nominal=True) for code in CODES}
     noises = {code: noise_run(corner, code, trim) for code in CODES}
     sweeps = {code: sweep_run(corner, code, trim) for code in (min(CODES), top)}
     seeds = seed_trims(corner)
@@ -460,6 +489,8 @@ def main(argv=None):
     settle = tuning.settling_time(*settle_run(corner, trim))
 
     figures, boosts = boost_figures(code_responses(runs))
+    figures.update(spread_figures({"nominal": code_responses(nominal_runs, "pad"),
+                                   "seeded": code_responses(runs, "pad")}))
     modes = {code: common_modes(operating) for code, (operating, _, _) in runs.items()}
     operating, waves, _ = runs[0]
     freq, own = transfer(waves, "v(outp)", "v(outn)")
@@ -494,6 +525,7 @@ def main(argv=None):
         figures[f"boost_code{code}_db"] = boosts[code]
         figures[f"noise_out_code{code}_uv"] = output_noise[code] * 1e6
     figures["tune_code"] = trim
+    figures["tune_code_nominal"] = nominal_trim
     figures.update(seed_figures(seeds))
     figures.update({"tune_phase_margin_deg": margin, "tune_unity_mhz": unity / 1e6, "tune_settle_ns": settle * 1e9,
                     "min_tail_mv": tail * 1e3})

@@ -58,7 +58,12 @@ def ctle_devices(cell=ROOT / "cells" / "ctle.sp"):
 
 
 def ctle_mismatch(seed=CTLE_SEED, prefix=""):
-    """Parameters for a ctle instance line (prefix "ctle_" on rx_slice), sigma 25 mV over the root of the fins."""
+    """Parameters for a ctle instance line (prefix "ctle_" on rx_slice), sigma 25 mV over the root of the fins.
+
+    A seed of None gives the nominal circuit, every offset at the cell's default of zero.
+    """
+    if seed is None:
+        return ""
     drawn = mismatch(seed, ctle_devices())
     return " ".join(f"{prefix}{name}={value:.6g}" for name, value in drawn.items())
 
@@ -67,8 +72,11 @@ def code_lines(bits):
     return [f"vb{k} b{k}d 0 {{vdd*{bit}}}\nrb{k} b{k}d b{k} 1k" for k, bit in enumerate(bits)]
 
 
-def bench(code, analysis, trim, source=None, drive=None):
-    """Far end, rx_term, bias, gm/g loop and ctle with its load; the ctle, bias and loop have a supply of their own."""
+def bench(code, analysis, trim, source=None, drive=None, nominal=False):
+    """Far end, rx_term, bias, gm/g loop and ctle with its load; the ctle, bias and loop have a supply of their own.
+
+    nominal leaves out the threshold offsets of both the ctle and the loop.
+    """
     bits = [(code >> k) & 1 for k in range(3)]
     if source is None:
         source = [
@@ -91,7 +99,8 @@ def bench(code, analysis, trim, source=None, drive=None):
     lines += code_lines(bits)
     lines += [
         "xterm padp padn inp inn cal calb vcm vddb 0 rx_term",
-        *tuning.front_end(trim, ctle_mismatch(), vdd="vdda", drive=drive),
+        *tuning.front_end(trim, ctle_mismatch(None if nominal else CTLE_SEED), vdd="vdda", drive=drive,
+                          seed=None if nominal else tuning.SEED),
     ]
     return "\n".join(lines + LOAD) + "\n" + analysis
 

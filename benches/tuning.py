@@ -42,7 +42,9 @@ def mismatch(seed=SEED):
 
 
 def parameters(cell, seed=SEED, prefix=""):
-    """The text that gives one loop cell its threshold offsets on an instance line."""
+    """The text that gives one loop cell its threshold offsets on an instance line, none for a seed of None."""
+    if seed is None:
+        return ""
     return " ".join(f"{prefix}{name}={value:.6g}" for name, value in mismatch(seed)[cell].items())
 
 
@@ -170,7 +172,11 @@ def search_deck(corner, seed=SEED):
     body = ["vdd vdd 0 {vdd}", "xbias vtail vbst1 vbst2 vcm vdd 0 bias", *loop_lines(0, seed),
             "vhold hs 0 0", "rhold hs hold 1e12"]
     control = [".control", *search_script(corner.vdd), *figures_script(corner.vdd), ".endc"]
-    return spice.deck(corner, "\n".join(body + control), f"gm/g loop trim search, seed {seed}")
+    return spice.deck(corner, "\n".join(body + control), f"gm/g loop trim search, {label(seed)}")
+
+
+def label(seed):
+    return "nominal circuit" if seed is None else f"seed {seed}"
 
 
 def decode(found, vdd):
@@ -193,7 +199,7 @@ def decode(found, vdd):
 def search(corner, seed=SEED, folder=None, name=None):
     """Training's trim search on transistors at one corner and seed."""
     folder = Path(folder or corner.folder)
-    name = name or f"tune_search{seed}"
+    name = name or ("tune_search_nominal" if seed is None else f"tune_search{seed}")
     log, _ = spice.run(search_deck(corner, seed), name, folder)
     found = spice.values(log)
     code = decode(found, corner.vdd)
@@ -221,10 +227,10 @@ def tuned(corner, seed=SEED, folder=None):
     """The search that a bench runs once before its CTLE decks, refused where training would refuse its code."""
     trim = search(corner, seed, folder)
     if trim.latched:
-        raise SimulationError(f"the gm/g replica latched in the trim search at seed {seed} (code {trim.code})")
+        raise SimulationError(f"the gm/g replica latched in the trim search, {label(seed)} (code {trim.code})")
     if trim.code in (LOWEST, HIGHEST):
-        raise SimulationError(f"the trim search at seed {seed} ran to full scale (code {trim.code})")
-    print(f"gm/g loop: trim code {trim.code}, replica gain {trim.gain:.4f} ({trim.error_pct:+.2f} %), "
+        raise SimulationError(f"the trim search, {label(seed)}, ran to full scale (code {trim.code})")
+    print(f"gm/g loop, {label(seed)}: trim code {trim.code}, replica gain {trim.gain:.4f} ({trim.error_pct:+.2f} %), "
           f"vx {trim.vx * 1e3:.1f} mV, passes {trim.passes}", file=sys.stderr)
     return trim
 

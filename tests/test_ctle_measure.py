@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import ctle, frontend
+from benches import ctle, frontend, tuning
 from model import response
 from model.spice import SimulationError, read_raw
 
@@ -211,3 +211,14 @@ def test_every_ctle_pair_is_seeded_by_its_fins():
     assert set(values) == {f"ctle_{name}" for name in devices}
     assert text == frontend.ctle_mismatch(prefix="ctle_")
     assert frontend.ctle_mismatch(seed=frontend.CTLE_SEED + 1) != frontend.ctle_mismatch()
+
+
+def test_a_seed_of_none_gives_the_nominal_circuit():
+    assert frontend.ctle_mismatch(seed=None) == "" and frontend.ctle_mismatch(seed=None, prefix="ctle_") == ""
+    assert tuning.parameters("ctle_replica", None) == "" and tuning.parameters("ctle_tune", None) == ""
+    assert "dvt_ref_p=" in tuning.parameters("ctle_replica") and "dvt_a_p=" in tuning.parameters("ctle_tune")
+    seeded = frontend.bench(2, "", 5)
+    nominal = frontend.bench(2, "", 5, nominal=True)
+    assert "in1_p=" in seeded and "dvt_ref_p=" in seeded
+    assert "in1_p=" not in nominal and "dvt_" not in nominal
+    assert nominal.count("\n") == seeded.count("\n")
