@@ -42,12 +42,12 @@ test: venv
 lane: all
 	signoff sim signoff/pam4rx.toml lane --corner tt
 
-# gain and group delay of every boost code, from a ctle run at tt and one at ss
+# gain and group delay of every boost code from the pad, from a ctle run at tt and one at ss
 ctle-plots: all
 	for corner in tt ss; do \
 		signoff sim signoff/pam4rx.toml ctle --corner $$corner && \
 		$(PYTHON) -m model.plots ctle build/signoff/pam4rx.sim.ctle/spec/ctle/$$corner doc/img/ctle_$$corner.png \
-			--title "ctle bench, transistors, $$corner" || exit 1; \
+			--title "ctle bench, transistors, nominal circuit from the pad, $$corner" || exit 1; \
 	done
 
 MODEL_RUN := build/signoff/pam4rx.sim.model/spec/model

@@ -5,7 +5,7 @@
 
 * Every integrating node is a scaled copy of the gm/g loop's replica: its load drops 0.24 V at its own current, its
 * OTAs run at 4 tail fins a pair fin, and its cross-coupled OTA has 0.39 of the node's signal fins on the loop's vx
-* (a2 and b2 have 0.9 of that share, which sets the biquads' Q for a flat group delay, and the output half of it).
+* (a2 has 0.9 of that share and b2 0.75, which set the two biquads' Q, and the output half of it).
 * S2 repeats S1 device for device, so the two zeros and the two sections' Q move together over the corners.
 
 * S1 biquad with the left-half-plane boost zero
@@ -26,11 +26,12 @@ xin2 a2p a2n b1p b1n vtail vdd vss ctle_ota fins=15 tails=60 dvt_p={in2_p} dvt_n
 xfb2 b2n b2p b1p b1n vtail vdd vss ctle_ota fins=23 tails=92 dvt_p={fb2_p} dvt_n={fb2_n} $ as fb1
 xfw2 b1p b1n b2p b2n vtail vdd vss ctle_ota fins=239 tails=956 dvt_p={fw2_p} dvt_n={fw2_n} $ as fw1
 xxb1 b1p b1n b1p b1n vx vdd vss ctle_ota fins=15 tails=20 dvt_p={xb1_p} dvt_n={xb1_n} $ cross-coupled on b1
-xxb2 b2p b2n b2p b2n vx vdd vss ctle_ota fins=134 tails=175 dvt_p={xb2_p} dvt_n={xb2_n} $ cross-coupled on b2, 0.9 of the copy's share as xxa2
+xxb2 b2p b2n b2p b2n vx vdd vss ctle_ota fins=112 tails=146 dvt_p={xb2_p} dvt_n={xb2_n} $ cross-coupled on b2, 0.75 of the copy's share: at 0.9 S2's own group delay rose toward 8 GHz
 * The right-half-plane zero sits a node conductance nearer than the left one at every code, so S2's boost has its own
-* current and unit weights, at S1's current density.
-xbst2 a2p a2n b2n b2p b0 b1 b2 vbst2 vdd vss ctle_boost fins=132 unit=1 lsb=38 mid=58 msb=191 dvt_1={bst2_1} dvt_2={bst2_2} dvt_3={bst2_3} dvt_4={bst2_4} $ outputs crossed, boost current against the main path
-xdb1 b1p b1n b1p b1n vss vdd vss ctle_dummy fins=398 tails=398 $ brings b1 to b2's capacitance
+* current and unit weights, at S1's current density. The weights are set code by code against the group-delay
+* spread at ss, where the two zeros part most, and the twin's share of the fixed tail lowers each code's net gm.
+xbst2 a2p a2n b2n b2p b0 b1 b2 vbst2 vdd vss ctle_boost fins=132 unit=1 lsb=40 mid=62 msb=206 dvt_1={bst2_1} dvt_2={bst2_2} dvt_3={bst2_3} dvt_4={bst2_4} $ outputs crossed, boost current against the main path
+xdb1 b1p b1n b1p b1n vss vdd vss ctle_dummy fins=376 tails=376 $ brings b1 to b2's capacitance, less the 22 fins that xxb2 gave up
 xgb2 b2p b2n b2p b2n vss vdd vss ctle_dummy fins=20 tails=20 $ gives b2 the gate load that S2's input and boost OTAs put on a2
 rb1p vdd b1p {1244.0*rfac}
 rb1n vdd b1n {1244.0*rfac}

@@ -34,16 +34,17 @@ def eye(source, target, title):
 
 
 def ctle(folder, target, title):
-    """Gain over its 50 MHz level and group delay of the ctle bench's AC runs, one trace a boost code."""
+    """Gain over its 50 MHz level and group delay from the pad of the ctle bench's AC runs of the nominal circuit, one
+    trace a boost code."""
     from model import response as bench
     from model.spice import read_raw
     from model.tables import CODES
 
     figure, (gain, delay) = plt.subplots(2, 1, figsize=(5.5, 5.2), dpi=80, sharex=True)
     for code in range(CODES):
-        waves = read_raw(Path(folder) / f"ctle_code{code}.raw")
+        waves = read_raw(Path(folder) / f"ctle_nominal{code}.raw")
         frequency, response = bench.transfer(waves, "v(outp)", "v(outn)")
-        response = response / bench.transfer(waves, "v(srcp)", "v(srcn)")[1]
+        response = response / bench.transfer(waves, "v(padp)", "v(padn)")[1]
         shown = (frequency >= 0.1e9) & (frequency <= 20e9)
         band = (frequency >= bench.BAND[0]) & (frequency <= bench.BAND[1])
         level = 20 * np.log10(np.abs(response)) - bench.level_db(frequency, response, bench.REFERENCE)
