@@ -47,8 +47,9 @@ of one node:
   resistor is 0.24 V over the node's current;
 * every signal OTA runs at 4 tail fins a pair fin, 4.5 µA a device fin at tt;
 * its cross-coupled OTA has 0.39 of the node's signal fins at 1.3 tail fins a
-  pair fin, on vx; on a2 and b2 it has 0.9 of that share, which sets both
-  biquads' Q for a group delay that stays flat to 8 GHz.
+  pair fin, on vx; on a2 it has 0.9 of that share and on b2 0.75, which set
+  the two biquads' Q, and b1's dummy carries 22 fins fewer than b2's devices
+  would otherwise call for, so that b1 and b2 keep equal capacitance.
 
 The cross-coupled OTA then cancels a fixed share of every node's conductance,
 the drains on every node carry the same current per unit of conductance, so
@@ -68,26 +69,22 @@ The earlier CTLE ran its pairs at 10 to 14 µA a device fin, so its pairs needed
 boost OTA read vcm, which the bias block now sets 0.16 V below vdd, 80 mV above
 the integrating nodes. The figures below are the built sizing's operating
 points over the eight boost codes (ctle bench, ``signoff sim signoff/pam4rx.toml
-ctle --corner C`` on commit eab60a0, transistors; the lowest tail is the
-lowest drain-to-source voltage of any pair's tail device at any code).
+ctle --corner tt,ss,ff`` on commit d4fc789, transistors, with the seeded
+threshold offsets; the lowest tail is the lowest drain-to-source voltage of
+any pair's tail device at any code).
 
 ============================== ============ ============ ============
 Figure                         tt           ss           ff
 ============================== ============ ============ ============
-integrating nodes, common mode 464–471 mV   389–405 mV   497–504 mV
+integrating nodes, common mode 463–471 mV   389–405 mV   495–504 mV
 lowest pair tail               185 mV, xin1 113 mV, xfb1 215 mV, xin1
 vx                             201 mV       209 mV       197 mV
 net conductance over gm, a1    0.554        0.554        0.553
 net conductance over gm, a2    0.481        0.505        0.476
-net conductance over gm, b1    0.556        0.559        0.554
-net conductance over gm, b2    0.376        0.389        0.373
-net conductance over gm, out   0.224        0.226        0.223
+net conductance over gm, b1    0.555        0.558        0.553
+net conductance over gm, b2    0.408        0.431        0.401
+net conductance over gm, out   0.268        0.286        0.261
 ============================== ============ ============ ============
-
-With the output's cross-coupled pair at half the copy's share the output's
-net conductance over gm is 0.268, 0.287 and 0.261 at tt, ss and ff, and the
-other rows are as above (ctle bench in run H, the clean-clone CI of commit
-b9040a8).
 
 The first sizing's operating points at boost code 4 (ngspice .op) put the
 signal pairs at 4.5, 4.2 and 5.8 µA a device fin at tt, ss and ff.
@@ -96,6 +93,49 @@ A pair at this density keeps its gm within 1 % to ±21 mV of differential
 input at tt (±27 mV at ss), and a cross-coupled pair at its own density to
 ±11 mV. The inner nodes swing well past that at the full far-end swing, which
 is the subject of the input range below.
+
+Boost and group delay
+---------------------
+
+S1's boost OTA steers 73, 123 and 312 tail units with its three code bits and
+S2's 40, 62 and 206. A fixed half of each tail, equal to the sum of the units,
+stays on the boost pair, and every unit that is off goes to the twin, so code 0
+injects nothing. The right-half-plane zero sits a node conductance nearer than
+the left-half-plane one, so S2 needs less current than S1 for the same zero,
+and since the twin carries the units that are off, a code's net gm also
+depends on the fixed tail. S2's weights are therefore set code by code against
+the group-delay spread at ss, where the two zeros part most.
+
+The ctle bench takes every code's response from the pad to the slicer inputs
+for two circuits: the nominal circuit, with no threshold offsets and the loop
+trimmed by training's search on it (codes 3, −1 and 3 at tt, ss and ff), and
+one draw of threshold offsets (seed 25 on the CTLE's pairs and on the loop's)
+with its own trim. ``ctle_gd_spread`` is the worse of the two, and
+``ctle_gd_spread_nominal`` the nominal circuit's alone. Boost is taken from
+the far end's source on the seeded draw. The table gives each code's boost at
+8 GHz in dB at tt, ss and ff, then its spread from 0.5 to 8 GHz in ps as
+nominal / seeded. Figures from the ctle bench on commit d4fc789 (``signoff sim
+signoff/pam4rx.toml ctle --corner tt,ss,ff``, transistors).
+
+==== ======= ======= ======= =========== =========== ===========
+Code tt      ss      ff      tt          ss          ff
+==== ======= ======= ======= =========== =========== ===========
+0    −1.86   −3.63   −1.05   0.94 / 0.93 1.57 / 1.79 0.91 / 0.91
+1    −1.49   −3.06   −0.81   1.18 / 1.15 1.27 / 1.47 1.04 / 1.04
+2    −0.90   −2.21   −0.42   2.09 / 2.04 1.53 / 1.28 1.53 / 1.53
+3    0.34    −0.49   0.43    4.24 / 4.17 4.39 / 4.00 2.83 / 2.80
+4    3.79    4.00    2.96    4.10 / 3.87 4.48 / 3.98 3.06 / 2.91
+5    5.95    6.66    4.68    3.30 / 2.97 3.80 / 3.20 2.64 / 2.39
+6    7.41    8.40    5.90    2.67 / 2.27 3.20 / 2.52 2.22 / 1.90
+7    10.23   11.68   8.41    2.22 / 2.61 3.41 / 4.44 1.82 / 2.16
+==== ======= ======= ======= =========== =========== ===========
+
+The middle codes spread the most, because their two zeros meet least closely,
+and code 7 is the most sensitive to offsets: the seeded draw spreads 1.0 ps
+more than the nominal circuit at ss. The gain and group delay of every code of
+the nominal circuit are plotted in ``doc/img/ctle_tt.png`` and
+``doc/img/ctle_ss.png``, drawn by ``model.plots ctle`` (as ``make ctle-plots``
+does) from the same runs.
 
 The gm/g loop
 -------------
@@ -139,6 +179,7 @@ ramp, with trun released at 20 ns, until vx stays within its final band.
 Loop figure                            tt        ss        ff
 ====================================== ========= ========= =========
 trim code found at seed 25             45        45        43
+trim code found, nominal circuit       3         −1        3
 gain error, worst of 20 seeds (%)      1.63      1.79      1.34
 replica latched, seeds                 0         0         0
 phase margin (degrees)                 68.5      85.1      58.0
@@ -215,9 +256,9 @@ output loads rise to 251.6 Ω to keep the 0.24 V drop, and an 80-fin dummy
 holds S3's pole where the larger pair held it (doc/failures.rst, The model's
 inner eye on the divided input, attempt 3). In run H the superposition error
 is 7.64, 7.19 and 3.66 mV at tt, ss and ff. The lane on trained codes makes no
-error at any corner, with smallest sub-eyes of 36.43 mV and 0.500 UI at tt,
-42.97 mV and 0.430 UI at ss and 31.62 mV and 0.273 UI at ff (run H,
-transistors). The height at ff is below the 35 mV that the specification
+error at any corner, with smallest sub-eyes of 36.30 mV and 0.492 UI at tt,
+40.91 mV and 0.352 UI at ss and 29.09 mV and 0.492 UI at ff (lane bench on
+commit d4fc789, transistors). The height at ff is below the 35 mV that the specification
 states at ss (doc/failures.rst, CTLE, The gm/g loop).
 
 Noise and power
@@ -229,4 +270,4 @@ The output noise from 10 MHz to 40 GHz at the code in use is 3.92, 4.26 and
 the copy's share (run D). In the first sizing half of it was b1's, where S2's input and
 feedback OTAs and b1's large load meet; b2 had 17 %, a1 14 %, a2 11 % and the
 output 5 %. The CTLE with its bias and loop takes 10.1, 9.2 and 13.4 mW at tt,
-ss and ff (ctle bench in run H).
+ss and ff (ctle bench on commit d4fc789).

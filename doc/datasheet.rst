@@ -68,10 +68,13 @@ Blocks
 ------
 
 Figures from run J, all from transistors, on the slice before the DFE's tap
-pairs; the section One-tap DFE gives the slicer's figures with them. The CTLE's figures are those of its
-divided input, its gm/g loop and its output pair at half the copy's share
-(doc/ctle.rst); its gain, noise and compression are from the CTLE's input at
-the rx_term tap, which carries half the pad's swing.
+pairs; the section One-tap DFE gives the slicer's figures with them. The CTLE's
+rows and the gm/g loop's come from the ctle bench on commit d4fc789
+(``signoff sim signoff/pam4rx.toml ctle --corner tt,ss,ff``), the CPU time
+excepted. Its group-delay spread is the worse of the nominal circuit and the
+seeded draw, each from the pad (doc/ctle.rst, Boost and group delay), and its
+gain, noise and compression are from the CTLE's input at the rx_term tap, which
+carries half the pad's swing.
 
 ================================================= ========== ========== ========== =====
 Figure                                            tt         ss         ff         Limit
@@ -79,16 +82,16 @@ Figure                                            tt         ss         ff      
 coupling corner (MHz)                             0.119      0.084      0.182      ≤ 0.2
 return loss, 50 MHz to 8 GHz (dB)                 14.3       11.7       15.0       ≥ 10
 leak through the open series switch (%)           2.9e−06    0.00014    3.0e−07    ≤ 2
-CTLE boost at 8 GHz, top code (dB)                10.37      12.00      8.49       ≥ 8
-CTLE boost at 8 GHz, bottom code (dB)             −1.70      −3.33      −0.94      ≤ 0
+CTLE boost at 8 GHz, top code (dB)                10.23      11.68      8.41       ≥ 8
+CTLE boost at 8 GHz, bottom code (dB)             −1.86      −3.63      −1.05      ≤ 0
 CTLE codes in rising order                        7          7          7          ≥ 5
-CTLE group-delay spread, worst code (ps)          4.58       4.84       3.09       ≤ 5
-CTLE DC gain from its input, code 0 (dB)          1.40       0.80       1.64
-CTLE power with its bias and loop (mW)            10.11      9.19       13.39
-CTLE input noise, code 0, to 8 GHz (µV rms)       2011       2811       1681
-CTLE output noise, worst code, to 40 GHz (µV rms) 4360       4731       4275
-CTLE compression, 250 mV in, code 0 (%)           51.0       40.9       52.3
-CTLE top-code eye, full swing (mV)                43.7       43.6       39.2
+CTLE group-delay spread, worst code (ps)          4.24       4.48       3.06       ≤ 5
+CTLE DC gain from its input, code 0 (dB)          1.34       0.72       1.59
+CTLE power with its bias and loop (mW)            10.14      9.21       13.45
+CTLE input noise, code 0, to 8 GHz (µV rms)       2009       2805       1679
+CTLE output noise, worst code, to 40 GHz (µV rms) 4229       4543       4158
+CTLE compression, 250 mV in, code 0 (%)           51.0       40.7       52.2
+CTLE top-code eye, full swing (mV)                42.0       43.3       38.0
 gm/g loop gain error, worst of 20 seeds (%)       1.63       1.79       1.34       ≤ 2
 gm/g loop phase margin (degrees)                  68.5       85.1       58.0       ≥ 45
 gm/g loop settling from power-up (ns)             79.5       69.3       78.7
@@ -108,7 +111,7 @@ CPU time of the clocking bench (s)                578        470        571
 ================================================= ========== ========== ========== =====
 
 The CTLE's top-code eye is the smallest sub-eye at its output with the full
-channel signal, and it is 43.6 mV at ss against 59.4 mV from a quarter of the
+channel signal, and it is 43.3 mV at ss against 59.3 mV from a quarter of the
 swing scaled up. Compression at code 0 is far above the plan's 5 % first-cut
 target: the cross-coupled pairs that set each node's Q read their node's whole
 swing (doc/failures.rst, CTLE, The gm/g loop). The model's superposed pulse
@@ -117,10 +120,10 @@ transient within 7.6, 7.2 and 3.7 mV at tt, ss and ff (model bench, run J).
 The settling time runs from a supply ramp of 1 ns with trun released at 20 ns
 (ctle bench). The other benches start the CTLE from its operating point with
 the loop running, the state that it has settled to, on the trim that the
-bench's search finds as training would. The gain and group delay
+bench's search finds as training would. The gain and group delay from the pad
 of every code are plotted in ``doc/img/ctle_tt.png`` and ``doc/img/ctle_ss.png``,
 drawn by ``model.plots ctle`` (as ``make ctle-plots`` does) from the ctle
-bench's runs in run H, whose figures run J repeats.
+bench's runs of the nominal circuit on commit d4fc789.
 
 One-tap DFE
 -----------
@@ -184,8 +187,8 @@ pin on the hop 1→2, and the next slicer, 5 mV short of its trip, decides wrong
 on every hop; the loop closes at tt and ff (doc/failures.rst, One-tap DFE).
 The slicers are trimmed with the tap off and its inputs held at a previous
 level, as the slice holds them whenever a slicer decides. With the tap on at
-code 63 the trimmed slicers trip up to 12.88, 18.88 and 14.87 mV from h1·a at tt, ss and ff (offset bench,
-run N, the clean-clone CI of commit 186b76a), because the tails' common-mode charge multiplies the latch's own
+code 63 the trimmed slicers trip up to 12.88, 18.62 and 14.75 mV from h1·a at tt, ss and ff (offset bench
+on commit d4fc789), because the tails' common-mode charge multiplies the latch's own
 offset. The lane and the model run with h1 at code 0. A reversed tap on the hop 1→2 (fault dfe_tap_polarity)
 gives −35.25 mV on that hop at tt.
 
@@ -206,26 +209,28 @@ and PRBS7 checker, replayed in Verilator. The checker needs 64 to 112 symbols
 to lock, so it is first given 192 symbols of the sent pattern that lead into
 the captured words, as a link that has run for a while would give it, and its
 count over the compared symbols must equal the bench's own (the project's row
-``lane_replay_agreement``). Figures from run J, from transistors unless
-marked.
+``lane_replay_agreement``). Figures from the lane bench on commit d4fc789
+(``signoff sim signoff/pam4rx.toml lane --corner tt,ss,ff``), with the DFE's
+tap pairs in the slicers at h1 = 0, from transistors unless marked. The CPU
+times are run J's, before the tap pairs.
 
 ========================================== ========== ========== ========== ===========
 Figure                                     tt         ss         ff         Limit
 ========================================== ========== ========== ========== ===========
 PRBS7 symbol errors in 127 compared        0          0          0          0
-smallest sub-eye height (mV)               36.43      42.97      31.62      ≥ 35 at ss
-smallest sub-eye width (UI)                0.492      0.445      0.273      ≥ 0.3 at ss
-height at the waveform's best instant (mV) 39.36      45.73      33.08
-threshold placement (% of sub-eye)         6.26       2.97       9.89       ≤ 15
-model's eye, same symbols and instant (mV) 35.59      43.21      33.80
-model against transistors (%)              2.30       0.58       6.90       ≤ 20
+smallest sub-eye height (mV)               36.30      40.91      29.09      ≥ 35 at ss
+smallest sub-eye width (UI)                0.492      0.352      0.492      ≥ 0.3 at ss
+height at the waveform's best instant (mV) 38.57      43.49      31.94
+threshold placement (% of sub-eye)         2.12       3.91       6.61       ≤ 15
+model's eye, same symbols and instant (mV) 35.32      41.22      28.47
+model against transistors (%)              2.70       0.78       2.15       ≤ 20
 errors that rx_logic's replay counts       0          0          0          the compare's
-trained boost code, phase code             4, 0       4, 0       6, 0
-trim spread across boost codes (LSB)       5          4          5
-training time on the model (µs)            68.57      73.19      69.23
-CTLE output common mode (mV)               462.6      395.8      494.2
-energy of the analog lane (pJ/b)           0.326      0.296      0.430      ≤ 0.6 at tt
-power of the analog lane (mW)              10.44      9.45       13.76
+trained boost code, phase code             4, 0       4, 0       4, 0
+trim spread across boost codes (LSB)       5          5          5
+training time on the model (µs)            68.57      71.21      69.23
+CTLE output common mode (mV)               463.1      397.1      494.8
+energy of the analog lane (pJ/b)           0.333      0.301      0.439      ≤ 0.6 at tt
+power of the analog lane (mW)              10.66      9.64       14.03
 CPU time of the lane bench (s)             926        814        978
 ========================================== ========== ========== ========== ===========
 
@@ -233,12 +238,11 @@ No code is eligible at any corner, so training applies the widest code, and
 STATUS says so. Symbol errors are counted over 127 symbols after 33 of
 settling, one PRBS7 period, so a count of zero says nothing about a low error
 rate. The sub-eye rows judge ss, where the specification states them. At ff
-the smallest sub-eye is 31.62 mV high and 0.273 UI wide at code 6, whose eye
-peaks 31 ps after the trained instant; the divided input halves the swing at
-the slicers (doc/failures.rst, CTLE, The gm/g loop). The eye at the slicer
-inputs at tt, with the trip points of the twelve trained slicers, is plotted in
-``doc/img/lane_eye_tt.png``, drawn by ``model.plots eye`` (as ``make eye``
-does) from the lane bench's run at tt in run J.
+the smallest sub-eye is 29.09 mV high at code 4, since the divided input
+halves the swing at the slicers (doc/failures.rst, CTLE, The gm/g loop). The
+eye at the slicer inputs at tt, with the trip points of the twelve trained
+slicers, is plotted in ``doc/img/lane_eye_tt.png``, drawn by ``model.plots
+eye`` (as ``make eye`` does) from the same lane run at tt.
 
 The stretch row ``lane_8db`` takes the same bench over the 8 dB channel at tt
 (bench lane8db), in run J. The model step runs the 6 dB channel alone, so on

@@ -498,6 +498,13 @@ the same command for the model bench at tt on commit a4db872.
        prints the wall time and ``make check`` the CPU seconds of every bench
        and their sum halved, the estimate for two cores.
      - the pending row ``ci_time``; the CPU report at the end of every CI run
+   * - 70
+     - The ctle bench judged one seeded draw from the source; the nominal
+       circuit spread 5.59 ps from the pad at ss.
+     - high
+     - Both circuits from the pad; S2's cross-coupled share 0.75, its boost
+       weights re-set.
+     - ``ctle_gd_spread`` and ``ctle_gd_spread_nominal``, 4.48 ps at ss
 
 Review of the tuning systems
 ----------------------------

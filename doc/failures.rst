@@ -61,6 +61,31 @@ matched, which gives 3.7 ps at ss.
 The ctle bench first referred its noise to half the input, because each side
 was driven with the whole source voltage. It drives the input differentially.
 
+The ctle bench first judged the group delay of one draw of threshold offsets
+(seed 25) from the far end's source behind 50 Ω, 4.84 ps at ss at worst. From
+the pad, on the circuit without offsets and at the trim that training's search
+finds on it, code 3 spread 5.59 ps at ss and 4.82 ps at tt, and the seeded draw
+5.15 ps. At codes 3 and 4 S1's left-half-plane zero sat below S2's
+right-half-plane zero, and at 0.9 of the copy's share S2's own group delay
+rose toward 8 GHz at every code. The bench now measures both circuits from the
+pad and ``ctle_gd_spread`` takes the worse. Three changes were tried on the
+bench's .ac decks at tt, ss and ff (development runs, transistors):
+
+1. S2's cross-coupled share alone at 0.8 and 0.7 of the copy's took code 3 at
+   ss to 4.67 and 3.86 ps, but code 7 rose from 2.20 to 3.22 and 4.26 ps.
+2. S2's boost weights alone, scaled together from 0.8 to 1.5 at the 0.9 share,
+   left the worst code at ss at 5.27 ps or more: code 3 wants more of S2's
+   current and code 7 less.
+3. Weights chosen as if a code's net gm followed its units alone (24, 74 and
+   210 at a share of 0.75) left code 5 at 6.01 ps at ss, because the twin then
+   carried 74 units at that code.
+
+The built fix takes S2's share to 0.75, gives b1's dummy the 22 fins less
+that keep b1 and b2 equal, and sets S2's weights to 40, 62 and 206, with each
+code's net gm taken from the boost cell's own operating points. The worst
+code spreads 4.48 ps at ss and the top code keeps 8.41 dB at ff (ctle bench on
+commit d4fc789). A share of 0.7 gave 4.38 ps but left 8.31 dB at ff.
+
 Noise and the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 

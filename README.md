@@ -27,12 +27,16 @@ trip point by h1 times the previous level, with h1 set by a 6-bit DAC.
 Every row of the specification and the project at every corner. The run
 column names the run that printed the row's figures:
 
+- P: `signoff sim signoff/pam4rx.toml BENCH --corner tt,ss,ff` for the ctle,
+  lane and offset benches on commit d4fc789, beside one another, with S2's
+  cross-coupled share and boost weights as built. The ctle bench takes the
+  group delay from the pad, on the nominal circuit and on the seeded draw.
 - N: `.ci/run` on a clean clone of commit 186b76a on 8 cores with nothing
   else running, with the DFE's tap pairs in the slicers at h1 = 0 and the
   slicers trimmed with their tap inputs held; it ended in `SIGNOFF OPEN` in
   4,845 s. The faults run the short benches `ctle_ac` and `model_front`
   (project rows `ctle_ac_boost_codes` and `model_front_division`, met at every
-  corner). Rows marked M or J were not changed by it.
+  corner). Rows marked P, M or J were not changed by it.
 - M: `.ci/run` on a clean clone of commit 5d694e8 on 8 cores, with the DFE's
   tap pairs in the slicers at h1 = 0. It was stopped after its spec check:
   the lane at ff, the offset bench at ss and ff and the model bench at ff ran
@@ -54,24 +58,25 @@ corner that the bench does not run at.
 
 | Row | tt | ss | ff | Limit | Bench | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| `lane_prbs_tt` | 0 | (0) | (0) | ≤ 0 symbols | lane | transistors | N | met |
-| `lane_prbs` | 0 | 0 | 0 | ≤ 0 symbols | lane | transistors | N | met |
-| `lane_symbols` | 127 | 127 | 127 | ≥ 127 symbols | lane | transistors | N | met |
-| `lane_eye_height` | (36.72) | 43.14 | (32.20) | ≥ 35 mV | lane | transistors | N | met |
-| `lane_eye_width` | (0.4922) | 0.4297 | (0.2734) | ≥ 0.3 UI | lane | transistors | N | met |
-| `lane_energy` | 0.3318 | (0.3005) | (0.4357) | ≤ 0.6 pJ/b | lane | transistors | N | met |
-| `lane_threshold_placement` | 6.121 | 3.917 | 6.878 | ≤ 15 % | lane | transistors | N | met |
-| `model_agreement` | 3.095 | 0.1663 | 4.957 | ≤ 20 % | lane | model against transistors | N | met |
-| `lane_replay_agreement` | 0 | 0 | 0 | ≤ 0 errors | lane | RTL against transistors | N | met |
-| `ctle_boost_top` | 10.37 | 12.00 | 8.489 | ≥ 8 dB | ctle | transistors | J | met |
-| `ctle_boost_bottom` | −1.697 | −3.327 | −0.9409 | ≤ 0 dB | ctle | transistors | J | met |
-| `ctle_boost_codes` | 7 | 7 | 7 | ≥ 5 codes | ctle | transistors | J | met |
-| `ctle_gd_spread` | 4.576 | 4.837 | 3.086 | ≤ 5 ps | ctle | transistors | J | met |
-| `ctle_tune_error` | 1.630 | 1.787 | 1.345 | ≤ 2 % | ctle | transistors | J | met |
-| `ctle_tune_phase_margin` | 68.51 | 85.12 | 58.03 | ≥ 45 degrees | ctle | transistors | J | met |
-| `slicer_offset` | 12.88 | 18.88 | 14.87 | ≤ 8 mV | offset | transistors | N | not met, pending |
-| `slicer_offset_seeds` | 20 | 20 | 20 | ≥ 20 seeds | offset | transistors | N | met |
-| `dfe_tap_offset` | 12.25 | 19.00 | 13.50 | ≤ 2 mV | offset | transistors | N | not met, pending |
+| `lane_prbs_tt` | 0 | (0) | (0) | ≤ 0 symbols | lane | transistors | P | met |
+| `lane_prbs` | 0 | 0 | 0 | ≤ 0 symbols | lane | transistors | P | met |
+| `lane_symbols` | 127 | 127 | 127 | ≥ 127 symbols | lane | transistors | P | met |
+| `lane_eye_height` | (36.30) | 40.91 | (29.09) | ≥ 35 mV | lane | transistors | P | met |
+| `lane_eye_width` | (0.4922) | 0.3516 | (0.4922) | ≥ 0.3 UI | lane | transistors | P | met |
+| `lane_energy` | 0.3330 | (0.3011) | (0.4386) | ≤ 0.6 pJ/b | lane | transistors | P | met |
+| `lane_threshold_placement` | 2.117 | 3.912 | 6.612 | ≤ 15 % | lane | transistors | P | met |
+| `model_agreement` | 2.704 | 0.777 | 2.150 | ≤ 20 % | lane | model against transistors | P | met |
+| `lane_replay_agreement` | 0 | 0 | 0 | ≤ 0 errors | lane | RTL against transistors | P | met |
+| `ctle_boost_top` | 10.23 | 11.68 | 8.406 | ≥ 8 dB | ctle | transistors | P | met |
+| `ctle_boost_bottom` | −1.864 | −3.626 | −1.047 | ≤ 0 dB | ctle | transistors | P | met |
+| `ctle_boost_codes` | 7 | 7 | 7 | ≥ 5 codes | ctle | transistors | P | met |
+| `ctle_gd_spread` | 4.241 | 4.478 | 3.058 | ≤ 5 ps | ctle | transistors | P | met |
+| `ctle_gd_spread_nominal` | 4.241 | 4.478 | 3.058 | ≤ 5 ps | ctle | transistors | P | met |
+| `ctle_tune_error` | 1.630 | 1.787 | 1.345 | ≤ 2 % | ctle | transistors | P | met |
+| `ctle_tune_phase_margin` | 68.52 | 85.12 | 58.04 | ≥ 45 degrees | ctle | transistors | P | met |
+| `slicer_offset` | 12.88 | 18.62 | 14.75 | ≤ 8 mV | offset | transistors | P | not met, pending |
+| `slicer_offset_seeds` | 20 | 20 | 20 | ≥ 20 seeds | offset | transistors | P | met |
+| `dfe_tap_offset` | 12.25 | 19.00 | 13.37 | ≤ 2 mV | offset | transistors | P | not met, pending |
 | `dfe_loop_slack` | 19.17 | −3.099 | 30.55 | ≥ 0 ps | dfe | transistors | M | not met at ss, pending after three attempts |
 | `dfe_loop_errors` | 0 | 24 | 0 | ≤ 0 decisions | dfe | transistors | M | not met at ss, pending |
 | `dfe_tap_step` | 0.7215 | 0.745 | 0.879 | ≤ 1 mV | dfe | transistors | M | met |
@@ -113,7 +118,7 @@ with the CTLE's own noise, and then runs the transistor lane at the trained
 boost code, DAC codes and sampling instant. The model's superposed pulse
 responses follow the CTLE's clocked transient within 7.64, 7.19 and 3.66 mV at
 tt, ss and ff (row `model_superposition`), and the model's eye agrees with the
-transistor lane's within 2.3, 0.6 and 6.9 %. The model's inner eye misses
+transistor lane's within 2.7, 0.8 and 2.2 % (run P). The model's inner eye misses
 20 mV at every corner: the skin-loss channel's long post-cursor tail, which a
 linear-phase CTLE cannot take out inside the group-delay row, takes most of
 it, and three recorded attempts on this CTLE show the row out of reach
