@@ -74,7 +74,12 @@ rows and the gm/g loop's come from the ctle bench on commit d4fc789
 excepted. Its group-delay spread is the worse of the nominal circuit and the
 seeded draw, each from the pad (doc/ctle.rst, Boost and group delay), and its
 gain, noise and compression are from the CTLE's input at the rx_term tap, which
-carries half the pad's swing.
+carries half the pad's swing. The DAC's rows are of the slicer as shipped,
+with its tap pairs and the tap off, at the CTLE's output common mode, from the
+offset bench on the same commit (``signoff sim signoff/pam4rx.toml offset --corner
+tt,ss,ff``). The step is the span between the trips at the two ends of the
+code range over 511 codes, and the full scale is the smaller of the two sides
+measured from zero input, the smallest over the 20 seeds.
 
 ================================================= ========== ========== ========== =====
 Figure                                            tt         ss         ff         Limit
@@ -96,8 +101,9 @@ gm/g loop gain error, worst of 20 seeds (%)       1.63       1.79       1.34    
 gm/g loop phase margin (degrees)                  68.5       85.1       58.0       ≥ 45
 gm/g loop settling from power-up (ns)             79.5       69.3       78.7
 slicer offset after trim, 20 seeds (mV)           1.38       1.38       1.38       ≤ 8
-DAC step (mV)                                     1.48       1.72       1.49
-DAC full scale (mV)                               262.5      316.5      267.5
+DAC step, slicer without offsets (mV)             1.32       1.55       1.33
+DAC step, largest of 20 seeds (mV)                1.48       1.72       1.50
+DAC full scale, smaller side, 20 seeds (mV)       255.5      306.5      257.5
 slicer aperture (ps)                              6.4        9.7        5.2
 slicer kickback on the bus (mV)                   3.3        2.0        5.3
 demux setup margin (ps)                           99.9       89.5       107.6      ≥ 40
@@ -201,7 +207,9 @@ the table that the step writes, with the CTLE's own noise in the front-end
 model, and then runs the far end (victim PRBS7, aggressors PRBS9 and PRBS11),
 the 6 dB channel and the whole of rx_slice in transistors at the trained boost
 code, the twelve trained DAC codes and the sampling instant of the trained
-phase code. A training that ends with a cause other than NONE stops the bench.
+phase code. The far end launches 0.5 Vppd into a matched 100 Ω differential
+load, 1.0 Vppd open circuit behind 50 Ω a side. A training that ends with a
+cause other than NONE stops the bench.
 The eye is taken at the instant that the clocks use, around the thresholds in
 use, and the model's eye over the same symbols at the same instant gives
 ``model_agreement``. The captured words also go through rx_logic's own decoder
@@ -347,7 +355,10 @@ either side is eligible. The eligible code of largest margin is applied, or the
 widest code when none is eligible, which STATUS says, with the trims that its
 own calibration found and its centred thresholds. Verify then counts 4096
 symbols. Each step has a cycle time-out and stops with a named cause:
-CAL_RANGE, NO_LOCK, NO_EDGE, VERIFY or TIMEOUT.
+CAL_RANGE, NO_LOCK, NO_EDGE, VERIFY or TIMEOUT. The trained codes hold at the
+supply and temperature at which training ran. Codes trained at 0.7 V and
+25 °C fail at 0.665 V and 105 °C, so training is repeated from CTRL after the
+supply or the temperature moves.
 
 Figures from run J (Verilator, on the model's typical table at tt,
 tests/cases/frontend_tt.tab from the model bench of commit 6581100).
@@ -379,7 +390,9 @@ repaired at the library's slow corner (SS, 0.63 V, 100 °C) and fast corner
 (FF, 0.77 V, 0 °C) with a 5 % derate on every cell and net. Once the clock tree
 is built, the clock is propagated. The d2g inputs change between 149.4 ps and
 359.4 ps after either edge of ck1g at the port, the envelope of the clocking
-bench at tt, ss and ff, written into ``flow/rx_logic.sdc`` by ``make sdc``. In
+bench at tt, ss and ff, with ck1g loaded by 3 fF of wire and one logic input,
+as in the clocking bench; a lighter load on ck1g moves the window later. The
+window is written into ``flow/rx_logic.sdc`` by ``make sdc``. In
 an FO4 inverter of the kit's devices (clocking bench), the library's slow
 corner is 7.1 % slower and its fast corner 3.0 % faster than the
 specification's ss and ff, so the clock paths are derated by 0.95 / 1.071

@@ -112,7 +112,10 @@ Training
 --------
 
 Training starts from CTRL at any time outside training, with or without a
-reset before it, and needs PRBS7 from the far end. Each step is bounded by
+reset before it, and needs PRBS7 from the far end. The trained codes hold at the supply
+and temperature at which training ran. Codes trained at 0.7 V and 25 °C fail at
+0.665 V and 105 °C, so training is repeated from CTRL after the supply or the
+temperature moves. Each step is bounded by
 TIMEOUT, which must stay above the 3758 cycles of the tune step. A TIMEOUT
 written during training can take a cycle longer to apply. A window takes one
 cycle more than its settling and counting cycles. The steps from calibrate to

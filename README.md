@@ -115,7 +115,8 @@ every integrating node's conductance against its gm (doc/ctle.rst). The lane
 runs on the codes that rx_logic trains: at each corner the lane bench runs the
 model step, trains rx_logic in Verilator on the table that the step writes,
 with the CTLE's own noise, and then runs the transistor lane at the trained
-boost code, DAC codes and sampling instant. The model's superposed pulse
+boost code, DAC codes and sampling instant. The far end launches 0.5 Vppd into a
+matched 100 Ω differential load, 1.0 Vppd open circuit behind 50 Ω a side. The model's superposed pulse
 responses follow the CTLE's clocked transient within 7.64, 7.19 and 3.66 mV at
 tt, ss and ff (row `model_superposition`), and the model's eye agrees with the
 transistor lane's within 2.7, 0.8 and 2.2 % (run P). The model's inner eye misses
