@@ -211,29 +211,30 @@ within which that pair's gm stays within 1 % of its value at zero (the pair
 alone in a DC sweep, its gates, drains and tail at the front end's operating
 point). A boost unit counts as two pairs, the half that carries the fixed tail
 and the units whose bits are high, and the twin with the rest. The figures
-below come from the model bench at tt (code 4), ss (code 4) and ff (code 6) in
-run H, the clean-clone CI of commit b9040a8, transistors.
+below come from the model bench at tt (code 4), ss (code 5) and ff (code 6) in
+run Q, signoff sim on commit e72ba98, whose circuit is commit d4fc789's,
+transistors.
 
 =============================== ============ ============ ============
 Pair (node read), peak / range  tt (mV)      ss (mV)      ff (mV)
 =============================== ============ ============ ============
-in1, bst1 (input)               96.1 / 19.0  107.8 / 24.1 82.3 / 19.9
-bst1 twin (input)               96.1 / 9.0   107.8 / 11.4 82.3 / 6.4
-fw1 (a1)                        25.7 / 20.5  25.3 / 25.9  39.1 / 20.2
-xa1 (a1)                        25.7 / 8.2   25.3 / 11.6  39.1 / 7.4
-fb1, in2, bst2 (a2)             77.4 / 19.0  86.5 / 24.0  74.6 / 20.1
-xa2, bst2 twin (a2)             77.4 / 8.2   86.5 / 10.7  74.6 / 6.3
-fw2 (b1)                        42.0 / 20.4  46.7 / 25.8  48.3 / 20.2
-xb1 (b1)                        42.0 / 8.2   46.7 / 11.6  48.3 / 7.4
-fb2, in3 (b2)                   45.2 / 20.4  51.4 / 25.8  49.9 / 20.2
-xb2 (b2)                        45.2 / 8.2   51.4 / 11.5  49.9 / 7.4
-xo (out)                        139.0 / 8.2  146.9 / 11.5 155.6 / 7.4
+in1, bst1 (input)               96.1 / 19.0  107.8 / 25.5 82.3 / 19.9
+bst1 twin (input)               96.1 / 9.0   107.8 / 9.8  82.3 / 6.4
+fw1 (a1)                        25.7 / 20.5  36.6 / 25.9  39.1 / 20.2
+xa1 (a1)                        25.7 / 8.2   36.6 / 11.6  39.1 / 7.4
+fb1, in2, bst2 (a2)             77.4 / 20.0  91.5 / 25.7  74.6 / 20.1
+xa2, bst2 twin (a2)             77.4 / 8.2   91.5 / 9.4   74.6 / 6.3
+fw2 (b1)                        43.8 / 20.5  57.7 / 25.8  50.1 / 20.2
+xb1 (b1)                        43.8 / 8.2   57.7 / 11.6  50.1 / 7.4
+fb2, in3 (b2)                   44.2 / 20.4  63.1 / 25.8  48.9 / 20.1
+xb2 (b2)                        44.2 / 8.2   63.1 / 11.5  48.9 / 7.4
+xo (out)                        137.2 / 8.2  171.9 / 11.5 153.2 / 7.4
 =============================== ============ ============ ============
 
 The range in a row with several pairs is the narrowest of them. The
 cross-coupled pairs, at a third of a signal pair's tail density, hold their
 gm to about 8 mV, and the output's cross-coupled pair reads the whole output
-swing with the seeded offset on it, 17, 13 and 21 times its range, and at half
+swing with the seeded offset on it, 17, 15 and 21 times its range, and at half
 the copy's share it cancels half as much of the output's load. Holding
 every pair inside its range would take the inner swings down by as much and
 the noise up with them, which the energy row cannot pay for, so the ranges
@@ -241,10 +242,10 @@ are printed as a guide and the row ``model_superposition`` judges what the
 model needs. The compression of the output section follows the last pole, so
 the DC transfer that the model applies after the pulse responses carries it.
 
-The CTLE's own output noise referred to the pad through the DC gain is 6.60,
-7.68 and 6.62 mV rms at tt, ss and ff at the code in use (same runs). With the
+The CTLE's own output noise referred to the pad through the DC gain is 6.50,
+7.69 and 6.54 mV rms at tt, ss and ff at the code in use (same runs). With the
 CTLE on the whole pad at the same gain it would be half of that, so the
-division adds 5.72, 6.65 and 5.73 mV rms in quadrature.
+division adds 5.63, 6.66 and 5.66 mV rms in quadrature.
 
 With the division the model's superposed pulse responses follow the clocked
 transient within 6.1 mV at tt, against 49.6 mV on the undivided input (model
@@ -254,8 +255,11 @@ it, and at the copy's share it compressed the outer levels ahead of the
 slicers. It now takes half the copy's share (39 fins on 51 tail fins), the
 output loads rise to 251.6 Ω to keep the 0.24 V drop, and an 80-fin dummy
 holds S3's pole where the larger pair held it (doc/failures.rst, The model's
-inner eye on the divided input, attempt 3). In run H the superposition error
-is 7.64, 7.19 and 3.66 mV at tt, ss and ff. The lane on trained codes makes no
+inner eye on the divided input, attempt 3). In run Q the superposition error
+is 8.43, 13.18 and 4.09 mV at tt, ss and ff, at codes 4, 5 and 6: the row is
+missed at tt, and at ss the model takes code 5, where the CTLE departs
+furthest from its static transfer (doc/failures.rst, CTLE, The model's
+superposition at ss). The lane on trained codes makes no
 error at any corner, with smallest sub-eyes of 36.30 mV and 0.492 UI at tt,
 40.91 mV and 0.352 UI at ss and 29.09 mV and 0.492 UI at ff (lane bench on
 commit d4fc789, transistors). The height at ff is below the 35 mV that the specification

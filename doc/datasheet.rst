@@ -21,7 +21,9 @@ The figures come from run J, which is ``.ci/run`` on a clean clone of commit
 signoff/pam4rx.toml`` at every corner. The blocks and the model gave the same
 figures in run H, the clean-clone CI of commit b9040a8 on the same netlists.
 The machine ran 1.3 to 1.6 times slower in run J than in run H, and the CPU
-times below are run J's. Each table says whether its figures
+times below are run J's. Where a section names a later run (a bench on commit
+d4fc789, whose CTLE is the one shipped, or run Q, the model bench on that
+circuit), its figures replace run J's. Each table says whether its figures
 come from ngspice runs of the transistor netlists on the ASAP7 models (with
 estimated wire loads and no extracted layout), from the statistical model
 built on them, or from the logic's RTL.
@@ -121,8 +123,10 @@ channel signal, and it is 43.3 mV at ss against 59.3 mV from a quarter of the
 swing scaled up. Compression at code 0 is far above the plan's 5 % first-cut
 target: the cross-coupled pairs that set each node's Q read their node's whole
 swing (doc/failures.rst, CTLE, The gm/g loop). The model's superposed pulse
-responses, passed through the CTLE's DC transfer, still follow the clocked
-transient within 7.6, 7.2 and 3.7 mV at tt, ss and ff (model bench, run J).
+responses, passed through the CTLE's DC transfer, follow the clocked
+transient within 8.43, 13.18 and 4.09 mV at tt, ss and ff, at the model's
+codes 4, 5 and 6 (model bench, run Q), which misses the project's 8 mV at tt
+and ss (doc/failures.rst, CTLE, The model's superposition at ss).
 The settling time runs from a supply ramp of 1 ns with trun released at 20 ns
 (ctle bench). The other benches start the CTLE from its operating point with
 the loop running, the state that it has settled to, on the trim that the
@@ -298,34 +302,36 @@ specification's row takes 1.2 mV rms at the input times the DC gain, and the
 project's row ``model_inner_eye_circuit`` takes the CTLE's own output noise.
 The code in use follows training's rule: the eligible code of largest margin,
 where an eligible code stays open 0.15 UI either side of its centre, or the
-widest code when none is. Figures from run J, from the model built on
+widest code when none is. Figures from run Q, from the model built on
 transistor runs.
 
 ================================================ ========== ========== ========== =====
 Figure                                           tt         ss         ff         Limit
 ================================================ ========== ========== ========== =====
-boost code in use                                4          4          6
-inner eye at 1e-12, 1.2 mV input noise (mV)      1.59       9.35       4.95       ≥ 20
-inner eye at 1e-12, the circuit's noise (mV)     −28.7      −24.5      −28.3      ≥ 20
-noise at the slicers, 1.2 mV input (mV rms)      0.71       0.67       0.73
-noise at the slicers, the circuit's own (mV rms) 3.92       4.26       4.04
-width open at 1e-12 (UI)                         0.025      0.125      0.125
-common instant after the symbol edge (ps)        175.9      186.6      142.5
-peak-summed crosstalk (mV)                       2.77       2.76       1.02
-wander beyond the cursors (mV rms)               0.57       0.51       0.62
-PRBS7 pattern eye (mV)                           35.6       43.2       33.8
-CTLE output common mode (mV)                     462.6      396.0      494.2
-slicer kickback at the instants (mV)             1.36       0.70       2.44
-superposition against the clocked transient (mV) 7.64       7.19       3.66       ≤ 8
-CTLE noise referred to the pad (mV rms)          6.60       7.68       6.62
-noise that the divided input adds (mV rms)       5.72       6.65       5.73
-largest pair input over its 1 % range            17.0       12.7       21.2
-CPU time of the model bench (s)                  526        406        550
+boost code in use                                4          5          6
+inner eye at 1e-12, 1.2 mV input noise (mV)      0.33       7.15       2.52       ≥ 20
+inner eye at 1e-12, the circuit's noise (mV)     −27.9      −23.8      −29.3      ≥ 20
+noise at the slicers, 1.2 mV input (mV rms)      0.70       0.66       0.72
+noise at the slicers, the circuit's own (mV rms) 3.81       4.22       3.93
+width open at 1e-12 (UI)                         0.025      0.075      0.075
+common instant after the symbol edge (ps)        175.9      190.0      143.8
+peak-summed crosstalk (mV)                       2.71       3.84       1.11
+wander beyond the cursors (mV rms)               0.56       0.50       0.61
+PRBS7 pattern eye (mV)                           35.3       43.2       30.6
+CTLE output common mode (mV)                     463.1      397.1      494.8
+slicer kickback at the instants (mV)             0.91       0.41       2.03
+superposition against the clocked transient (mV) 8.43       13.18      4.09       ≤ 8
+CTLE noise referred to the pad (mV rms)          6.50       7.69       6.54
+noise that the divided input adds (mV rms)       5.63       6.66       5.66
+largest pair input over its 1 % range            16.8       14.9       20.8
+CPU time of the model bench (s), run Q           1,217      847        1,138
 ================================================ ========== ========== ========== =====
 
 The project's row ``model_superposition`` holds the superposition error to
-8 mV at every corner. The pairs and their ranges are tabled in doc/ctle.rst,
-Input range.
+8 mV at every corner; it is missed at tt and ss and listed in
+``signoff/pending``. The pairs and their ranges are tabled in doc/ctle.rst,
+Input range. The CPU times of run Q were taken with other simulations on the
+machine, which reads up to twice as many seconds.
 
 No code stays open 0.15 UI either side at 1e-12 at any corner, and the inner
 eye misses 20 mV at every corner with either noise. The skin-loss channel
@@ -334,12 +340,11 @@ inside the group-delay row, and three recorded attempts on this CTLE show the
 row out of reach (doc/failures.rst, The model's inner eye on the divided
 input). The divided input halves the swing at the slicers while the CTLE's
 own noise stays, and the gain scales the whole eye with its noise. The
-superposition error against the clocked transient is within 7.7 mV at every
-corner on the divided input, against 90.1, 27.3 and 53.9 mV before it (run C
+superposition error against the clocked transient is 8.43, 13.18 and
+4.09 mV on the divided input, against 90.1, 27.3 and 53.9 mV before it (run C
 of commit 7f9169d). The margin scans in ``doc/img/model_margin_tt.png`` and
 ``doc/img/model_margin_ss.png`` were drawn by ``model.plots margin`` (as
-``make model-plots`` does) from the model bench's runs in run H, whose
-figures run J repeats.
+``make model-plots`` does) from the model bench's runs in run Q.
 
 Logic
 -----
@@ -584,7 +589,7 @@ Not yet met
 ``signoff/pending`` lists every row that is not met or not built, with its
 reason: the model's inner eye with either noise, the slicer's offset and the
 tap's own offset with the DFE's tap on at full scale, the DFE's loop at ss,
-the model's superposition at tt since the tap pairs joined the slicers,
+the model's superposition at tt and ss,
 h1's training with the model and the lane that carry it, the CTLE at the
 crossings, the CTLE's compression, CI's wall time on 8 cores, training's failed
 verify on a few noise seeds, a series switch's closing, and a power-up sequence

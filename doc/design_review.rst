@@ -560,8 +560,9 @@ outside CI.
        of pulse responses against the clocked transient; the 1 % range is a
        guide. The input is divided by 2 at rx_term's tap.
      - the project's row ``model_superposition`` (≤ 8 mV) at tt, ss and ff,
-       with 7.64 mV at tt on the divided input against 49.6 mV on the
-       undivided one (model bench, transistor pulse responses); the planted
+       with 8.43 and 13.18 mV at tt and ss on the divided input in run Q,
+       missed and pending, against 49.6 mV at tt on the undivided one (model
+       bench, transistor pulse responses); the planted
        fault ``tap_at_pad``, the coupling wired to the pads, takes it to
        54.9, 49.7 and 9.34 mV (model bench at each corner on commit a32430f
        with the patch applied); each pair's peak input and 1 % range are

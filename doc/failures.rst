@@ -86,6 +86,37 @@ code's net gm taken from the boost cell's own operating points. The worst
 code spreads 4.48 ps at ss and the top code keeps 8.41 dB at ff (ctle bench on
 commit d4fc789). A share of 0.7 gave 4.38 ps but left 8.31 dB at ff.
 
+The model's superposition at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With S2's share at 0.75 the model bench's superposition error at ss rose from
+7.45 to 13.18 mV against the project's 8 mV (signoff sim of the model bench on
+commit e72ba98, whose circuit is commit d4fc789's, transistors). The CTLE is
+no less linear at a given code: with the slicers held, the front end at ss
+differs from the superposition by 7.60 and 7.83 mV at code 4 before and after
+the change, and by 11.43 and 13.32 mV at code 5 (the model bench's front step,
+development runs). What moved is the model's code. S2's lower Q took about
+0.35 dB off every code's boost at ss, code 4's inner eye fell from 9.35 to
+6.89 mV, under code 5's 7.15 mV, and training's rule on the model now takes
+code 5, where the CTLE's response at full swing departs furthest from its
+static DC transfer. The transistor lane still trains code 4 at ss and makes no
+error (lane bench on commit d4fc789). Two changes were tried at ss
+(development runs, transistors):
+
+1. Code 4's boost brought back with S1's top weight at 330 or 350 units, or
+   S2's at 190 or 222: code 4's eye came to 6.6 to 8.7 mV, short of 9.35, code 5
+   still erred by 12.2 to 13.7 mV, and the group-delay spread rose to 5.0 to
+   5.6 ps at code 4 or 7.
+2. The output's cross-coupled pair, the pair driven furthest past its range,
+   at a quarter of the copy's share or removed, with the output load and dummy
+   set to hold the drop and the pole: code 5 erred by 15.0 and 15.2 mV and
+   code 4 by 8.7 and 9.4 mV, as the gain fell to 0.50 and 0.45.
+
+Neither is built. The error grows with the boost at the inner nodes, where the
+input and boost pairs read 4 to 11 times their 1 % range at ss (the same
+model bench), so holding code 5 within 8 mV needs the CTLE's inner swings lowered against its noise, the same
+limit as its compression. The row stays pending at tt and ss.
+
 Noise and the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 

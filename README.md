@@ -27,6 +27,9 @@ trip point by h1 times the previous level, with h1 set by a 6-bit DAC.
 Every row of the specification and the project at every corner. The run
 column names the run that printed the row's figures:
 
+- Q: `signoff sim signoff/pam4rx.toml model --corner tt`, `ss` and `ff` on
+  commit e72ba98, whose circuit is commit d4fc789's, the three corners beside
+  one another and beside development runs of the CTLE.
 - P: `signoff sim signoff/pam4rx.toml BENCH --corner tt,ss,ff` for the ctle,
   lane and offset benches on commit d4fc789, beside one another, with S2's
   cross-coupled share and boost weights as built. The ctle bench takes the
@@ -81,9 +84,9 @@ corner that the bench does not run at.
 | `dfe_loop_errors` | 0 | 24 | 0 | ≤ 0 decisions | dfe | transistors | M | not met at ss, pending |
 | `dfe_tap_step` | 0.7215 | 0.745 | 0.879 | ≤ 1 mV | dfe | transistors | M | met |
 | `dfe_tap_range` | 34.80 | 31.47 | 41.17 | ≥ 20 mV | dfe | transistors | M | met |
-| `model_inner_eye` | 1.589 | 9.351 | 4.951 | ≥ 20 mV | model | model | N | not met, pending after three attempts |
-| `model_inner_eye_circuit` | −28.74 | −24.49 | — | ≥ 20 mV | model | model | M | not met, pending |
-| `model_superposition` | 8.074 | 7.452 | 3.313 | ≤ 8 mV | model | model against transistors | N | not met at tt, pending |
+| `model_inner_eye` | 0.3342 | 7.145 | 2.517 | ≥ 20 mV | model | model | Q | not met, pending after three attempts |
+| `model_inner_eye_circuit` | −27.89 | −23.83 | −29.34 | ≥ 20 mV | model | model | Q | not met, pending |
+| `model_superposition` | 8.432 | 13.18 | 4.085 | ≤ 8 mV | model | model against transistors | Q | not met at tt and ss, pending |
 | `logic_bench` | 0 |  |  | ≤ 0 failures | logic | RTL | J | met |
 | `logic_cases` | 24 |  |  | ≥ 4 cases | logic | RTL | J | met |
 | `logic_reset` | 0 |  |  | ≤ 0 bits | logic | RTL | J | met |
@@ -117,8 +120,9 @@ model step, trains rx_logic in Verilator on the table that the step writes,
 with the CTLE's own noise, and then runs the transistor lane at the trained
 boost code, DAC codes and sampling instant. The far end launches 0.5 Vppd into a
 matched 100 Ω differential load, 1.0 Vppd open circuit behind 50 Ω a side. The model's superposed pulse
-responses follow the CTLE's clocked transient within 7.64, 7.19 and 3.66 mV at
-tt, ss and ff (row `model_superposition`), and the model's eye agrees with the
+responses follow the CTLE's clocked transient within 8.43, 13.18 and 4.09 mV
+at tt, ss and ff at the model's codes 4, 5 and 6 (row `model_superposition`,
+run Q; missed at tt and ss), and the model's eye agrees with the
 transistor lane's within 2.7, 0.8 and 2.2 % (run P). The model's inner eye misses
 20 mV at every corner: the skin-loss channel's long post-cursor tail, which a
 linear-phase CTLE cannot take out inside the group-delay row, takes most of
