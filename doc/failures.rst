@@ -96,7 +96,8 @@ no less linear at a given code: with the slicers held, the front end at ss
 differs from the superposition by 7.60 and 7.83 mV at code 4 before and after
 the change, and by 11.43 and 13.32 mV at code 5 (the model bench's front step,
 development runs). What moved is the model's code. S2's lower Q took about
-0.35 dB off every code's boost at ss, code 4's inner eye fell from 9.35 to
+0.35 dB off every code's boost at ss (ctle bench at ss on commits 5cc53e7
+and d4fc789), code 4's inner eye fell from 9.35 to
 6.89 mV, under code 5's 7.15 mV, and training's rule on the model now takes
 code 5, where the CTLE's response at full swing departs furthest from its
 static DC transfer. The transistor lane still trains code 4 at ss and makes no
