@@ -72,8 +72,9 @@ Blocks
 Figures from run J, all from transistors, on the slice before the DFE's tap
 pairs; the section One-tap DFE gives the slicer's figures with them. The CTLE's
 rows and the gm/g loop's come from the ctle bench on commit d4fc789
-(``signoff sim signoff/pam4rx.toml ctle --corner tt,ss,ff``), the CPU time
-excepted. Its group-delay spread is the worse of the nominal circuit and the
+(``signoff sim signoff/pam4rx.toml ctle --corner tt,ss,ff``). The CPU times
+are run R's, the clean-clone CI of commit 95723df on the same netlists.
+The CTLE's group-delay spread is the worse of the nominal circuit and the
 seeded draw, each from the pad (doc/ctle.rst, Boost and group delay), and its
 gain, noise and compression are from the CTLE's input at the rx_term tap, which
 carries half the pad's swing. The DAC's rows are of the slicer as shipped,
@@ -112,10 +113,10 @@ demux setup margin (ps)                           99.9       89.5       107.6   
 demux hold margin (ps)                            134.6      140.6      129.8      ≥ 40
 ck1g margin in the common d2g window (ps)         154.1      140.6      149.4      ≥ 80
 wrong orders over eight rst releases              0          0          0          0
-CPU time of the term bench (s)                    14         10         17
-CPU time of the ctle bench (s)                    450        328        649
-CPU time of the offset bench (s)                  203        187        262
-CPU time of the clocking bench (s)                578        470        571
+CPU time of the term bench (s)                    38         20         50
+CPU time of the ctle bench (s)                    1,056      801        1,380
+CPU time of the offset bench (s)                  831        730        746
+CPU time of the clocking bench (s)                1,371      1,147      1,312
 ================================================= ========== ========== ========== =====
 
 The CTLE's top-code eye is the smallest sub-eye at its output with the full
@@ -224,7 +225,7 @@ count over the compared symbols must equal the bench's own (the project's row
 ``lane_replay_agreement``). Figures from the lane bench on commit d4fc789
 (``signoff sim signoff/pam4rx.toml lane --corner tt,ss,ff``), with the DFE's
 tap pairs in the slicers at h1 = 0, from transistors unless marked. The CPU
-times are run J's, before the tap pairs.
+times are run R's.
 
 ========================================== ========== ========== ========== ===========
 Figure                                     tt         ss         ff         Limit
@@ -243,7 +244,7 @@ training time on the model (µs)            68.57      71.21      69.23
 CTLE output common mode (mV)               463.1      397.1      494.8
 energy of the analog lane (pJ/b)           0.333      0.301      0.439      ≤ 0.6 at tt
 power of the analog lane (mW)              10.66      9.64       14.03
-CPU time of the lane bench (s)             926        814        978
+CPU time of the lane bench (s)             1,893      1,533      2,011
 ========================================== ========== ========== ========== ===========
 
 No code is eligible at any corner, so training applies the widest code, and
@@ -324,14 +325,14 @@ superposition against the clocked transient (mV) 8.43       13.18      4.09     
 CTLE noise referred to the pad (mV rms)          6.50       7.69       6.54
 noise that the divided input adds (mV rms)       5.63       6.66       5.66
 largest pair input over its 1 % range            16.8       14.9       20.8
-CPU time of the model bench (s), run Q           1,217      847        1,138
+CPU time of the model bench (s), run R           1,348      936        1,322
 ================================================ ========== ========== ========== =====
 
 The project's row ``model_superposition`` holds the superposition error to
 8 mV at every corner; it is missed at tt and ss and listed in
 ``signoff/pending``. The pairs and their ranges are tabled in doc/ctle.rst,
-Input range. The CPU times of run Q were taken with other simulations on the
-machine, which reads up to twice as many seconds.
+Input range. Run R, the clean-clone CI of commit 95723df on the same
+netlists with nothing else running, gave the same figures and the CPU times.
 
 No code stays open 0.15 UI either side at 1e-12 at any corner, and the inner
 eye misses 20 mV at every corner with either noise. The skin-loss channel

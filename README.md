@@ -27,6 +27,9 @@ trip point by h1 times the previous level, with h1 set by a 6-bit DAC.
 Every row of the specification and the project at every corner. The run
 column names the run that printed the row's figures:
 
+- R: `.ci/run` on a clean clone of commit 95723df on 8 cores with nothing
+  else running, on commit d4fc789's netlists; it ended in `SIGNOFF OPEN` in
+  5,107 s with the figures of runs P and Q. The CPU times below are its own.
 - Q: `signoff sim signoff/pam4rx.toml model --corner tt`, `ss` and `ff` on
   commit e72ba98, whose circuit is commit d4fc789's, the three corners beside
   one another and beside development runs of the CTLE.
@@ -147,14 +150,13 @@ the slicer inputs. It proves no error rate: ngspice's devices are silent in a
 transient, so the rate at 1e-12 is the statistical model's estimate, with the
 noise and jitter that it assumes.
 
-The benches of run N took 29,347 CPU seconds in all, as `make check` prints
-at its end, and CI took 4,845 s on 8 cores, of which the spec check took
-3,579 s and the six planted faults 1,006 s. That misses the 30 minutes and the
+The benches of run R took 30,706 CPU seconds in all, as `make check` prints
+at its end, and CI took 5,107 s on 8 cores, of which the spec check took
+3,796 s and the six planted faults 1,057 s. That misses the 30 minutes and the
 11,000 CPU s that the specification aims at (`signoff/pending`, ci_time). The
-tap pairs doubled every slicer's devices, and the benches that carry the
-twelve slicers took about twice their CPU time of run J: the three lanes 5,288
-s, the 8 dB lane 1,958 s, the model 3,674 s and clocking 3,603 s. The flow
-takes 5,937 s. Each fault runs a short bench, 46 to 350 CPU s a corner.
+benches that carry the twelve slicers take most of it: the three lanes 5,437
+s, the 8 dB lane 2,063 s, the model 3,606 s and clocking 3,830 s. The flow
+takes 6,071 s. Each fault runs a short bench, 39 to 429 CPU s a corner.
 
 ## Commands
 
